@@ -10,7 +10,7 @@
 * The figures are computed by benches/channel_post.py from channel.dat, written below.
 
 * ---- the global threshold code: one value for every corner and sample ----
-.param thr_code=28
+.param thr_code=9
 
 * ---- calibration codes, set in the control section from the measured tap step ----
 .param c_cal=255 c_hi=255 c_lo=255
@@ -102,8 +102,11 @@ adac [d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0]
 * w = l = 1.14 um, at the typical corner). The plate's step at a code is measured by an operating
 * point with that code on the pins (the first value of each cal PWL). Numbers are carried from one
 * analysis to the next in shell variables, because vectors live in the plot of their analysis.
-op
-let epc = 2.1318e-15 * (v(xafe.tap_hi) - v(xafe.tap_lo)) / 255 / 1.602177e-19
+* Each operating point is reached by a DC sweep of the bench's iref from 0 to 1 uA (its last point):
+* a lone op on the ladder, whose units hang on a current source, can land up to 0.2 mV off.
+dc iref 0 1u 0.1u
+let dv = v(xafe.tap_hi) - v(xafe.tap_lo)
+let epc = 2.1318e-15 * dv[length(dv)-1] / 255 / 1.602177e-19
 echo "e_per_code = $&epc"
 let c0 = floor(1000 / epc + 0.5)
 let c1 = floor(1060 / epc)
@@ -116,8 +119,9 @@ set n = 0
 while $n < 4
   alterparam c_cal = $chi
   reset
-  op
-  let q = 2.1318e-15 * (v(xafe.tap_hi) - v(xafe.tap_lo)) / 1.602177e-19
+  dc iref 0 1u 0.1u
+  let dv = v(xafe.tap_hi) - v(xafe.tap_lo)
+  let q = 2.1318e-15 * dv[length(dv)-1] / 1.602177e-19
   set qhi = "$&q"
   if q <= 1060
     break
@@ -132,8 +136,9 @@ set n = 0
 while $n < 4
   alterparam c_cal = $clo
   reset
-  op
-  let q = 2.1318e-15 * (v(xafe.tap_hi) - v(xafe.tap_lo)) / 1.602177e-19
+  dc iref 0 1u 0.1u
+  let dv = v(xafe.tap_hi) - v(xafe.tap_lo)
+  let q = 2.1318e-15 * dv[length(dv)-1] / 1.602177e-19
   set qlo = "$&q"
   if q >= 940
     break
@@ -145,8 +150,11 @@ while $n < 4
 end
 alterparam c_cal = $ccal
 reset
-op
-let q = 2.1318e-15 * (v(xafe.tap_hi) - v(xafe.tap_lo)) / 1.602177e-19
+dc iref 0 1u 0.1u
+let dv = v(xafe.tap_hi) - v(xafe.tap_lo)
+let dvl = dv[length(dv)-1]
+set dv_cal = "$&dvl"
+let q = 2.1318e-15 * dvl / 1.602177e-19
 echo "code_cal = $ccal"
 echo "code_1060 = $chi"
 echo "code_940 = $clo"
@@ -160,7 +168,8 @@ alterparam c_hi = $chi
 alterparam c_lo = $clo
 reset
 save v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ i(vdd) v(vdd) v(xafe.sh_out) v(xafe.pa_out) v(xafe.tap_hi) v(xafe.tap_lo) v(xafe.vref) @r.xafe.xinj.xcinj.r1[i]
++ i(vdd) v(vdd) v(in) v(xafe.xinj.plate) v(xafe.sh_out) v(xafe.pa_out) v(xafe.tap_hi) v(xafe.tap_lo) v(xafe.vref)
++ @r.xafe.xinj.xcinj.r1[i]
 tran 2n 41.5u
 wrdata channel.dat v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) v(xafe.sh_out) v(xafe.vref)
 * power after calibration, in a quiet window before the first strobe; the bench's iref is not from vdd
@@ -178,7 +187,14 @@ meas tran t_inj_fall when v(inj)=0.6 fall=1
 let qint = integ(@r.xafe.xinj.xcinj.r1[i])
 meas tran q_a find qint at=t_inj_fall-20n
 meas tran q_b find qint at=t_inj_fall+400n
-let qact = abs(q_b - q_a) / 1.602177e-19
+let vpi = v(xafe.xinj.plate) - v(in)
+meas tran vpi_a find vpi at=t_inj_fall-20n
+meas tran vpi_b find vpi at=t_inj_fall+400n
+* C_inj as built (corner and mismatch) = charge / change of the voltage across it; then times dV
+let cact = (q_b - q_a) / (vpi_b - vpi_a)
+let cact_ff = cact * 1e15
+echo "cinj_actual_ff = $&cact_ff"
+let qact = cact * $dv_cal / 1.602177e-19
 echo "qinj_actual_e = $&qact"
 .endc
 .end

@@ -24,12 +24,13 @@ ib_csa_n 250 nA, ib_csa_r 50 nA, ilad 100 nA. All mirror devices are made of one
 unequal widths mirror badly at these densities (a 2/8 device gave 38 nA against a 20/8 diode's 100 nA per 2 um).
 vref = vdd / 4 from four equal rhigh units (the ratio does not move with the rhigh corner), low-passed by a
 PMOS gate capacitor. The bias's own supply current: 0.4 uA for the PMOS diode branch, vdd / 6 MOhm for the divider.} -400 -800 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=8u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=8u w=1u ng=1 m=23 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {20 units of 1/8: iref diode, 1 uA; L = 8 um for output resistance and matching of the long mirrors;
+T {23 units of 1/8: iref diode, 1 uA (43.5 nA a unit). 23, not 20: the outputs sit at 0.4 to 0.9 V against the
+diode's 0.21 V, and a unit gains ~8 % per 0.2 V of Vds here (measured, tt), so each output unit carries ~50 nA;
 Vgs ~0.3 V tt, ~0.4 V ss_cold, so the sinks stay saturated down to ~0.15 V} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNP l=8u w=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=ib_csa_p}
@@ -73,12 +74,13 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l30 lab=iref}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l32 lab=vss}
 T {8 units: 400 nA into the PMOS diode MP0: the sources' reference} 60 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP0 l=8u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP0 l=8u w=1u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l34 lab=pg}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l35 lab=pg}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l36 lab=vdd}
-T {8 units of 1/8: PMOS diode, 400 nA; Vsg ~0.45 V tt, ~0.55 V ss_cold, so the sources stay
+T {9 units of 1/8: PMOS diode, 400 nA (the sources' units gain ~12 to 25 % from their larger Vsd, measured, tt,
+so 9 units give ~50 nA a source unit); Vsg ~0.45 V tt, ~0.55 V ss_cold, so the sources stay
 saturated up to ~vdd - 0.15 V (csa ib_n pin at 0.76 V with vdd 1.08 V)} 660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPN l=8u w=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l37 lab=vdd}

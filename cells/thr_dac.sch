@@ -8,8 +8,9 @@ T {thr_dac: 6-bit binary current-steering threshold DAC. Each unit (PMOS 0.5/40,
 so that each has its own mismatch draw; bit k has 2^k units. A set bit steers its units into ith_p (into the
 disc's ith pin, the top of its vref-side load); a clear bit steers them into vss. The supply current is the full
 scale (63 units, ~0.63 uA tt) plus the diode, whatever the code. Inputs thr5..thr0 are 0/vdd CMOS levels.
-Bias: ib_thr = 40 nA drawn OUT of the cell from the diode of 4 units (the bias block sinks it), so one unit
-carries ib_thr / 4 = 10 nA. Output: ith_p sources code x 10 nA (about code x 1.5 mV of threshold at sh_out, tt).} -1200 -900 0 0 0.25 0.25 {}
+Bias: ib_thr = 50 nA drawn OUT of the cell from the diode of 5 units (the bias block sinks it), so one unit
+carries ib_thr / 5 = 10 nA. Output: ith_p sources code x 10 nA (about code x 1.3 mV of threshold at sh_out, tt; thr_code 13 gives
+trip16 = 39.4 mV, thresh bench).} -1200 -900 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1200 -500 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1200 -470 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -1200 -440 0 0 {name=p3 lab=thr5}
@@ -20,13 +21,13 @@ C {devices/ipin.sym} -1200 -320 0 0 {name=p7 lab=thr1}
 C {devices/ipin.sym} -1200 -290 0 0 {name=p8 lab=thr0}
 C {devices/iopin.sym} -1200 -260 0 0 {name=p9 lab=ib_thr}
 C {devices/opin.sym} -1200 -230 0 0 {name=p10 lab=ith_p}
-T {ib_thr: 40 nA flows out of this pin. ith_p: code x 10 nA flows out of this pin into the disc} -1160 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 0 0 0 {name=MD[4:1] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ib_thr: 50 nA flows out of this pin. ith_p: code x 10 nA flows out of this pin into the disc} -1160 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 0 0 0 {name=MD[5:1] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -30 0 1 {name=lds lab=vdd}
 C {devices/lab_pin.sym} -820 0 0 0 {name=ldg lab=ib_thr}
 C {devices/lab_pin.sym} -780 30 0 1 {name=ldd lab=ib_thr}
 C {devices/lab_pin.sym} -780 0 0 1 {name=ldb lab=vdd}
-T {4 x 0.5/40: diode of four units, 40 nA; 20 um2 each (sigma dI/I ~0.65 %), gm/I ~13} -740 -20 0 0 0.2 0.2 {}
+T {5 x 0.5/40: diode of five units, 50 nA; 20 um2 each (sigma dI/I ~0.65 %), gm/I ~13} -740 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=MU5[32:1] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -30 0 1 {name=l5s lab=vdd}
 C {devices/lab_pin.sym} -420 0 0 0 {name=l5g lab=ib_thr}

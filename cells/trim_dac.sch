@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {trim_dac: 5-bit binary current-steering trim DAC plus a half-LSB bit. Units are the thr_dac's unit (PMOS 0.5/40,
-~12 nA here), each a separate instance (own mismatch draw); bit k has 2^k units; half is two units in series (~6 nA).
+~12.5 nA here), each a separate instance (own mismatch draw); bit k has 2^k units; half is two units in series (~6 nA).
 A set bit steers its units into itrim_p (into the disc's itrim pin, 7/8 up its vref-side load, so one unit is
-7/8 x 12 nA / gm ~1.35 mV at sh_out, tt); a clear bit steers them into vss, so the supply current does not move
+7/8 x 12.5 nA / gm ~1.4 mV at sh_out, tt); a clear bit steers them into vss, so the supply current does not move
 with the code. A set bit raises the threshold; code 16 is mid-range. Inputs are 0/vdd CMOS levels.
-Bias: ib_trim = 48 nA drawn OUT of the cell from the diode of 4 units (the bias block sinks it); unit = ib_trim/4.
-Output: itrim_p sources (code + half/2) x 12 nA. Full scale 31 x 12 = 0.37 uA (0.32 uA effective, 7/8 weight).} -1200 -900 0 0 0.25 0.25 {}
+Bias: ib_trim = 50 nA drawn OUT of the cell from the diode of 4 units (the bias block sinks it); unit = ib_trim/4.
+Output: itrim_p sources (code + half/2) x 12.5 nA. Full scale 31 x 12.5 = 0.39 uA (0.34 uA effective, 7/8 weight).} -1200 -900 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1200 -500 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1200 -470 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -1200 -440 0 0 {name=p3 lab=trim4}
@@ -21,13 +21,13 @@ C {devices/ipin.sym} -1200 -320 0 0 {name=p7 lab=trim0}
 C {devices/ipin.sym} -1200 -290 0 0 {name=p8 lab=half}
 C {devices/iopin.sym} -1200 -260 0 0 {name=p9 lab=ib_trim}
 C {devices/opin.sym} -1200 -230 0 0 {name=p10 lab=itrim_p}
-T {ib_trim: 48 nA flows out of this pin. itrim_p: (code + half/2) x 12 nA flows out of this pin into the disc} -1160 -270 0 0 0.2 0.2 {}
+T {ib_trim: 50 nA flows out of this pin. itrim_p: (code + half/2) x 12.5 nA flows out of this pin into the disc} -1160 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 0 0 0 {name=MD[4:1] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -30 0 1 {name=lds lab=vdd}
 C {devices/lab_pin.sym} -820 0 0 0 {name=ldg lab=ib_trim}
 C {devices/lab_pin.sym} -780 30 0 1 {name=ldd lab=ib_trim}
 C {devices/lab_pin.sym} -780 0 0 1 {name=ldb lab=vdd}
-T {4 x 0.5/40: diode of four units, 48 nA; 20 um2 each (sigma dI/I ~0.65 %), gm/I ~12, long channel for 12 nA} -740 -20 0 0 0.2 0.2 {}
+T {4 x 0.5/40: diode of four units, 50 nA; 20 um2 each (sigma dI/I ~0.65 %), gm/I ~12, long channel for 12.5 nA} -740 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=MU4[16:1] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -30 0 1 {name=l4s lab=vdd}
 C {devices/lab_pin.sym} -420 0 0 0 {name=l4g lab=ib_trim}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=lsps lab=d[4:0],dh}
 C {devices/lab_pin.sym} 180 0 0 0 {name=lspg lab=tb[4:0],hb}
 C {devices/lab_pin.sym} 220 30 0 1 {name=lspd lab=itrim_p}
 C {devices/lab_pin.sym} 220 0 0 1 {name=lspb lab=vdd}
-T {1/0.3: steer to itrim_p when the bit is set (gate = complement low); up to 190 nA at Vsg ~0.5 V} 260 -20 0 0 0.2 0.2 {}
+T {1/0.3: steer to itrim_p when the bit is set (gate = complement low); up to 200 nA at Vsg ~0.5 V} 260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MSN[5:0] l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=lsns lab=d[4:0],dh}
 C {devices/lab_pin.sym} 180 200 0 0 {name=lsng lab=trim4,trim3,trim2,trim1,trim0,half}

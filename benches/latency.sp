@@ -1,0 +1,122 @@
+* Goatrim latency and threshold bench: the whole analog channel, trim set from the pins
+*
+* The threshold in electrons at trim 0, 16 and 31 (half = 0), found by bisection on the charge of a
+* detector pulse (a 4 ns triangle drawn out of `in`, electrons) to within 1 e-; from them the trim
+* range from code 16 up and down. Then the delay from the charge to disc's rising edge for a pulse
+* 1/2 trim LSB (the mean LSB of codes 16 to 31 and 0 to 16, whichever is smaller) above the trim-16
+* threshold, and a hole pulse of twice the threshold, which must not fire.
+* The charge here comes from the detector source, so the injector plate's own settling (a few ns,
+* inject bench) is not in the delay. The global threshold code is the channel bench's.
+
+.param thr_code=9
+.param trim_code=16
+.param q=1000 pol=1
+* a 4 ns triangle carrying q electrons, starting at 200 ns; pol = 1 electrons, -1 holes
+.param ipk={pol*q*1.602177e-19/2n}
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref 0 iref 1u
+Cdet in 0 200f
+Ileak in 0 10p
+Idet in 0 PWL(0 0 200n 0 202n {ipk} 204n 0)
+
+.param b5t={floor(thr_code/32)-2*floor(thr_code/64)} b4t={floor(thr_code/16)-2*floor(thr_code/32)}
+.param b3t={floor(thr_code/8)-2*floor(thr_code/16)} b2t={floor(thr_code/4)-2*floor(thr_code/8)}
+.param b1t={floor(thr_code/2)-2*floor(thr_code/4)} b0t={thr_code-2*floor(thr_code/2)}
+Vthr5 thr5 0 {vdd*b5t}
+Vthr4 thr4 0 {vdd*b4t}
+Vthr3 thr3 0 {vdd*b3t}
+Vthr2 thr2 0 {vdd*b2t}
+Vthr1 thr1 0 {vdd*b1t}
+Vthr0 thr0 0 {vdd*b0t}
+.param m4={floor(trim_code/16)-2*floor(trim_code/32)} m3={floor(trim_code/8)-2*floor(trim_code/16)}
+.param m2={floor(trim_code/4)-2*floor(trim_code/8)} m1={floor(trim_code/2)-2*floor(trim_code/4)}
+.param m0={trim_code-2*floor(trim_code/2)}
+Vtrim4 trim4 0 {vdd*m4}
+Vtrim3 trim3 0 {vdd*m3}
+Vtrim2 trim2 0 {vdd*m2}
+Vtrim1 trim1 0 {vdd*m1}
+Vtrim0 trim0 0 {vdd*m0}
+Vhalf half 0 0
+Vinj inj 0 0
+Vc7 cal7 0 0
+Vc6 cal6 0 0
+Vc5 cal5 0 0
+Vc4 cal4 0 0
+Vc3 cal3 0 0
+Vc2 cal2 0 0
+Vc1 cal1 0 0
+Vc0 cal0 0 0
+
+.include $ROOT/spice/goatrim_afe.spice
+Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
++ trim4 trim3 trim2 trim1 trim0 half inj disc goatrim_afe
+
+.control
+save v(disc) v(xafe.sh_out) v(xafe.vref)
+* threshold at three trim codes by bisection on q: fired = disc above vdd/2 within 1.2 us of the pulse
+foreach code 16 0 31
+  alterparam trim_code = $code
+  set lo = 0
+  set hi = 3000
+  set n = 0
+  while $n < 12
+    let mid = ($lo + $hi) / 2
+    set qm = "$&mid"
+    alterparam q = $qm
+    alterparam pol = 1
+    reset
+    tran 1n 1.4u
+    let vmax = vecmax(v(disc))
+    let vd = v(vdd)[0]
+    if vmax > vd / 2
+      set hi = "$qm"
+    else
+      set lo = "$qm"
+    end
+    let k = $n + 1
+    set n = "$&k"
+  end
+  let th = ($lo + $hi) / 2
+  set thr_$code = "$&th"
+end
+echo "thr16_e = $thr_16"
+echo "thr0_e = $thr_0"
+echo "thr31_e = $thr_31"
+let up = $thr_31 - $thr_16
+let down = $thr_16 - $thr_0
+echo "up_e = $&up"
+echo "down_e = $&down"
+let lsbu = up / 15
+let lsbd = down / 16
+let lsb = lsbu
+if lsbd < lsbu
+  let lsb = lsbd
+end
+echo "lsb_up_e = $&lsbu"
+echo "lsb_down_e = $&lsbd"
+set lsb_s = "$&lsb"
+* the delay at 1/2 LSB over the trim-16 threshold
+alterparam trim_code = 16
+let qd = $thr_16 + $lsb_s / 2
+set qd_s = "$&qd"
+alterparam q = $qd_s
+alterparam pol = 1
+reset
+tran 1n 1.4u
+meas tran t_fire when v(disc)=0.5*v(vdd)[0] rise=1
+let lat = (t_fire - 200n) * 1e9
+echo "latency_ns = $&lat"
+* a hole pulse of twice the threshold must not fire
+let qh = 2 * $thr_16
+set qh_s = "$&qh"
+alterparam q = $qh_s
+alterparam pol = -1
+reset
+tran 1n 1.4u
+let vmax = vecmax(v(disc))
+let fired = vmax gt (v(vdd)[0] / 2)
+echo "hole_fires = $&fired"
+.endc
+.end

@@ -36,13 +36,13 @@ from an earlier analysis vanished and `>` inside `let` is taken as output redire
 variables, result vectors in the const plot, `gt` for comparisons.
 
 **The disc does not fire on a pulse only 1/2 trim LSB over its DC trip at ss_cold and ss_hot (open).** The thresh
-bench's CR-RC pulse (100 ns peaking) with its peak 1/2 average trim LSB beyond the DC trip fires at tt (141 ns from
-the pulse start) and ff_hot (156 ns), but not at ss_cold (needs about 1 LSB more than DC: fires at 2 LSB, 122 ns;
-not at 1 LSB) nor ss_hot (fires at 1 LSB, 139 ns). Cause: the pulse stays beyond the threshold for only ~40 ns, and
-at the slow corners the clamped stage-2 node x does not get far enough past the stage-3 switching point in that
-time (at -30 C the clamp holds x ~0.23 V above its switching level at rest, against ~0.15 V at tt, and the
-hysteresis feedback, which needs y above an NMOS threshold, is weaker: 0.4 mV). Tried without success at ss_cold:
-stronger, weaker and body-tied clamps, a 2.8x stage-3 load, a wider stage-2 pair, longer stage-1 resistors, a
-short-channel hysteresis switch; a 1.4x stage-2 tail helps at ss_hot only. Not fixed: the dynamic threshold is
-~1 LSB above the DC one at the slow corners. The calibration uses pulses of the same shape, so it is trimmed out,
-and every firing seen comes within 160 ns of the pulse start (well inside 550 ns).
+bench's CR-RC pulse (100 ns peaking) with its peak 1/2 average trim LSB beyond the DC trip fires at tt (139 ns from
+the pulse start) and ff_hot (153 ns), but not at ss_cold or ss_hot, where it needs 1 LSB (fires at 161 ns and
+137 ns). Cause: the pulse stays beyond the threshold for only ~40 ns, and at the slow corners the clamped stage-2
+node x does not get far enough past the stage-3 switching point in that time (at -30 C the clamp holds x ~0.23 V
+above its switching level at rest, against ~0.15 V at tt, and the hysteresis feedback, which needs y above an NMOS
+threshold, is weaker: 0.4 mV). Tried without success at ss_cold: stronger, weaker and body-tied clamps, a 2.8x
+stage-3 load, a wider stage-2 pair, longer stage-1 resistors, a short-channel hysteresis switch; a 1.4x stage-2
+tail helps at ss_hot only. Not fixed: the pulse threshold is up to ~1 LSB above the DC one at the slow corners.
+The calibration uses pulses of the same shape, so the offset is trimmed out with the rest, and every firing seen
+comes within 161 ns of the pulse start (well inside 550 ns).
