@@ -10,7 +10,7 @@
 * The figures are computed by benches/channel_post.py from channel.dat, written below.
 
 * ---- the global threshold code: one value for every corner and sample ----
-.param thr_code=9
+.param thr_code=12
 
 * ---- calibration codes, set in the control section from the measured tap step ----
 .param c_cal=255 c_hi=255 c_lo=255
@@ -33,7 +33,7 @@ Iref 0 iref 1u
 * the detector: 200 fF to ground, 10 pA leakage and the signal pulses, both drawn out of `in` (electrons)
 Cdet in 0 200f
 Ileak in 0 10p
-Idet in 0 PWL(0 0
+Idet in 0 DC 0 AC 1 PWL(0 0
 + {t_d0} 0 {t_d0+2n} {ipk_big} {t_d0+4n} 0
 + {t_d0+t_dp} 0 {t_d0+t_dp+2n} {ipk_big} {t_d0+t_dp+4n} 0
 + {t_d0+2*t_dp} 0 {t_d0+2*t_dp+2n} {ipk_big} {t_d0+2*t_dp+4n} 0
@@ -99,12 +99,12 @@ adac [d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0]
 
 .control
 * Charge per code at this corner, referred to the nominal capacitance (2.1318 fF: one cap_cmim unit,
-* w = l = 1.14 um, at the typical corner). The plate's step at a code is measured by an operating
-* point with that code on the pins (the first value of each cal PWL). Numbers are carried from one
-* analysis to the next in shell variables, because vectors live in the plot of their analysis.
-* Each operating point is reached by a DC sweep of the bench's iref from 0 to 1 uA (its last point):
-* a lone op on the ladder, whose units hang on a current source, can land up to 0.2 mV off.
-dc iref 0 1u 0.1u
+* w = l = 1.14 um, at the typical corner). The plate's step at a code is measured with that code on
+* the pins (the first value of each cal PWL). Numbers are carried from one analysis to the next in
+* shell variables, because vectors live in the plot of their analysis. Each step is read at the end of a 400 ns transient with the code on the pins: a lone operating point
+* on the ladder, whose units hang on a current source, can land up to 0.2 mV off, and a DC sweep from
+* zero bias did not converge at ss_cold.
+tran 5n 400n
 let dv = v(xafe.tap_hi) - v(xafe.tap_lo)
 let epc = 2.1318e-15 * dv[length(dv)-1] / 255 / 1.602177e-19
 echo "e_per_code = $&epc"
@@ -119,7 +119,7 @@ set n = 0
 while $n < 4
   alterparam c_cal = $chi
   reset
-  dc iref 0 1u 0.1u
+  tran 5n 400n
   let dv = v(xafe.tap_hi) - v(xafe.tap_lo)
   let q = 2.1318e-15 * dv[length(dv)-1] / 1.602177e-19
   set qhi = "$&q"
@@ -136,7 +136,7 @@ set n = 0
 while $n < 4
   alterparam c_cal = $clo
   reset
-  dc iref 0 1u 0.1u
+  tran 5n 400n
   let dv = v(xafe.tap_hi) - v(xafe.tap_lo)
   let q = 2.1318e-15 * dv[length(dv)-1] / 1.602177e-19
   set qlo = "$&q"
@@ -150,7 +150,7 @@ while $n < 4
 end
 alterparam c_cal = $ccal
 reset
-dc iref 0 1u 0.1u
+tran 5n 400n
 let dv = v(xafe.tap_hi) - v(xafe.tap_lo)
 let dvl = dv[length(dv)-1]
 set dv_cal = "$&dvl"
@@ -168,8 +168,7 @@ alterparam c_hi = $chi
 alterparam c_lo = $clo
 reset
 save v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ i(vdd) v(vdd) v(in) v(xafe.xinj.plate) v(xafe.sh_out) v(xafe.pa_out) v(xafe.tap_hi) v(xafe.tap_lo) v(xafe.vref)
-+ @r.xafe.xinj.xcinj.r1[i]
++ i(vdd) v(vdd) v(xafe.sh_out) v(xafe.pa_out) v(xafe.tap_hi) v(xafe.tap_lo) v(xafe.vref)
 tran 2n 41.5u
 wrdata channel.dat v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) v(xafe.sh_out) v(xafe.vref)
 * power after calibration, in a quiet window before the first strobe; the bench's iref is not from vdd
@@ -181,17 +180,14 @@ meas tran sh_base avg v(xafe.sh_out) from=10.9u to=11.5u
 meas tran vref_avg avg v(xafe.vref) from=10.9u to=11.5u
 let shb = (sh_base - vref_avg) * 1000
 echo "sh_offset_mv = $&shb"
-* the actual charge at the calibration code: the current into `in` through C_inj, integrated over the
-* first calibration injection (inj falls 1.0 us after the first bit starts)
-meas tran t_inj_fall when v(inj)=0.6 fall=1
-let qint = integ(@r.xafe.xinj.xcinj.r1[i])
-meas tran q_a find qint at=t_inj_fall-20n
-meas tran q_b find qint at=t_inj_fall+400n
-let vpi = v(xafe.xinj.plate) - v(in)
-meas tran vpi_a find vpi at=t_inj_fall-20n
-meas tran vpi_b find vpi at=t_inj_fall+400n
-* C_inj as built (corner and mismatch) = charge / change of the voltage across it; then times dV
-let cact = (q_b - q_a) / (vpi_b - vpi_a)
+* The actual charge at the calibration code: C_inj as built (corner and mismatch) times the measured
+* step. C_inj is read from a small-signal analysis at 1 MHz: an AC current into `in` (the detector
+* source) and the current through C_inj's 55 mOhm series resistor (the kit's cap_cmim subcircuit)
+* against the voltage across its capacitor (internal node 1 to the plate).
+save v(in) v(xafe.xinj.plate) v(xafe.xinj.xcinj.1)
+ac lin 1 1meg 1meg
+let yc = (v(in) - v(xafe.xinj.xcinj.1)) / 0.055 / (v(xafe.xinj.xcinj.1) - v(xafe.xinj.plate))
+let cact = abs(imag(yc)) / (2 * pi * 1e6)
 let cact_ff = cact * 1e15
 echo "cinj_actual_ff = $&cact_ff"
 let qact = cact * $dv_cal / 1.602177e-19

@@ -8,7 +8,7 @@
 * The charge here comes from the detector source, so the injector plate's own settling (a few ns,
 * inject bench) is not in the delay. The global threshold code is the channel bench's.
 
-.param thr_code=9
+.param thr_code=12
 .param trim_code=16
 .param q=1000 pol=1
 * a 4 ns triangle carrying q electrons, starting at 200 ns; pol = 1 electrons, -1 holes

@@ -7,7 +7,7 @@
 * cells with their bias diodes, trim 16, idle), ith_na / itrim16_na (DAC output currents), and for CR-RC pulses of
 * 100 ns peaking whose peak is 1/2, 1 and 2 average trim LSB beyond trip16: delay_ns, delay_1lsb_ns, delay_2lsb_ns
 * (pulse start to disc rise; 1899.8 means no decision), release_2lsb_ns, and hole_fire (a +60 mV hole pulse: 0).
-.param thr_code=9
+.param thr_code=12
 .param tau=100n t0=1u
 vdd vdd 0 {vdd}
 vref vref 0 {vdd/4}
@@ -57,6 +57,9 @@ let tmp = v(vdd)/2
 set vh = "$&tmp"
 let tmp = -i(vdd)*1e6
 echo "idd_trim0_ua = $&tmp"
+* headroom of the pair's tail source at rest (second review of the plan, case 2): vdd - V(tail)
+let tmp = (v(vdd) - v(xdisc.tail))*1000
+echo "tail_vsd_mv = $&tmp"
 let tmp = i(vmth)*1e9
 echo "ith_na = $&tmp"
 setplot const

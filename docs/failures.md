@@ -1,0 +1,174 @@
+# Goatrim: design failures
+
+Each design failure met while building the channel: what failed, its cause, the fix (or that it is
+still open). Grouped by block; figures are from the runs named beside them.
+
+## Bias
+
+**Mirror outputs of unequal widths copied 40 to 60 % short.** What failed: the first bias block set
+each output's current by its width against a 20/8 um diode (2/8 for 100 nA); at the typical corner a 2/8
+output gave 38 nA and a 0.8/8 one 14 nA, so the preamplifier got half its current and the whole
+channel drew 5.3 uA. Cause: at ~50 nA per um these long devices are in weak to moderate inversion,
+where the narrow-width shift of the threshold acts exponentially. Fix: every mirror device is one
+unit (1/8 um) taken m times. **The units then copied 17 to 25 % high**: a unit gains ~8 % per 0.2 V of
+Vds (measured at tt) and the outputs sit 0.4 to 0.7 V above the diodes. Fix: the NMOS diode has 23
+units for 1 uA and the PMOS diode 9 units for 400 nA, so an output unit carries 50 nA within 3 % at tt.
+
+## Channel bench
+
+**Numbers lost between analyses.** The code choice (from operating points) came out empty: each
+analysis makes a new plot, and vectors made with `let` live in the plot of their analysis. Fix: the
+numbers are carried in shell variables (`set`). **A lone operating point can land off on the ladder**
+(found in the inject bench, below): each point is reached by a DC sweep of iref from 0 to 1 uA.
+
+## Preamplifier and shaper
+
+**The preamplifier's output stuck at 0 V at ff_hot.** What failed: the first csa (input M1 with its drain
+straight on the fold node, ~0.9 V) found an operating point at ff_hot with pa_out = 0 and in = 0.11 V.
+Cause: gate-drain tunnelling in M1 (16/0.5, Vdg ~0.8 V) sends about 20 pA into `in` at ff 70 C, more
+than the detector's 10 pA leakage, so the reset PMOS would have had to carry current from `in` to
+pa_out, which it can't with pa_out above `in`; the loop saturated low. Fix: an NMOS cascode M1C
+(4/0.3, gate on the stacked diode MNC+MND) holds M1's drain at 0.24-0.32 V; M1's gate current falls
+below 1 pA at every corner and the reset carries 10.1-10.3 pA.
+
+**The reset's replica bias lost its sink at ss_cold.** What failed: with the replica PMOS at 50 nA
+(0.3/20, strong inversion) the replica node vg sat at 0.03 V at ss_cold, the NMOS sink in triode.
+Cause: the replica's Vsg at 50 nA plus the reference diode's used up the 1.08 V supply. Fix: 5 nA in
+the replica through a 10:1 mirror (MRN/MRS), the replica wide (6/20) so that it stays in weak
+inversion at 40x the reset's current density, and both the reset MF and the replica MR in their own
+n-wells tied to their sources (no body effect): vg >= 0.10 V at ss_cold, 0.16 V at ss_hot.
+
+**Bias-mirror noise set the ENC.** What failed: the first ENC was 118 e- at tt; the biggest
+contributor was the 0.25 uA diode of the 16:1 PMOS mirror feeding the fold node, then the NMOS load
+diode. Cause: a mirror copies its diode's noise current times its ratio (power x 256). Fix: an rhigh +
+MOS-capacitor low-pass (1500 um rhigh, 10/10 gate) on both mirror gates, and capacitors on the two
+cascode gates.
+
+**The first shaper was slow, quiet in gain and loud in noise.** What failed: 10/2 um PMOS pair
+(Cgg 100 fF), Cf2 9.8 fF with an 8 Mohm rhigh (its model puts ~55 fF at each end), C1 33 fF:
+peaking 311 ns, 18 mV/ke- at sh_out, and the OTA's devices as loud as the input transistor. Cause:
+the summing-node capacitance against a 10 fF Cf2 gave the OTA a noise gain near 20 and a slow
+closed-loop pole; R1 of 2.4 Mohm loaded the preamplifier's ~0.5 Mohm closed-loop output. Fix: C1
+183 fF driven directly by the preamplifier (R1 only 130 kohm), Cf2 20 fF, RF 1.2 Mohm, a 20/1 pair
+and a 1/12 NMOS mirror: 104 ns peaking and 35 mV/ke- at tt, ENC 60 e-.
+
+**The fold-node current source was as noisy as the input transistor.** What failed: M2 (4 uA, 1/4
+units) sat at Vsd 0.21 V against Vdsat 0.20 V and its noise equalled M1's. Cause: too little
+headroom above the fold node for a low-gm source. Fix: longer units (1/8), an rhigh degeneration
+RS2 (6 um, 85 mV) with its matched copy RSD in the diode, the cascode bias diode (0.15/14) moved the
+fold node to vdd - 0.35 V, and a lower pa_out baseline (MD 0.15/100) kept the output room (>= 0.29 V
+fold to pa_out at every corner).
+
+**The loop's phase margin was 42 deg at ff_hot without the shaper.** What failed: with only its
+own ~15 fF on pa_out the preamplifier crossed at 13 MHz, near the fold-node pole. Cause: the
+crossover gm1 x Cf/C_T / C_out is high when nothing loads pa_out. Fix: CO, 25 fF cmim on pa_out, and a
+narrower cascode M1C (less fold capacitance): 83-89 deg at 5.6-7.7 MHz bare, 100-113 deg with the
+shaper attached.
+
+**Bench: the loop-gain formula had a sign error.** What failed: the first Middlebrook current
+injection gave T = -15.9 on a test loop whose true T is -6.56. Cause: the return-side current was
+taken with the wrong direction. Fix: the formula was checked on a loop of known gain with loading on
+both sides of the break (exact match), for injection on either side; loop.sp injects into `in`,
+with Ti = -(i(VLB) + 1)/i(VLB).
+
+## Discriminator and DACs
+
+**Discriminator with an NMOS-mirror load was too slow to fire near threshold.** The first disc had the plan's
+PMOS pair into an NMOS current-mirror load (long 0.75/14 devices for matching) and a common-source second
+stage. At DC it tripped where expected, but a 100 ns CR-RC pulse had to overshoot the DC trip by about 3 mV
+(2 LSB) before it fired. Cause: at rest the 40 mV threshold imbalance (~300 nA) pulls the high-impedance node to
+the rail, and the overdrive current (gm x 0.5 mV, ~4 nA for ~40 ns) cannot bring it back; on top of that the
+mirror's ~200 fF gate capacitance put a ~40 ns pole in the vref-side signal path. Fix: rhigh loads (the plan's
+choice; fast, linear, no saturation at rest) and a clamp on the second stage's high-impedance node that holds it
+just beyond its switching point at rest, referenced to the mirror diode, so the node moves to its switching
+point with the signal and only the last few mV need the overdrive charge.
+
+**ith and itrim could not be one net behind two ports.** A SPICE subcircuit cannot give two port names to one
+internal node, and both DAC currents must enter the vref-side load. Fix: the load is a chain of 8 rhigh units;
+ith enters at its top and itrim at the 7/8 tap, so a trim current weighs 7/8 of a threshold current (set by
+resistor ratio, which matches well); the trim unit current stays ~10 nA.
+
+**Threshold moved tens of mV over corners from stage-2 systematic offset.** With a common-source stage 3 whose
+NMOS (short channel) was referenced to a long-channel replica, and with the stage-2 mirror output at a very
+different Vds from its diode, the stage-2 switching point sat 20 mV (input of stage 2) away from balance, i.e.
+~7 mV at sh_out, and it moved with the corner. Fix: the output of stage 2 is on the side that is off at rest, the
+mirror output then sits at the diode's voltage when it switches, and stage 3 is a PMOS at half the mirror's
+density with a load of half the current, so stage 3 switches at x = V(pb2) at every corner.
+
+**Stage-2 tail starved at ff_hot.** With the rhigh loads at bcs (-25 %) and 1.32 V the stage-1 outputs sit at
+~0.2 V, and the NMOS stage-2 tail had only ~80 mV of Vds, so its current and the decision speed fell. Fix
+(partial): a weak-inversion NMOS bias diode (2/2 at 50 nA) and a wider tail, for a lower Vdsat. The pulse
+overdrive that fires at ff_hot is still larger than at tt (see the thresh bench's delay rows).
+
+**Counting the rest current of the clamp.** The clamp absorbs the mirror's copy of the whole stage-2 tail at
+rest, so stage 2 costs twice its tail current (0.54 uA tail gave 2.5 uA for the disc). Fix: tail 0.2 uA
+(measured, M9 5/2), disc at ~2.0 uA.
+
+**Bench scalars lost between analyses.** In ngspice each analysis makes a new current plot, so `let` results
+from an earlier analysis vanished and `>` inside `let` is taken as output redirection. Fix: scalars in `set`
+variables, result vectors in the const plot, `gt` for comparisons.
+
+**The disc does not fire on a pulse only 1/2 trim LSB over its DC trip at ss_cold and ss_hot (open).** The thresh
+bench's CR-RC pulse (100 ns peaking) with its peak 1/2 average trim LSB beyond the DC trip fires at tt (139 ns from
+the pulse start) and ff_hot (153 ns), but not at ss_cold or ss_hot, where it needs 1 LSB (fires at 161 ns and
+137 ns). Cause: the pulse stays beyond the threshold for only ~40 ns, and at the slow corners the clamped stage-2
+node x does not get far enough past the stage-3 switching point in that time (at -30 C the clamp holds x ~0.23 V
+above its switching level at rest, against ~0.15 V at tt, and the hysteresis feedback, which needs y above an NMOS
+threshold, is weaker: 0.4 mV). Tried without success at ss_cold: stronger, weaker and body-tied clamps, a 2.8x
+stage-3 load, a wider stage-2 pair, longer stage-1 resistors, a short-channel hysteresis switch; a 1.4x stage-2
+tail helps at ss_hot only. Not fixed: the pulse threshold is up to ~1 LSB above the DC one at the slow corners.
+The calibration uses pulses of the same shape, so the offset is trimmed out with the rest, and every firing seen
+comes within 161 ns of the pulse start (well inside 550 ns).
+
+## Calibration injector
+
+**Tap trees wired to floating nets.** The first cal_ladder netlist connected the pass trees to nets
+`n16`, `n32` ... while the ladder array named its nodes `n[16]`, `n[32]` (xschem expands the vector
+label `n[255:1]` into bracketed names). Cause: plain names on the tree's labels, bracketed ones on the
+ladder's. Fix: every ladder node on a tree label is written `n[k]`; the netlist was checked for one
+`.subckt` with 256 units and trees that end on `n[...]` nets before any bench ran.
+
+**A .dc sweep of the code did not converge; lone operating points were wrong at some codes.**
+Sweeping one code source (0 to 255) decoded into bits by B sources made Newton jump at every code
+where several bits flip: the rhigh model warned that its internal voltages exceeded vmax, 'singular
+matrix' at ladder nodes, gmin stepping at most codes, two minutes for the sweep. One `op` per code
+was fast but, after gmin stepping, landed on points up to 0.2 mV off at a few codes (ss_cold: codes
+120 and 241, a false DNL of 0.18 LSB that moved to other codes with reltol). Cause: the ladder hangs
+on an ideal current source, so Newton starting from zero has only 256 nonlinear rhigh units to hold
+the top node. Fix: each code's point is reached by a short .dc of I_lad from 0 to 100 nA in 20 nA
+steps, reltol 1e-5; ss_cold's dnl_max fell to 0.006 LSB and no code stands out.
+
+**Gate leakage of the pass switches made 0.88 LSB of DNL at ff_hot.** With 0.3u/0.2u pass devices the
+inject bench gave dnl_max 0.88 and inl_max 0.80 LSB at ff_hot (0.06 at tt, where part of it may be the operating-point artefact above), and 3.7 uV
+between the taps at code 0. Cause: an ON thin-oxide gate at 1.32 V and 70 C leaks into its channel,
+121 pA for 0.3u/0.2u (measured, one device, Vs = Vd = 0.1 V); 30 ON gates put ~3.6 nA into ladder
+nodes that change with the code, against I_lad = 100 nA. The leakage falls steeply with size:
+28 pA at 0.3u/0.13u, 5.3 pA at 0.15u/0.13u. Fix: every pass device (both trees, MHI, MLO) is
+0.15u/0.13u; ff_hot then gives dnl_max 0.13 and inl_max 0.10 LSB. The smaller switches also cut the
+tree's capacitance, so tap_hi settles after the rising edge 4x faster at ff_hot (118 to 26 ns).
+
+**Bench sign and naming slips.** The first bench printed q94_e = -1002 (the charge amplifier counts
+positive charge delivered into `in`; the falling plate draws it in, i.e. electrons), and names such
+as `q${c}_e` came out literally (ngspice's control language does not expand `${c}` and reads `$c_e`
+as one variable). Fix: electrons = (q before - q after the fall), and figure names end in the code
+(`qe_c94`).
+
+**Off-leakage of the pass trees leaves 0.13 LSB of DNL at ff_hot (not mended).** With the least
+switches (0.15u/0.13u) ff_hot still gives dnl_max 0.13 LSB, at the carries of the upper bits (code
+127 to 128: -0.13; 143, 175, 207, 239: +0.05 to +0.07). Cause: an OFF switch whose gate is at vss and
+whose source sits on a ladder node leaks 18 pA at 10 mV and 71 pA at 120 mV across it (ff, 70 C,
+measured); the level-4 switch of the tap_hi tree spans up to 128 units, so the shunt moves with
+cal7. Longer or wider devices leak more in this kit (0.15u/0.5u: 1.1 nA off, 0.31 nA gate), so size
+is not the cure. Left as it is: 0.13 LSB is 0.9 e- at ff_hot, far below the 7 e- quantisation.
+
+**tap_hi settles slowly after the rising edge at the top of the ladder (not mended).** After inj
+rises the plate's charge lands on tap_hi; back to within 1 % of the step takes up to 186 ns at
+ss_cold (code 255; 99 ns at code 128, 30 ns at code 94), 101 ns at tt, 26 ns at ff_hot. The falling
+edge, which carries the test charge onto tap_lo (at most 16 units up), settles in 2 to 11 ns at
+every corner. Cause: tap_hi sits up to 256 units (2.9 MOhm at ss_cold) above vss, and the ideal
+current source above leaves the upper string floating, so the ladder's own distributed capacitance
+(r3_cmc area and fringe terms of the rhigh units) moves with the tap. Neither R (fixed by I_lad and
+0.8 mV a code) nor the unit's capacitance (already the least width) can be cut much. It costs
+nothing here: the plate has 1 us (10 clock periods) on tap_hi before the fall, > 25 time constants,
+and q94_e agrees with C_inj x dV to 0.01 % at tt. A bias block that feeds the ladder's top from a
+mirror sees the same (its output impedance is far above 2.9 MOhm).
