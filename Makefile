@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard cells/*.sch)
 NET := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCH))
 
-.PHONY: all netlist cosim sim test clean
+.PHONY: all netlist cosim clean
 all: netlist cosim
 
 netlist: $(NET)
@@ -47,7 +47,7 @@ rtl-bench:
 .PHONY: sim test pending
 # The channel at the typical corner, schematic netlists: calibration, injections and detector pulses.
 sim: netlist cosim
-	signoff sim signoff/goatrim.toml channel --corner tt
+	signoff sim signoff/goatrim.toml channel --corner tt --samples 0
 
 pending:
 	@echo "== signoff/pending: figures not yet met and parts not yet built =="
@@ -56,4 +56,4 @@ pending:
 # The whole check: netlists, the co-simulation library, then signoff over every row; its last line
 # is the verdict, and only SIGNOFF PASS is signed off.
 test: netlist cosim pending
-	signoff run signoff/goatrim.toml
+	signoff run signoff/goatrim.toml -j $(shell nproc)

@@ -1,7 +1,7 @@
 * Goatrim thresh bench: disc + thr_dac + trim_dac; trip of sh_out below vref against the trim code
 * vref is an ideal vdd/4. sh_out is swept in DC from the idle side (near vref) downwards, so each trip is the
 * firing point (the release is a separate rising sweep). Trip points are in mV below vref.
-* The global threshold code is the one whose trip at trim 16 is nearest 40 mV at tt.
+* The global threshold code is the channel's (one value for every corner and sample, as in the channel bench).
 * Prints: trip0_mv trip16_mv trip31_mv (half = 0), lsb_min_mv lsb_max_mv lsb_ratio lsb_avg_mv over trim 0..31,
 * up_mv = trip31 - trip16, down_mv = trip16 - trip0, hyst_mv (trip16 - release16), half_step_mv, idd_ua (all three
 * cells with their bias diodes, trim 16, idle), ith_na / itrim16_na (DAC output currents), and for CR-RC pulses of

@@ -34,3 +34,38 @@ a PMOS input pair for the same reason. The divider ratio does not move with the 
 I_lad = 100 nA; 256 equal rhigh units of 8 kOhm from vss upward, so one code is 0.8 mV at the typical
 corner; tap_hi = 16(a+1) units and tap_lo = 16 - b units above vss for cal = 16a + b. With C_inj =
 2.13 fF one code is 10.6 e-; 1000 e- is code 94 at tt.
+
+### Bias currents are set by unit counts
+Every bias current is a multiple of one mirror unit (1/8 um, ~50 nA), because mirrors of unequal
+widths copied 40 to 60 % short at these densities (Goatrim: design failures, "Bias"). The diodes
+carry a few units more than the outputs' sum would suggest, to make up for the outputs' larger
+drain voltage (8 % per 0.2 V measured at tt).
+
+### Threshold and trim DACs and the disc load
+The threshold current enters the top of the disc's vref-side rhigh load (8 units) and the trim
+current enters 7 units above vss, so one trim unit (12.5 nA) weighs 7/8 of its current: a subcircuit
+can't give two port names to one node. thr_dac: unit 10 nA, 6 bits; trim_dac: unit 12.5 nA, 5 bits and
+a half unit for `half`. The trim LSB came out ~40 e- at tt (28 at ss_cold, 61 at ff_hot), not the
+plan's 34, because the front end's gain at sh_out (34.5 mV/ke- at tt) is below the plan's 40.
+
+### The global threshold code is 12
+With code 12 the untrimmed threshold at trim 16 is 1130 e- at tt, 778 at ss_cold, 1363 at ss_hot
+and 1659 at ff_hot (latency bench, schematic, no mismatch). The spread comes mostly from the front
+end's gain, 24.9 mV/ke- at ff_hot to 43.8 at ss_cold (noise bench): C1 is driven by the
+preamplifier's output, so the differentiator follows the preamplifier's gm while the integrator
+follows rhigh x cmim. Code 12 puts the calibrated trim codes of the fixed-seed samples at 24 to 26
+at ss_cold and 4 to 5 at ff_hot: about 5 codes (~150 e-) from either end of the range at the two
+extremes. Narrowing the gain spread would widen that margin; it is the first thing to improve.
+
+## The channel as built (first cut)
+
+| block | supply current at tt | main figures (schematic, no mismatch unless said) |
+|---|---|---|
+| bias | 1.0 uA (PMOS diode branch, divider, sourced outputs) | vref = vdd/4; outputs within 3 % of their targets at tt |
+| csa | 5.0 uA | input 16/0.5 um at 3.8 uA; Cf two cap units; pa_out 33.7 mV/ke-; loop phase margin 82.8 to 89.2 deg |
+| shaper | 1.5 uA | peaking 95.6 to 123.8 ns; gain at sh_out 24.9 to 43.8 mV/ke-; ENC 45.5 to 76.7 e- (ff_hot binds) |
+| disc + DACs | 3.5 uA (disc 2.4, over its 2.0 budget) | trim LSB ratio 1.04 to 1.07; tail headroom 207 mV at ss_cold; delay at 1/2 LSB over threshold 141 to 186 ns |
+| cal_ladder + inj_switch | 0.1 uA (I_lad) | 0.80 mV a code at tt; plate settles in 8 to 12 ns after inj falls |
+| channel | 11.2 uA, 13.1 to 13.5 uW at tt (two mismatch samples) | every locked channel row met at every corner, two fixed-seed samples each |
+
+The runs behind these figures are named in the README's table of results.
