@@ -71,6 +71,13 @@ The project's own rows, same run:
 | disc_tail_headroom | at least 100 mV | 207 mV | ss_cold |
 | inject_settle (plate after inj falls) | at most 50 ns | 11.5 ns | ff_hot |
 
+![The channel at tt](docs/channel_tt.png)
+
+The channel at tt (`make sim`, no mismatch, commit 93a05de; drawn by `scripts/plot_channel.py`,
+which needs matplotlib): the search moves the trim code from 16 to 12 in five injections, then the
+strobes at 1055 e- hit and those at 950 e- don't, and the detector pulses of 1600 e- hit and those of
+500 e- don't. Each injection first gives a hole pulse (sh_out up), ignored.
+
 The global threshold code is 12 at every corner and sample; the calibrated trim codes of the samples
 were 12 to 13 at tt, 24 to 26 at ss_cold, 10 at ss_hot and 4 to 5 at ff_hot (same run). Design notes,
 departures from the plan and the figures of each block: Goatrim: design notes. Failures met and their
@@ -109,7 +116,10 @@ commit message of the commit that recorded it).
 extracted-core runs), the offsets bench and histograms (thr_sigma rows), the Verilog-A model, the
 logic's flow, the datasheet. Known weaknesses of this cut: the front end's gain moves 1.76x over the
 corners, which leaves about 5 trim codes of margin at ss_cold and ff_hot; the disc draws 2.4 uA
-against its 2.0 uA budget; mismatch has been run only as the two samples per corner that signoff draws.
+against its 2.0 uA budget; after each 1600 e- detector pulse sh_out swings ~10 mV above its baseline
+and takes microseconds to return (the preamplifier's reset is fast for large excursions), so at 2 us
+spacing later pulses ride on a baseline shifted away from the threshold; mismatch has been run only
+as the two samples per corner that signoff draws.
 
 ## Layout of the repository
 
