@@ -106,9 +106,9 @@ are not built yet stand in `signoff/pending` under keys with no colon; signoff d
 so a PASS or OPEN verdict says nothing about them.
 
 Times, measured on this machine (8 cores): the channel bench at tt, `make sim`, took 2 min 4 s
-(one ngspice run of 41.5 us of channel time, commit 93a05de); the whole `signoff run` took 408 s for its spec check
-with `-j 8`; CI's wall time is given in the closing lines of `.ci/run` (last measured: see the
-commit message of the commit that recorded it).
+(one ngspice run of 41.5 us of channel time, commit 93a05de); `.ci/run` from a clean clone with an
+empty HOME took 412 s of wall time (commit 38b204b), of which signoff's spec check took 402 s with
+`-j 8`. On 2 cores expect about four times as long.
 
 ## Open items
 

@@ -69,3 +69,10 @@ extremes. Narrowing the gain spread would widen that margin; it is the first thi
 | channel | 11.2 uA, 13.1 to 13.5 uW at tt (two mismatch samples) | every locked channel row met at every corner, two fixed-seed samples each |
 
 The runs behind these figures are named in the README's table of results.
+
+Known items of this cut, beside the open rows of the pending list:
+- csa holds a 0 V source (VLB) between `in` and the input gate: the loop bench's break point, since
+  Cf and the gate meet inside the cell. It is a wire to everything else; a drawn csa must keep it as
+  a wire (or a probe point) for LVS.
+- signoff notes that one of the thresh bench's operating points converged only through ngspice's
+  transient fallback (seen in the run of the README's table); its figures agree with the channel's.
