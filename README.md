@@ -108,7 +108,7 @@ so a PASS or OPEN verdict says nothing about them.
 Times, measured on this machine (8 cores): the channel bench at tt, `make sim`, took 2 min 4 s
 (one ngspice run of 41.5 us of channel time, commit 93a05de); `.ci/run` from a clean clone with an
 empty HOME took 412 s of wall time (commit 38b204b), of which signoff's spec check took 402 s with
-`-j 8`. On 2 cores expect about four times as long.
+`-j 8`. A machine with 2 cores has not been measured.
 
 ## Open items
 

@@ -39,7 +39,7 @@ corner; tap_hi = 16(a+1) units and tap_lo = 16 - b units above vss for cal = 16a
 Every bias current is a multiple of one mirror unit (1/8 um, ~50 nA), because mirrors of unequal
 widths copied 40 to 60 % short at these densities (Goatrim: design failures, "Bias"). The diodes
 carry a few units more than the outputs' sum would suggest, to make up for the outputs' larger
-drain voltage (8 % per 0.2 V measured at tt).
+drain voltage (8 % per 0.2 V, measured at tt by hand on the bias alone).
 
 ### Threshold and trim DACs and the disc load
 The threshold current enters the top of the disc's vref-side rhigh load (8 units) and the trim
@@ -61,7 +61,7 @@ extremes. Narrowing the gain spread would widen that margin; it is the first thi
 
 | block | supply current at tt | main figures (schematic, no mismatch unless said) |
 |---|---|---|
-| bias | 1.0 uA (PMOS diode branch, divider, sourced outputs) | vref = vdd/4; outputs within 3 % of their targets at tt |
+| bias | 1.0 uA (PMOS diode branch, divider, sourced outputs) | vref = vdd/4; outputs within 3 % of their targets at tt (an operating point of the bias alone into fixed pin voltages, run by hand; no committed bench) |
 | csa | 5.0 uA | input 16/0.5 um at 3.8 uA; Cf two cap units; pa_out 33.7 mV/ke-; loop phase margin 82.8 to 89.2 deg |
 | shaper | 1.5 uA | peaking 95.6 to 123.8 ns; gain at sh_out 24.9 to 43.8 mV/ke-; ENC 45.5 to 76.7 e- (ff_hot binds) |
 | disc + DACs | 3.5 uA (disc 2.4, over its 2.0 budget) | trim LSB ratio 1.04 to 1.07; tail headroom 207 mV at ss_cold; delay at 1/2 LSB over threshold 141 to 186 ns |
