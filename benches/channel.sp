@@ -9,9 +9,6 @@
 * the calibration code changes only while strobe is low.
 * The figures are computed by benches/channel_post.py from channel.dat, written below.
 
-* ---- the global threshold code: one value for every corner and sample ----
-.param thr_code=12
-
 * ---- calibration codes, set in the control section from the measured tap step ----
 .param c_cal=255 c_hi=255 c_lo=255
 
@@ -57,16 +54,8 @@ Vstb strobe 0 PWL(0 0
 + {t_s0+6*t_sp} 0 {t_s0+6*t_sp+1n} {vdd} {t_s0+6*t_sp+t_sh} {vdd} {t_s0+6*t_sp+t_sh+1n} 0
 + {t_s0+7*t_sp} 0 {t_s0+7*t_sp+1n} {vdd} {t_s0+7*t_sp+t_sh} {vdd} {t_s0+7*t_sp+t_sh+1n} 0)
 
-* ---- pins: the global threshold code (fixed) and the calibration code (c_cal, c_hi, then c_lo) ----
-.param b5t={floor(thr_code/32)-2*floor(thr_code/64)} b4t={floor(thr_code/16)-2*floor(thr_code/32)}
-.param b3t={floor(thr_code/8)-2*floor(thr_code/16)} b2t={floor(thr_code/4)-2*floor(thr_code/8)}
-.param b1t={floor(thr_code/2)-2*floor(thr_code/4)} b0t={thr_code-2*floor(thr_code/2)}
-Vthr5 thr5 0 {vdd*b5t}
-Vthr4 thr4 0 {vdd*b4t}
-Vthr3 thr3 0 {vdd*b3t}
-Vthr2 thr2 0 {vdd*b2t}
-Vthr1 thr1 0 {vdd*b1t}
-Vthr0 thr0 0 {vdd*b0t}
+* ---- pins: the global threshold code (benches/thr_code.inc) and the calibration code (c_cal, c_hi, then c_lo) ----
+.include $ROOT/benches/thr_code.inc
 * one calibration-code bit: bit k of code c1 until t1, of c2 until t2, then of c3; vh is the high level
 .subckt calbit out k=0 c1=0 c2=0 c3=0 t1=1 t2=2 vh=1.2
 .param a1={floor(c1/2**k)-2*floor(c1/2**(k+1))}

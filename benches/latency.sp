@@ -6,9 +6,8 @@
 * 1/2 trim LSB (the mean LSB of codes 16 to 31 and 0 to 16, whichever is smaller) above the trim-16
 * threshold, and a hole pulse of twice the threshold, which must not fire.
 * The charge here comes from the detector source, so the injector plate's own settling (a few ns,
-* inject bench) is not in the delay. The global threshold code is the channel bench's.
+* inject bench) is not in the delay. The global threshold code is benches/thr_code.inc.
 
-.param thr_code=12
 .param trim_code=16
 .param q=1000 pol=1
 * a 4 ns triangle carrying q electrons, starting at 200 ns; pol = 1 electrons, -1 holes
@@ -21,15 +20,7 @@ Cdet in 0 200f
 Ileak in 0 10p
 Idet in 0 PWL(0 0 200n 0 202n {ipk} 204n 0)
 
-.param b5t={floor(thr_code/32)-2*floor(thr_code/64)} b4t={floor(thr_code/16)-2*floor(thr_code/32)}
-.param b3t={floor(thr_code/8)-2*floor(thr_code/16)} b2t={floor(thr_code/4)-2*floor(thr_code/8)}
-.param b1t={floor(thr_code/2)-2*floor(thr_code/4)} b0t={thr_code-2*floor(thr_code/2)}
-Vthr5 thr5 0 {vdd*b5t}
-Vthr4 thr4 0 {vdd*b4t}
-Vthr3 thr3 0 {vdd*b3t}
-Vthr2 thr2 0 {vdd*b2t}
-Vthr1 thr1 0 {vdd*b1t}
-Vthr0 thr0 0 {vdd*b0t}
+.include $ROOT/benches/thr_code.inc
 .param m4={floor(trim_code/16)-2*floor(trim_code/32)} m3={floor(trim_code/8)-2*floor(trim_code/16)}
 .param m2={floor(trim_code/4)-2*floor(trim_code/8)} m1={floor(trim_code/2)-2*floor(trim_code/4)}
 .param m0={trim_code-2*floor(trim_code/2)}

@@ -1,13 +1,12 @@
 * Goatrim thresh bench: disc + thr_dac + trim_dac; trip of sh_out below vref against the trim code
 * vref is an ideal vdd/4. sh_out is swept in DC from the idle side (near vref) downwards, so each trip is the
 * firing point (the release is a separate rising sweep). Trip points are in mV below vref.
-* The global threshold code is the channel's (one value for every corner and sample, as in the channel bench).
+* The global threshold code is benches/thr_code.inc (one value for every corner and sample).
 * Prints: trip0_mv trip16_mv trip31_mv (half = 0), lsb_min_mv lsb_max_mv lsb_ratio lsb_avg_mv over trim 0..31,
 * up_mv = trip31 - trip16, down_mv = trip16 - trip0, hyst_mv (trip16 - release16), half_step_mv, idd_ua (all three
 * cells with their bias diodes, trim 16, idle), ith_na / itrim16_na (DAC output currents), and for CR-RC pulses of
 * 100 ns peaking whose peak is 1/2, 1 and 2 average trim LSB beyond trip16: delay_ns, delay_1lsb_ns, delay_2lsb_ns
 * (pulse start to disc rise; 1899.8 means no decision), release_2lsb_ns, and hole_fire (a +60 mV hole pulse: 0).
-.param thr_code=12
 .param tau=100n t0=1u
 vdd vdd 0 {vdd}
 vref vref 0 {vdd/4}
@@ -19,13 +18,8 @@ bsh sh_out 0 v = v(shd) - v(ampn)*(time > {t0} ? ((time-{t0})/{tau})*exp(1-(time
 ibd ib_disc 0 100n
 ibt ib_thr 0 50n
 ibm ib_trim 0 50n
-* global threshold code, bits from the parameter
-vthr5 thr5 0 {vdd*(floor(thr_code/32)-2*floor(thr_code/64))}
-vthr4 thr4 0 {vdd*(floor(thr_code/16)-2*floor(thr_code/32))}
-vthr3 thr3 0 {vdd*(floor(thr_code/8)-2*floor(thr_code/16))}
-vthr2 thr2 0 {vdd*(floor(thr_code/4)-2*floor(thr_code/8))}
-vthr1 thr1 0 {vdd*(floor(thr_code/2)-2*floor(thr_code/4))}
-vthr0 thr0 0 {vdd*(thr_code-2*floor(thr_code/2))}
+* the global threshold code on the thr pins
+.include $ROOT/benches/thr_code.inc
 * trim code and half, set in the control section
 vtr4 trim4 0 0
 vtr3 trim3 0 0
