@@ -73,7 +73,7 @@ The project's own rows, same run:
 
 ![The channel at tt](docs/channel_tt.png)
 
-The channel at tt (`make sim`, no mismatch, commit 93a05de; drawn by `scripts/plot_channel.py`,
+The channel at tt (`make sim`, no mismatch, the circuit and benches of commit 93a05de; drawn by `scripts/plot_channel.py`,
 which needs matplotlib): the search moves the trim code from 16 to 12 in five injections, then the
 strobes at 1055 e- hit and those at 950 e- don't, and the detector pulses of 1600 e- hit and those of
 500 e- don't. Each injection first gives a hole pulse (sh_out up), ignored.
@@ -106,7 +106,7 @@ are not built yet stand in `signoff/pending` under keys with no colon; signoff d
 so a PASS or OPEN verdict says nothing about them.
 
 Times, measured on this machine (8 cores): the channel bench at tt, `make sim`, took 2 min 4 s
-(one ngspice run of 41.5 us of channel time, commit 93a05de); `.ci/run` from a clean clone with an
+(one ngspice run of 41.5 us of channel time, the circuit and benches of commit 93a05de); `.ci/run` from a clean clone with an
 empty HOME took 412 s of wall time (commit 38b204b), of which signoff's spec check took 402 s with
 `-j 8`. A machine with 2 cores has not been measured.
 
@@ -115,9 +115,10 @@ empty HOME took 412 s of wall time (commit 38b204b), of which signoff's spec che
 `signoff/pending`, printed by `make test`: the layout of disc, trim_dac and inj_switch (and so the
 extracted-core runs), the offsets bench and histograms (thr_sigma rows), the Verilog-A model, the
 logic's flow, the datasheet. Known weaknesses of this cut: the front end's gain moves 1.76x over the
-corners, which leaves about 5 trim codes of margin at ss_cold and ff_hot; the disc draws 2.4 uA
-against its 2.0 uA budget; after each 1600 e- detector pulse sh_out swings ~10 mV above its baseline
-and takes microseconds to return (the preamplifier's reset is fast for large excursions), so at 2 us
+corners, which leaves about 5 trim codes of margin at ss_cold and ff_hot (trim codes of the run in
+the table above); the disc draws 2.6 uA against its 2.0 uA budget (a hand operating point, see
+Goatrim: design notes); after each 1600 e- detector pulse sh_out swings ~10 mV above its baseline
+and takes microseconds to return (the plot above; its cause is not analysed yet), so at 2 us
 spacing later pulses ride on a baseline shifted away from the threshold; mismatch has been run only
 as the two samples per corner that signoff draws.
 
@@ -128,7 +129,8 @@ as the two samples per corner that signoff draws.
 | cells/ | leaf schematics (xschem), each size with its reason beside the device |
 | spice/ | goatrim_afe, the level above the leaves |
 | rtl/ | start-up logic and its d_cosim wrapper |
-| benches/ | ngspice decks: channel, noise, loop, thresh, latency, inject; channel_post.py counts the channel's edges |
+| benches/ | ngspice decks: channel, noise, loop, thresh, latency, inject; thr_code.inc, the global threshold code; channel_post.py counts the channel's edges |
+| scripts/ | plot_channel.py, which draws docs/channel_tt.png |
 | tests/rtl/ | the rtl bench (Verilator) |
 | signoff/ | the configuration, the locked limits file, the pending list |
 | docs/ | design notes, design failures, review table |

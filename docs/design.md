@@ -33,7 +33,8 @@ a PMOS input pair for the same reason. The divider ratio does not move with the 
 ### Calibration ladder unit
 I_lad = 100 nA; 256 equal rhigh units of 8 kOhm from vss upward, so one code is 0.8 mV at the typical
 corner; tap_hi = 16(a+1) units and tap_lo = 16 - b units above vss for cal = 16a + b. With C_inj =
-2.13 fF one code is 10.6 e-; 1000 e- is code 94 at tt.
+2.13 fF one code is 10.6 e-; 1000 e- is code 94 at tt with an ideal 100 nA (inject bench, tt); in the
+channel, fed from the bias block, the deck picked code 96 (no mismatch) and 92 or 93 (the two samples).
 
 ### Bias currents are set by unit counts
 Every bias current is a multiple of one mirror unit (1/8 um, ~50 nA), because mirrors of unequal
@@ -45,34 +46,42 @@ drain voltage (8 % per 0.2 V, measured at tt by hand on the bias alone).
 The threshold current enters the top of the disc's vref-side rhigh load (8 units) and the trim
 current enters 7 units above vss, so one trim unit (12.5 nA) weighs 7/8 of its current: a subcircuit
 can't give two port names to one node. thr_dac: unit 10 nA, 6 bits; trim_dac: unit 12.5 nA, 5 bits and
-a half unit for `half`. The trim LSB came out ~40 e- at tt (28 at ss_cold, 61 at ff_hot), not the
-plan's 34, because the front end's gain at sh_out (34.5 mV/ke- at tt) is below the plan's 40.
+a half unit for `half`. The trim LSB came out ~40 e- at tt (28 at ss_cold, 61 at ff_hot; latency
+bench), not the plan's 34; the front end's gain at sh_out is 34.5 mV/ke- at tt (noise bench), below
+the plan's 40.
 
 ### The global threshold code is 12
 With code 12 the untrimmed threshold at trim 16 is 1130 e- at tt, 778 at ss_cold, 1363 at ss_hot
 and 1659 at ff_hot (latency bench, schematic, no mismatch). The spread comes mostly from the front
-end's gain, 24.9 mV/ke- at ff_hot to 43.8 at ss_cold (noise bench): C1 is driven by the
-preamplifier's output, so the differentiator follows the preamplifier's gm while the integrator
-follows rhigh x cmim. Code 12 puts the calibrated trim codes of the fixed-seed samples at 24 to 26
+end's gain, 24.9 mV/ke- at ff_hot to 43.8 at ss_cold (noise bench), while the disc's trip at trim 16 moves
+-13 to +8 % from tt's 38.1 mV (thresh bench). The front end's designer traces the gain spread to C1 being driven by
+the preamplifier's output, so the differentiator follows the preamplifier's gm while the integrator
+follows rhigh x cmim; no run has isolated that cause yet. Code 12 puts the calibrated trim codes of the fixed-seed samples at 24 to 26
 at ss_cold and 4 to 5 at ff_hot: about 5 codes (~150 e-) from either end of the range at the two
 extremes. Narrowing the gain spread would widen that margin; it is the first thing to improve.
 
 ## The channel as built (first cut)
 
-| block | supply current at tt | main figures (schematic, no mismatch unless said) |
+| block | supply current in the channel at tt | main figures (schematic, no mismatch unless said) |
 |---|---|---|
 | bias | 1.0 uA (PMOS diode branch, divider, sourced outputs) | vref = vdd/4; outputs within 3 % of their targets at tt (an operating point of the bias alone into fixed pin voltages, run by hand; no committed bench) |
-| csa | 5.0 uA | input 16/0.5 um at 3.8 uA; Cf two cap units; pa_out 33.7 mV/ke-; loop phase margin 82.8 to 89.2 deg |
-| shaper | 1.5 uA | peaking 95.6 to 123.8 ns; gain at sh_out 24.9 to 43.8 mV/ke-; ENC 45.5 to 76.7 e- (ff_hot binds) |
-| disc + DACs | 3.5 uA (disc 2.4, over its 2.0 budget) | trim LSB ratio 1.04 to 1.07; tail headroom 207 mV at ss_cold; delay at 1/2 LSB over threshold 141 to 186 ns |
+| csa | 4.8 uA | Cf two cap units; pa_out 33.7 mV/ke-; loop phase margin 82.8 to 89.2 deg |
+| shaper | 1.6 uA | peaking 95.6 to 123.8 ns; gain at sh_out 24.9 to 43.8 mV/ke-; ENC 45.5 to 76.7 e- (ff_hot binds) |
+| disc | 2.6 uA, over its 2.0 uA budget | tail headroom 207 mV at ss_cold; delay at 1/2 LSB over threshold 141 to 186 ns |
+| thr_dac + trim_dac | 0.7 + 0.5 uA | trim LSB ratio 1.04 to 1.07 |
 | cal_ladder + inj_switch | 0.1 uA (I_lad) | 0.80 mV a code at tt; plate settles in 8 to 12 ns after inj falls |
-| channel | 11.2 uA, 13.1 to 13.5 uW at tt (two mismatch samples) | every locked channel row met at every corner, two fixed-seed samples each |
+| channel | 11.3 uA; 13.1 to 13.5 uW at tt (two mismatch samples) | every locked channel row met at every corner, two fixed-seed samples each |
 
-The runs behind these figures are named in the README's table of results.
+The supply currents come from one operating point of goatrim_afe at tt with a 0 V source in each
+block's vdd (thr code 12, trim 16, no mismatch), run by hand at commit 21cb10e; there is no committed
+bench for them. The other figures come from the run named in the README's table of results.
 
 Known items of this cut, beside the open rows of the pending list:
 - csa holds a 0 V source (VLB) between `in` and the input gate: the loop bench's break point, since
   Cf and the gate meet inside the cell. It is a wire to everything else; a drawn csa must keep it as
   a wire (or a probe point) for LVS.
 - signoff notes that one of the thresh bench's operating points converged only through ngspice's
-  transient fallback (seen in the run of the README's table); its figures agree with the channel's.
+  transient fallback (seen in the run of the README's table). Which one, and whether it moves a
+  figure, has not been looked at.
+- The bias block's mirror outputs are single instances with m units, so each output gets one
+  mismatch draw, not one per unit: its mismatch is not modelled unit by unit.

@@ -8,8 +8,8 @@ still open). Grouped by block; figures are from the runs named beside them.
 **Mirror outputs of unequal widths copied 40 to 60 % short.** What failed: the first bias block set
 each output's current by its width against a 20/8 um diode (2/8 for 100 nA); at the typical corner a 2/8
 output gave 38 nA and a 0.8/8 one 14 nA, so the preamplifier got half its current and the whole
-channel drew 5.3 uA. Cause: at ~50 nA per um these long devices are in weak to moderate inversion,
-where the narrow-width shift of the threshold acts exponentially. Fix: every mirror device is one
+channel drew 5.3 uA. Cause, as far as checked: at ~50 nA per um these long devices are in weak to moderate inversion,
+where a width-dependent threshold shift acts exponentially on the current. Fix: every mirror device is one
 unit (1/8 um) taken m times. **The units then copied 17 to 25 % high**: a unit gains ~8 % per 0.2 V of
 Vds (measured at tt) and the outputs sit 0.4 to 0.7 V above the diodes. Fix: the NMOS diode has 23
 units for 1 uA and the PMOS diode 9 units for 400 nA, so an output unit carries 50 nA within 3 % at tt.
@@ -18,8 +18,28 @@ units for 1 uA and the PMOS diode 9 units for 400 nA, so an output unit carries 
 
 **Numbers lost between analyses.** The code choice (from operating points) came out empty: each
 analysis makes a new plot, and vectors made with `let` live in the plot of their analysis. Fix: the
-numbers are carried in shell variables (`set`). **A lone operating point can land off on the ladder**
-(found in the inject bench, below): each point is reached by a DC sweep of iref from 0 to 1 uA.
+numbers are carried in shell variables (`set`).
+
+**The code steps' operating points failed at ss_cold.** A lone operating point on the ladder can
+land up to 0.2 mV off (found in the inject bench, below); a DC sweep of iref from 0 to 1 uA, tried in
+its place, stopped at ss_cold with "Transient op failed, timestep too small", which voids the run.
+Cause: with zero bias the high-impedance nodes (the ladder on its current source, the reset PMOS at
+10 pA) leave Newton without a hold at -30 C. Fix: each code's step is read at the end of a 400 ns
+transient with the code on the pins, which settles from the fallback operating point (2.6 s a code
+at ss_cold, by hand).
+
+**The actual injected charge read 7 % low.** Integrating the current through C_inj's series resistor
+over the first calibration injection gave 924 e- at tt against 1002 e- from C_inj,nom x dV, with no
+mismatch. Cause not pinned down; the integral of sampled output points across a 2 ns edge is the
+suspect. Fix: C_inj is read from a 1 MHz small-signal analysis (the current through its 55 mOhm
+resistor against the voltage across it) and multiplied by the measured step: 2.1318 fF at tt, equal
+to the nominal value, and 2.326 fF at ss_cold, as the inject bench found.
+
+**The first channel run never calibrated.** With the global threshold code 28, picked before the
+DACs were final, the search ended at trim 0 (no calibration pulse fired) and hits_1060 was 0. Cause:
+a threshold of ~1740 e- at trim 16 (latency bench, tt). Fix: the code was set from the latency
+bench's thresholds at all four corners, and then balanced between the trim codes left at ss_cold and
+ff_hot: 12 (Goatrim: design notes, "The global threshold code is 12").
 
 ## Preamplifier and shaper
 
