@@ -107,8 +107,8 @@ so a PASS or OPEN verdict says nothing about them.
 
 Times, measured on this machine (8 cores): the channel bench at tt, `make sim`, took 2 min 4 s
 (one ngspice run of 41.5 us of channel time, the circuit and benches of commit 93a05de); `.ci/run` from a clean clone with an
-empty HOME took 412 s of wall time (commit 38b204b), of which signoff's spec check took 402 s with
-`-j 8`. A machine with 2 cores has not been measured.
+empty HOME and a copy of the shared folder beside it took 410 s of wall time (commit eb9d5fc,
+SIGNOFF PASS, lock check passed), of which signoff's spec check took 401 s with `-j 8`. A machine with 2 cores has not been measured.
 
 ## Open items
 
