@@ -4,21 +4,54 @@ A hit is one rising edge of the hit output. Each injection or detector pulse has
 electron edge (strobe's fall, or the detector pulse) to just before the next pulse; hits_N is the
 number of rising edges inside the four windows of that charge, so one edge for each of four pulses
 reads 4, a miss reads less and a double edge more. Edges after cal_done outside every window are
-stray_hits. The invariants count from cal_done + 50 ns. The times repeat the deck's parameters.
+stray_hits. The invariants count from cal_done + 50 ns. The times are the deck's own .param lines.
 """
 import os
+import re
 import sys
 
 import numpy as np
 
-# Times of benches/channel.sp (its .param lines), in seconds.
-T_REL = 0.5e-6
-T_S0, T_SP, T_SH = 11.8e-6, 1.8e-6, 1.0e-6
-T_D0, T_D1, T_DP = 26.2e-6, 34.2e-6, 2e-6
 STROBE_WINDOW = 0.78e-6    # from the strobe's fall to just before the next strobe rises
 DETECTOR_WINDOW = 1.5e-6
+SETTLE_BAND = 1e-3         # sh_out settled: within 1 mV (about 25 e-) of its value just before release
 NAMES = ["hit", "cal_done", "gclk", "inj", "strobe", "half",
-         "trim4", "trim3", "trim2", "trim1", "trim0", "idd", "sh_out", "vref"]
+         "trim4", "trim3", "trim2", "trim1", "trim0", "idd", "sh_out", "vref", "vdd"]
+TIMES = ["t_ramp", "t_rel", "t_s0", "t_sp", "t_sh", "t_d0", "t_d1", "t_dp"]
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+class PostError(Exception):
+    pass
+
+
+def deck_times(text):
+    """The bench's times (seconds) from its `.param name=NUMBER[unit]` lines."""
+    found = {}
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, number, unit in re.findall(r"(\w+)=([0-9.]+(?:e-?\d+)?)([munp]?)(?=\s|$)", line):
+            found[name] = float(number) * SCALE[unit]
+    missing = [name for name in TIMES if name not in found]
+    if missing:
+        raise PostError(f"the deck has no plain .param for {', '.join(missing)}")
+    return {name: found[name] for name in TIMES}
+
+
+def load(path):
+    """The waveforms of channel.dat as a dict of arrays, with the time under 't'."""
+    if not os.path.exists(path):
+        raise PostError(f"{path} is missing")
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PostError(f"{path} can't be read: {error}") from None
+    if raw.shape[1] != 2 * len(NAMES) or raw.shape[0] < 10:
+        raise PostError(f"{path} has shape {raw.shape}, expected {2 * len(NAMES)} columns")
+    waves = {name: raw[:, 2 * i + 1] for i, name in enumerate(NAMES)}
+    waves["t"] = raw[:, 0]
+    return waves
 
 
 def rising(t, v, level):
@@ -34,55 +67,73 @@ def any_edges(t, v, level):
     return t[idx + 1]
 
 
-def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(run, "channel.dat")
-    if not os.path.exists(path):
-        print(f"channel_post: {path} is missing", file=sys.stderr)
-        return 1
-    raw = np.loadtxt(path)
-    if raw.ndim != 2 or raw.shape[1] != 2 * len(NAMES):
-        print(f"channel_post: {path} has {raw.shape} columns, expected {2 * len(NAMES)}", file=sys.stderr)
-        return 1
-    t = raw[:, 0]
-    w = {name: raw[:, 2 * i + 1] for i, name in enumerate(NAMES)}
-    vdd = max(np.max(w["cal_done"]), np.max(w["gclk"]))
-    half_level = vdd / 2
+def settle_time(t, v, t_from, t_to, band):
+    """Last time in [t_from, t_to) at which v is outside +-band of its mean over the last 0.3 us."""
+    ref_win = (t >= t_to - 0.3e-6) & (t < t_to)
+    if not np.any(ref_win):
+        raise PostError("no samples before reset release")
+    ref = np.mean(v[ref_win])
+    win = (t >= t_from) & (t < t_to)
+    outside = win & (np.abs(v - ref) > band)
+    if not np.any(outside):
+        return t_from
+    return float(np.max(t[outside]))
 
+
+def figures(w, times):
+    """The bench's figures, as (name, value) pairs."""
+    t = w["t"]
+    vdd = float(np.max(w["vdd"]))
+    half_level = vdd / 2
     done = rising(t, w["cal_done"], half_level)
     if len(done) != 1:
-        print(f"channel_post: cal_done rose {len(done)} times", file=sys.stderr)
-        print("cal_time_us = 1000")
-        return 1
-    t_done = done[0]
+        raise PostError(f"cal_done rose {len(done)} times")
+    t_done = float(done[0])
     hits = rising(t, w["hit"], half_level)
 
     def count(starts, width):
         return int(sum(np.count_nonzero((hits >= s) & (hits < s + width)) for s in starts))
 
-    falls = [T_S0 + k * T_SP + T_SH for k in range(8)]
-    det_big = [T_D0 + k * T_DP for k in range(4)]
-    det_small = [T_D1 + k * T_DP for k in range(4)]
-    windows = ([(s, STROBE_WINDOW) for s in falls] + [(s, DETECTOR_WINDOW) for s in det_big + det_small])
+    falls = [times["t_s0"] + k * times["t_sp"] + times["t_sh"] for k in range(8)]
+    det_big = [times["t_d0"] + k * times["t_dp"] for k in range(4)]
+    det_small = [times["t_d1"] + k * times["t_dp"] for k in range(4)]
+    windows = [(s, STROBE_WINDOW) for s in falls] + [(s, DETECTOR_WINDOW) for s in det_big + det_small]
     in_window = np.zeros(len(hits), dtype=bool)
     for s, width in windows:
         in_window |= (hits >= s) & (hits < s + width)
 
     watch = t_done + 50e-9
-    trim_moves = sum(np.count_nonzero(any_edges(t, w[b], half_level) > watch)
-                     for b in ["trim4", "trim3", "trim2", "trim1", "trim0"])
+    bits = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+    trim_moves = sum(np.count_nonzero(any_edges(t, w[b], half_level) > watch) for b in bits)
     trim_code = sum(int(w[f"trim{k}"][-1] > half_level) << k for k in range(5))
+    settle = settle_time(t, w["sh_out"], times["t_ramp"], times["t_rel"], SETTLE_BAND)
+    return [
+        ("cal_time_us", (t_done - times["t_rel"]) * 1e6),
+        ("early_hits", int(np.count_nonzero(hits < t_done))),
+        ("trim_moves", int(trim_moves)),
+        ("clock_edges", int(np.count_nonzero(rising(t, w["gclk"], half_level) > watch))),
+        ("hits_1060", count(falls[:4], STROBE_WINDOW)),
+        ("hits_940", count(falls[4:], STROBE_WINDOW)),
+        ("hits_1600", count(det_big, DETECTOR_WINDOW)),
+        ("hits_500", count(det_small, DETECTOR_WINDOW)),
+        ("stray_hits", int(np.count_nonzero(~in_window & (hits > t_done)))),
+        ("trim_code", trim_code),
+        ("trim_margin", min(trim_code, 31 - trim_code)),
+        ("sh_settle_us", settle * 1e6),
+    ]
 
-    print(f"cal_time_us = {(t_done - T_REL) * 1e6:.4f}")
-    print(f"early_hits = {int(np.count_nonzero(hits < t_done))}")
-    print(f"trim_moves = {int(trim_moves)}")
-    print(f"clock_edges = {int(np.count_nonzero(rising(t, w['gclk'], half_level) > watch))}")
-    print(f"hits_1060 = {count(falls[:4], STROBE_WINDOW)}")
-    print(f"hits_940 = {count(falls[4:], STROBE_WINDOW)}")
-    print(f"hits_1600 = {count(det_big, DETECTOR_WINDOW)}")
-    print(f"hits_500 = {count(det_small, DETECTOR_WINDOW)}")
-    print(f"stray_hits = {int(np.count_nonzero(~in_window & (hits > t_done)))}")
-    print(f"trim_code = {trim_code}")
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        with open(os.path.join(run, "run.sp")) as deck:
+            times = deck_times(deck.read())
+        result = figures(load(os.path.join(run, "channel.dat")), times)
+    except (PostError, OSError) as error:
+        print(f"channel_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result:
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Draws the channel bench's run as docs/channel_tt.png (committed; made by this script).
+"""Draws the channel bench's run as doc/channel_tt.png (committed; made by this script).
 
 Usage: python3 scripts/plot_channel.py RUN_FOLDER [OUT.png]
 RUN_FOLDER holds channel.dat, written by benches/channel.sp (for `make sim`:
@@ -9,21 +9,19 @@ import os
 import sys
 
 import matplotlib
-import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-NAMES = ["hit", "cal_done", "gclk", "inj", "strobe", "half",
-         "trim4", "trim3", "trim2", "trim1", "trim0", "idd", "sh_out", "vref"]
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+from channel_post import load  # noqa: E402
 
 
 def main():
     run = sys.argv[1]
-    out = sys.argv[2] if len(sys.argv) > 2 else "docs/channel_tt.png"
-    raw = np.loadtxt(os.path.join(run, "channel.dat"))
-    t = raw[:, 0] * 1e6
-    w = {name: raw[:, 2 * i + 1] for i, name in enumerate(NAMES)}
+    out = sys.argv[2] if len(sys.argv) > 2 else "doc/channel_tt.png"
+    w = load(os.path.join(run, "channel.dat"))
+    t = w["t"] * 1e6
     level = np.max(w["cal_done"]) / 2
     code = sum((w[f"trim{k}"] > level).astype(int) << k for k in range(5))
 

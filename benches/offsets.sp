@@ -1,0 +1,155 @@
+* Goatrim offsets bench: one mismatch sample's threshold before and after trim, DC and small-signal
+*
+* goatrim_afe is instantiated exactly as in the channel deck, with no other kit device, so that a seed
+* is the same chip in both. Everything is read at V1, the discriminator's first-stage differential
+* output (sh_out side minus vref side), which rises as sh_out falls and fires the disc at V1*:
+*  - the calibration code: nearest 1000 e- by this sample's own tap steps, picked as the channel does
+*    (a staircase through both nibbles, one reading of tap_hi and tap_lo each step);
+*  - A: the rise of V1 for that calibration charge, injected as the logic does (plate up for 1 us, a
+*    hole pulse, then down), over its DC rest, within the 800 ns that the logic waits; it holds the
+*    gain, the pulse response of the band-limited first stage and the hole pulse's tail;
+*  - V1 at rest for trim code 0, each trim bit alone and half alone (DAC currents add into the loads);
+*  - V1*: V1 where the disc fires as a DC current drawn out of `in` pulls sh_out down;
+*  - the decision noise: .noise at V1.
+* A trim code's threshold, in injector-nominal electrons, is Q_cal x (V1* - V1_rest(code)) / A.
+* benches/offsets_post.py runs the search as goatrim_ctrl does, each decision with a Gaussian error of
+* this sample's decision noise, seeded from the sample, and prints the figures.
+
+.param trim_code=16 half_on=0 c_cal=0 msel=0 inj_on=0 idc=0
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref 0 iref 1u
+* the detector as in the channel; Idc is the DC knob that moves sh_out toward the threshold
+Cdet in 0 200f
+Ileak in 0 DC 10p AC 1
+Idc in 0 {idc}
+
+.include $ROOT/benches/thr_code.inc
+.func bitof(c, j) {floor(c/2**j) - 2*floor(c/2**(j+1))}
+* Pins from one swept selector vsel, so that a set of codes is one DC sweep:
+*  msel = 0: trim_code, half_on and c_cal as set;
+*  msel = 1: vsel 0 is trim 0, vsel 1..5 trim bit vsel-1 alone, vsel 6 half alone (calibration code c_cal);
+*  msel = 2: both nibbles of the calibration code equal vsel (code 17 vsel), trim 16.
+Vsel vsel 0 0
+.subckt trimbit out vsel k=0 code=16 msel=0 vh=1.2
+B1 out 0 v = {vh} * ({msel} == 1 ? (abs(v(vsel) - {k+1}) < 0.5 ? 1 : 0) : {bitof(code, k)})
+.ends
+Xtrim4 trim4 vsel trimbit k=4 code={trim_code} msel={msel} vh={vdd}
+Xtrim3 trim3 vsel trimbit k=3 code={trim_code} msel={msel} vh={vdd}
+Xtrim2 trim2 vsel trimbit k=2 code={trim_code} msel={msel} vh={vdd}
+Xtrim1 trim1 vsel trimbit k=1 code={trim_code} msel={msel} vh={vdd}
+Xtrim0 trim0 vsel trimbit k=0 code={trim_code} msel={msel} vh={vdd}
+Bhalf half 0 v = {vdd} * ({msel} == 1 ? (abs(v(vsel) - 6) < 0.5 ? 1 : 0) : {half_on})
+.subckt calbit out vsel k=0 c=0 msel=0 vh=1.2
+.param j={k - 4*floor(k/4)}
+B1 out 0 v = {vh} * ({msel} == 2 ? (floor(v(vsel) / {2**j} + 0.01) - 2 * floor(v(vsel) / {2**(j+1)} + 0.01)) : {bitof(c, k)})
+.ends
+Xcal7 cal7 vsel calbit k=7 c={c_cal} msel={msel} vh={vdd}
+Xcal6 cal6 vsel calbit k=6 c={c_cal} msel={msel} vh={vdd}
+Xcal5 cal5 vsel calbit k=5 c={c_cal} msel={msel} vh={vdd}
+Xcal4 cal4 vsel calbit k=4 c={c_cal} msel={msel} vh={vdd}
+Xcal3 cal3 vsel calbit k=3 c={c_cal} msel={msel} vh={vdd}
+Xcal2 cal2 vsel calbit k=2 c={c_cal} msel={msel} vh={vdd}
+Xcal1 cal1 vsel calbit k=1 c={c_cal} msel={msel} vh={vdd}
+Xcal0 cal0 vsel calbit k=0 c={c_cal} msel={msel} vh={vdd}
+* inj: up at 0.3 us, down at 1.3 us (the logic's 10 cycles), when inj_on = 1
+Vinj inj 0 PWL(0 0 0.3u 0 0.301u {vdd*inj_on} 1.3u {vdd*inj_on} 1.301u 0)
+
+.include $ROOT/spice/goatrim_afe.spice
+Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
++ trim4 trim3 trim2 trim1 trim0 half inj disc goatrim_afe
+
+.control
+* V1 and its two nodes
+set v1p = xafe.xdisc.a
+set v1n = xafe.ith
+setplot const
+let vhi = vector(16)
+let vlo = vector(16)
+let v1r = vector(7)
+* ---- calibration code: both nibbles through 0..15 in one DC sweep ----
+alterparam msel = 2
+reset
+save v(xafe.tap_hi) v(xafe.tap_lo)
+dc vsel 0 15 1
+let const.vhi = v(xafe.tap_hi)
+let const.vlo = v(xafe.tap_lo)
+setplot const
+let qn = 2.1318e-15 / 1.602177e-19
+let best = 1e9
+let ccal = 0
+let c = 0
+while c < 256
+  let a = floor(c / 16)
+  let b = c - 16 * a
+  let q = qn * (vhi[a] - vlo[b])
+  if abs(q - 1000) < best
+    let best = abs(q - 1000)
+    let ccal = c
+  end
+  let c = c + 1
+end
+let q_cal_e = qn * (vhi[floor(ccal/16)] - vlo[ccal - 16*floor(ccal/16)])
+echo "code_cal = $&ccal"
+echo "q_cal_e = $&q_cal_e"
+set ccal_s = "$&ccal"
+
+* ---- V1 at rest: trim 0, each trim bit alone, half alone, in one DC sweep ----
+alterparam c_cal = $ccal_s
+alterparam msel = 1
+reset
+save v($v1p) v($v1n) v(xafe.sh_out)
+dc vsel 0 6 1
+let v1s = v($v1p) - v($v1n)
+let const.v1r = v1s
+setplot const
+let r0 = v1r[0] * 1000
+let s0 = (v1r[1] - v1r[0]) * 1000
+let s1 = (v1r[2] - v1r[0]) * 1000
+let s2 = (v1r[3] - v1r[0]) * 1000
+let s3 = (v1r[4] - v1r[0]) * 1000
+let s4 = (v1r[5] - v1r[0]) * 1000
+let sh = (v1r[6] - v1r[0]) * 1000
+echo "v1_rest0_mv = $&r0"
+echo "v1_step0_mv = $&s0"
+echo "v1_step1_mv = $&s1"
+echo "v1_step2_mv = $&s2"
+echo "v1_step3_mv = $&s3"
+echo "v1_step4_mv = $&s4"
+echo "v1_stephalf_mv = $&sh"
+
+* ---- decision noise at V1, trim 16, at rest ----
+alterparam msel = 0
+alterparam trim_code = 16
+reset
+noise v($v1p, $v1n) Ileak dec 10 1k 1g
+let v1_noise_mv = onoise_total * 1000
+echo "v1_noise_mv = $&v1_noise_mv"
+
+* ---- A: V1's rise for the calibration charge over its rest, at trim 31 so that the disc does not
+* switch (the trim current enters the loads only, so A does not depend on the code) ----
+alterparam trim_code = 31
+alterparam inj_on = 1
+reset
+save v($v1p) v($v1n)
+tran 2n 2.1u
+let v1t = v($v1p) - v($v1n)
+meas tran v1_rest31 find v1t at=0.29u
+meas tran v1_peak max v1t from=1.3u to=2.1u
+let a_v1_mv = (v1_peak - v1_rest31) * 1000
+echo "a_v1_mv = $&a_v1_mv"
+alterparam inj_on = 0
+
+* ---- V1*: a DC current drawn out of `in` moves sh_out down until the disc fires (trim 16) ----
+alterparam trim_code = 16
+reset
+save v($v1p) v($v1n) v(disc) v(xafe.sh_out)
+dc idc 0 20n 0.2n
+let v1d = v($v1p) - v($v1n)
+meas dc i_fire when v(disc)=0.6 rise=1
+meas dc v1_star find v1d at=i_fire
+let v1_star_mv = v1_star * 1000
+echo "v1_star_mv = $&v1_star_mv"
+.endc
+.end

@@ -71,7 +71,7 @@ The project's own rows, same run:
 | disc_tail_headroom | at least 100 mV | 207 mV | ss_cold |
 | inject_settle (plate after inj falls) | at most 50 ns | 11.5 ns | ff_hot |
 
-![The channel at tt](docs/channel_tt.png)
+![The channel at tt](doc/channel_tt.png)
 
 The channel at tt (`make sim`, no mismatch, the circuit and benches of commit 93a05de; drawn by `scripts/plot_channel.py`,
 which needs matplotlib): the search moves the trim code from 16 to 12 in five injections, then the
@@ -130,7 +130,7 @@ as the two samples per corner that signoff draws.
 | spice/ | goatrim_afe, the level above the leaves |
 | rtl/ | start-up logic and its d_cosim wrapper |
 | benches/ | ngspice decks: channel, noise, loop, thresh, latency, inject; thr_code.inc, the global threshold code; channel_post.py counts the channel's edges |
-| scripts/ | plot_channel.py, which draws docs/channel_tt.png |
+| scripts/ | plot_channel.py, which draws doc/channel_tt.png |
 | tests/rtl/ | the rtl bench (Verilator) |
 | signoff/ | the configuration, the locked limits file, the pending list |
-| docs/ | design notes, design failures, review table |
+| doc/ | design notes, design failures, review table |
