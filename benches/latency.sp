@@ -1,8 +1,10 @@
 * Goatrim latency and threshold bench: the whole analog channel, trim set from the pins
 *
-* The threshold in electrons at trim 0, 16 and 31 (half = 0), found by bisection on the charge of a
-* detector pulse (a 4 ns triangle drawn out of `in`, electrons) to within 1 e-; from them the trim
-* range from code 16 up and down. Then the delay from the charge to disc's rising edge for a pulse
+* The threshold at trim 0, 16 and 31 (half = 0), found by bisection on the charge of a detector
+* pulse (a 4 ns triangle drawn out of `in`, electrons) to within 1 e-, then given in injector-nominal
+* electrons, the unit of calibration and of the hit rows: a detector charge Q is Q x C_nom / C_inj
+* injector-nominal electrons, with C_inj measured at the corner (below) and C_nom = 2.1318 fF; from
+* them the trim range from code 16 up and down. Then the delay from the charge to disc's rising edge for a pulse
 * 1/2 trim LSB (the mean LSB of codes 16 to 31 and 0 to 16, whichever is smaller) above the trim-16
 * threshold, and a hole pulse of twice the threshold, which must not fire.
 * The charge here comes from the detector source, so the injector plate's own settling (a few ns,
@@ -18,7 +20,7 @@ Vss vss 0 0
 Iref 0 iref 1u
 Cdet in 0 200f
 Ileak in 0 10p
-Idet in 0 PWL(0 0 200n 0 202n {ipk} 204n 0)
+Idet in 0 DC 0 AC 1 PWL(0 0 200n 0 202n {ipk} 204n 0)
 
 .include $ROOT/benches/thr_code.inc
 .param m4={floor(trim_code/16)-2*floor(trim_code/32)} m3={floor(trim_code/8)-2*floor(trim_code/16)}
@@ -45,6 +47,17 @@ Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2
 + trim4 trim3 trim2 trim1 trim0 half inj disc goatrim_afe
 
 .control
+* C_inj as built at this corner, from a small-signal analysis at 1 MHz (as in the channel bench): an
+* AC current into `in` and the current through C_inj's 55 mOhm series resistor against the voltage
+* across its capacitor
+save v(in) v(xafe.xinj.plate) v(xafe.xinj.xcinj.1)
+ac lin 1 1meg 1meg
+let yc = (v(in) - v(xafe.xinj.xcinj.1)) / 0.055 / (v(xafe.xinj.xcinj.1) - v(xafe.xinj.plate))
+let cact = abs(imag(yc)) / (2 * pi * 1e6)
+let cscale = 2.1318e-15 / cact
+let cact_ff = cact * 1e15
+echo "cinj_actual_ff = $&cact_ff"
+set cscale_s = "$&cscale"
 save v(disc) v(xafe.sh_out) v(xafe.vref)
 * threshold at three trim codes by bisection on q: fired = disc above vdd/2 within 1.2 us of the pulse
 foreach code 16 0 31
@@ -69,7 +82,7 @@ foreach code 16 0 31
     let k = $n + 1
     set n = "$&k"
   end
-  let th = ($lo + $hi) / 2
+  let th = ($lo + $hi) / 2 * $cscale_s
   set thr_$code = "$&th"
 end
 echo "thr16_e = $thr_16"
@@ -90,7 +103,7 @@ echo "lsb_down_e = $&lsbd"
 set lsb_s = "$&lsb"
 * the delay at 1/2 LSB over the trim-16 threshold
 alterparam trim_code = 16
-let qd = $thr_16 + $lsb_s / 2
+let qd = ($thr_16 + $lsb_s / 2) / $cscale_s
 set qd_s = "$&qd"
 alterparam q = $qd_s
 alterparam pol = 1
@@ -100,7 +113,7 @@ meas tran t_fire when v(disc)=0.5*v(vdd)[0] rise=1
 let lat = (t_fire - 200n) * 1e9
 echo "latency_ns = $&lat"
 * a hole pulse of twice the threshold must not fire
-let qh = 2 * $thr_16
+let qh = 2 * $thr_16 / $cscale_s
 set qh_s = "$&qh"
 alterparam q = $qh_s
 alterparam pol = -1

@@ -1,17 +1,7 @@
-// Goatrim start-up logic: threshold self-calibration by successive approximation on the trim code.
-//
-// Sequence after the first clock with rst_n and en both high (Goatrim: architecture and budgets,
-// section "Start-up logic"), in cycles of the gated clock:
-//   settle   8 cycles, trim = 16, half = 0
-//   bit 4..0 18 cycles each: set the bit and clear the hit capture; inj = 1 for 10 cycles (the plate
-//            rises: a hole pulse, ignored); inj = 0 injects the test charge and arms the capture;
-//            on the 8th edge after inj fell keep the bit if the capture saw a hit, else clear it
-//   done     bit 0 is decided one cycle before: then half = 1 and cal_done = 1, and the gate closes
-// cal_done therefore comes 100 cycles after the start (10.0 us at 10 MHz).
-//
-// After cal_done: hit = disc & cal_done & en (no clock), inj = strobe, and trim and half are held by
-// registers whose clock has stopped. Reset asserts asynchronously and is released through a
-// synchroniser on the free-running clock (the gated clock may be stopped when reset comes).
+// Goatrim start-up logic: calibrates the discriminator's threshold by successive approximation on
+// the 5-bit trim code, one injection per bit, then sets half, raises cal_done and stops its own clock.
+// Each bit sets its trim bit, fires a hole then an electron test charge, and keeps the bit if the disc
+// fired; cal_done comes 100 cycles after reset release with en high. After it, hit = disc & en.
 module goatrim_ctrl (
     input  logic       clk,       // 10 MHz from the bench, free-running
     input  logic       rst_n,     // asynchronous reset, active low
