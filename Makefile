@@ -2,7 +2,11 @@
 #   make netlist   xschem leaf schematics -> build/netlist/CELL.spice (subcircuits)
 #   make cosim     start-up logic -> build/cosim/goatrim_cosim.so for ngspice d_cosim (Verilator)
 #   make sim       the channel bench at tt: calibration, injections and detector pulses
-#   make test      the whole check: netlists, library, rtl bench, signoff run, pending list
+#   make test      the whole check: netlists, library, layouts, unit tests, pending list, then signoff
+#                  on every configuration in signoff/ (the channel's last)
+#   make offsets-corners   the offsets bench's 256 samples at ss_cold, ss_hot and ff_hot (outside CI)
+#   make crossings         each block's shortest bench at the supply, temperature and passive
+#                          crossings that the specification's ranges allow (outside CI)
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -44,7 +48,7 @@ rtl-bench:
 	@sh tests/rtl/run.sh
 
 # ---- Entry points of the README ----
-.PHONY: sim test pending
+.PHONY: sim test pending pytest offsets-corners crossings
 # The channel at the typical corner, schematic netlists: calibration, injections and detector pulses.
 sim: netlist cosim
 	signoff sim signoff/goatrim.toml channel --corner tt --samples 0
@@ -53,7 +57,33 @@ pending:
 	@echo "== signoff/pending: figures not yet met and parts not yet built =="
 	@cat signoff/pending
 
-# The whole check: netlists, the co-simulation library, then signoff over every row; its last line
-# is the verdict, and only SIGNOFF PASS is signed off.
-test: netlist cosim pending
-	signoff run signoff/goatrim.toml -j $(shell nproc)
+# Tests of the benches' measurement scripts.
+pytest:
+	python3 -m pytest -q tests
+
+# The whole check: every configuration in signoff/; each one's last line is its verdict, and only
+# SIGNOFF PASS is signed off. The channel's configuration runs last.
+CONFIGS := $(filter-out signoff/goatrim.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS)) signoff/goatrim.toml
+test: netlist cosim pytest pending
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c -j $(shell nproc); done
+
+# The offsets bench at the other corners, 256 samples each (the locked rows judge tt only).
+offsets-corners: netlist cosim
+	@set -e; for c in ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/goatrim.toml offsets --corner $$c --samples 256 -j $(shell nproc) \
+	    --out build/offsets/$$c | tail -5; done
+
+# Crossings of the specification's ranges beyond its four corners, in a scratch configuration that
+# includes the channel's (build/crossings.toml, written here): each block's shortest bench once.
+CROSS_BENCHES := noise loop thresh inject
+crossings: netlist cosim
+	@printf '%s\n' 'include = "signoff/goatrim.toml"' \
+	  '[[corner]]' 'name = "ff_lowv_hot"' 'process = "ff"' 'vdd = 1.08' 'temp = 70' \
+	  '[[corner]]' 'name = "ff_highv_cold"' 'process = "ff"' 'vdd = 1.32' 'temp = -30' \
+	  '[[corner]]' 'name = "ss_bcs_cold"' 'process = "ss"' 'vdd = 1.08' 'temp = -30' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	  '[[corner]]' 'name = "ff_wcs_hot"' 'process = "ff"' 'vdd = 1.32' 'temp = 70' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
+	  > build/crossings.toml
+	@set -e; for c in ff_lowv_hot ff_highv_cold ss_bcs_cold ff_wcs_hot; do \
+	  signoff sim build/crossings.toml $(CROSS_BENCHES) --corner $$c -j $(shell nproc) \
+	    --out build/crossings/$$c | grep -E '^(row|[a-z_]+ [a-z_]+:)'; done
