@@ -41,6 +41,16 @@ a threshold of ~1740 e- at trim 16 (latency bench, tt). Fix: the code was set fr
 bench's thresholds at all four corners, and then balanced between the trim codes left at ss_cold and
 ff_hot: 12 (Goatrim: design notes, "The global threshold code is 12").
 
+**From a supply ramp the first cut's bias took tens of microseconds to settle.** What failed: with
+the supply and iref ramped from 0 in 2 us (the channel bench's start since issue 6), the channel's
+supply current rose from 5.4 uA at 3 us to 8.1 uA at 12 us and 10.8 uA at 40 us, sh_out sat 17 mV
+below vref when reset was released at 6 us, the power after calibration read 10.4 uW and 3 of 4
+strobes at 950 e- hit (channel bench, tt, no mismatch, first-cut circuits, by hand in /tmp). An
+operating point had hidden all of it. Cause: the csa's noise filters, RP (4.4 Mohm) into CP and the
+gates of M2 (~1.7 pF) and RN into CN on M4's gate, settle with ~7 us time constants, and the reset's
+replica node vg with them (pg 0.81 V at 5 us, 0.61 V at 20 us, 0.56 V at 40 us). Fix: in the front
+end's redesign (below); the bench prints sh_out's settling time and a row holds it before release.
+
 ## Preamplifier and shaper
 
 **The preamplifier's output stuck at 0 V at ff_hot.** What failed: the first csa (input M1 with its drain
