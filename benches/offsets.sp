@@ -29,21 +29,21 @@ Idc in 0 {idc}
 .func bitof(c, j) {floor(c/2**j) - 2*floor(c/2**(j+1))}
 * Pins from one swept selector vsel, so that a set of codes is one DC sweep:
 *  msel = 0: trim_code, half_on and c_cal as set;
-*  msel = 1: vsel 0 is trim 0, vsel 1..5 trim bit vsel-1 alone, vsel 6 half alone (calibration code c_cal);
+*  msel = 1: vsel 0 is trim 0, vsel 1 trim 31, vsel 2 half alone (calibration code c_cal);
 *  msel = 2: both nibbles of the calibration code equal vsel (code 17 vsel), trim 16.
 Vsel vsel 0 0
 .subckt trimbit out vsel k=0 code=16 msel=0 vh=1.2
-B1 out 0 v = {vh} * ({msel} == 1 ? (abs(v(vsel) - {k+1}) < 0.5 ? 1 : 0) : {bitof(code, k)})
+B1 out 0 v = {vh} * ({msel} == 1 ? (abs(v(vsel) - 1) < 0.5 ? 1 : 0) : {bitof(code, k)})
 .ends
 Xtrim4 trim4 vsel trimbit k=4 code={trim_code} msel={msel} vh={vdd}
 Xtrim3 trim3 vsel trimbit k=3 code={trim_code} msel={msel} vh={vdd}
 Xtrim2 trim2 vsel trimbit k=2 code={trim_code} msel={msel} vh={vdd}
 Xtrim1 trim1 vsel trimbit k=1 code={trim_code} msel={msel} vh={vdd}
 Xtrim0 trim0 vsel trimbit k=0 code={trim_code} msel={msel} vh={vdd}
-Bhalf half 0 v = {vdd} * ({msel} == 1 ? (abs(v(vsel) - 6) < 0.5 ? 1 : 0) : {half_on})
+Bhalf half 0 v = {vdd} * ({msel} == 1 ? (abs(v(vsel) - 2) < 0.5 ? 1 : 0) : {half_on})
 .subckt calbit out vsel k=0 c=0 msel=0 vh=1.2
 .param j={k - 4*floor(k/4)}
-B1 out 0 v = {vh} * ({msel} == 2 ? (floor(v(vsel) / {2**j} + 0.01) - 2 * floor(v(vsel) / {2**(j+1)} + 0.01)) : {bitof(c, k)})
+B1 out 0 v = {vh} * ({msel} == 2 ? (floor(v(vsel) / ({2**j}) + 0.01) - 2 * floor(v(vsel) / ({2**(j+1)}) + 0.01)) : {bitof(c, k)})
 .ends
 Xcal7 cal7 vsel calbit k=7 c={c_cal} msel={msel} vh={vdd}
 Xcal6 cal6 vsel calbit k=6 c={c_cal} msel={msel} vh={vdd}
@@ -67,7 +67,7 @@ set v1n = xafe.ith
 setplot const
 let vhi = vector(16)
 let vlo = vector(16)
-let v1r = vector(7)
+let v1r = vector(3)
 * ---- calibration code: both nibbles through 0..15 in one DC sweep ----
 alterparam msel = 2
 reset
@@ -95,28 +95,20 @@ echo "code_cal = $&ccal"
 echo "q_cal_e = $&q_cal_e"
 set ccal_s = "$&ccal"
 
-* ---- V1 at rest: trim 0, each trim bit alone, half alone, in one DC sweep ----
+* ---- V1 at rest: trim 0, trim 31, half alone, in one DC sweep ----
 alterparam c_cal = $ccal_s
 alterparam msel = 1
 reset
 save v($v1p) v($v1n) v(xafe.sh_out)
-dc vsel 0 6 1
+dc vsel 0 2 1
 let v1s = v($v1p) - v($v1n)
 let const.v1r = v1s
 setplot const
 let r0 = v1r[0] * 1000
-let s0 = (v1r[1] - v1r[0]) * 1000
-let s1 = (v1r[2] - v1r[0]) * 1000
-let s2 = (v1r[3] - v1r[0]) * 1000
-let s3 = (v1r[4] - v1r[0]) * 1000
-let s4 = (v1r[5] - v1r[0]) * 1000
-let sh = (v1r[6] - v1r[0]) * 1000
+let s31 = (v1r[1] - v1r[0]) * 1000
+let sh = (v1r[2] - v1r[0]) * 1000
 echo "v1_rest0_mv = $&r0"
-echo "v1_step0_mv = $&s0"
-echo "v1_step1_mv = $&s1"
-echo "v1_step2_mv = $&s2"
-echo "v1_step3_mv = $&s3"
-echo "v1_step4_mv = $&s4"
+echo "v1_step31_mv = $&s31"
 echo "v1_stephalf_mv = $&sh"
 
 * ---- decision noise at V1, trim 16, at rest ----
@@ -133,7 +125,7 @@ alterparam trim_code = 31
 alterparam inj_on = 1
 reset
 save v($v1p) v($v1n)
-tran 2n 2.1u
+tran 5n 2.1u
 let v1t = v($v1p) - v($v1n)
 meas tran v1_rest31 find v1t at=0.29u
 meas tran v1_peak max v1t from=1.3u to=2.1u
@@ -141,14 +133,21 @@ let a_v1_mv = (v1_peak - v1_rest31) * 1000
 echo "a_v1_mv = $&a_v1_mv"
 alterparam inj_on = 0
 
-* ---- V1*: a DC current drawn out of `in` moves sh_out down until the disc fires (trim 16) ----
+* ---- V1*: a DC current drawn out of `in` moves sh_out down until the disc fires (trim 16): a coarse
+* sweep, then a fine one from 0.2 nA before the coarse crossing (outside the hysteresis) ----
 alterparam trim_code = 16
 reset
-save v($v1p) v($v1n) v(disc) v(xafe.sh_out)
+save v($v1p) v($v1n) v(disc)
 dc idc 0 20n 0.2n
-let v1d = v($v1p) - v($v1n)
 meas dc i_fire when v(disc)=0.6 rise=1
-meas dc v1_star find v1d at=i_fire
+let i_lo = max(i_fire - 0.2n, 0)
+let i_hi = i_fire + 0.05n
+set ilo_s = "$&i_lo"
+set ihi_s = "$&i_hi"
+dc idc $ilo_s $ihi_s 2p
+let v1d = v($v1p) - v($v1n)
+meas dc i_fire2 when v(disc)=0.6 rise=1
+meas dc v1_star find v1d at=i_fire2
 let v1_star_mv = v1_star * 1000
 echo "v1_star_mv = $&v1_star_mv"
 .endc

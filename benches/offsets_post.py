@@ -1,7 +1,7 @@
 """Threshold of one mismatch sample before and after trim, from the offsets bench's run.log.
 
-The bench prints V1 (the discriminator's first-stage differential output) at rest for trim 0 and the
-step of each trim bit and of `half`, the rise A of V1 for the calibration charge q_cal_e, the V1 at
+The bench prints V1 (the discriminator's first-stage differential output) at rest for trim 0, its
+step to trim 31 (a code's step is its binary share of that) and the step of `half`, the rise A of V1 for the calibration charge q_cal_e, the V1 at
 which the disc fires, and V1's noise. A code's threshold in injector-nominal electrons is
 q_cal x (V1* - V1_rest(code)) / A. The search runs as goatrim_ctrl runs it: from code 16, bit 4 down to
 bit 0, set the bit, inject q_cal, keep the bit if the disc fired; then half adds its step. Each
@@ -14,8 +14,8 @@ import sys
 
 import numpy as np
 
-NEEDED = ["code_cal", "q_cal_e", "v1_rest0_mv", "v1_step0_mv", "v1_step1_mv", "v1_step2_mv",
-          "v1_step3_mv", "v1_step4_mv", "v1_stephalf_mv", "v1_noise_mv", "a_v1_mv", "v1_star_mv"]
+NEEDED = ["code_cal", "q_cal_e", "v1_rest0_mv", "v1_step31_mv", "v1_stephalf_mv", "v1_noise_mv",
+          "a_v1_mv", "v1_star_mv"]
 
 
 class PostError(Exception):
@@ -45,7 +45,7 @@ def parse(text):
 def threshold(v, code, half):
     """Threshold (injector-nominal electrons) at a trim code and half."""
     v1 = v["v1_rest0_mv"] + half * v["v1_stephalf_mv"]
-    v1 += sum(v[f"v1_step{b}_mv"] for b in range(5) if (code >> b) & 1)
+    v1 += v["v1_step31_mv"] * code / 31
     return v["q_cal_e"] * (v["v1_star_mv"] - v1) / v["a_v1_mv"]
 
 

@@ -14,8 +14,7 @@ def sample(lsb_mv=-4.0, rest0=-60.0, star=-100.0, a=100.0, q=1000.0, noise=0.0, 
     is 10 e-: a code's threshold is 10 e-/mV x (V1* - V1_rest(code))."""
     v = {"code_cal": 96, "q_cal_e": q, "v1_rest0_mv": rest0, "v1_noise_mv": noise,
          "a_v1_mv": a, "v1_star_mv": star, "v1_stephalf_mv": lsb_mv / 2 if half is None else half}
-    for b in range(5):
-        v[f"v1_step{b}_mv"] = lsb_mv * (1 << b)
+    v["v1_step31_mv"] = 31 * lsb_mv
     return v
 
 
