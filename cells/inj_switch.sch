@@ -16,11 +16,12 @@ into in; the rising edge injects holes. The switches touch only the plate and th
 and gate feed-through land on the plate and are drained by the ladder: after settling the plate equals the tap
 exactly (no DC path) and no switch charge reaches in. Break-before-make: two cross-coupled NOR gates, each
 switch's gate may rise only once the other gate is low. No static current.} -400 -800 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CINJ model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CINJ model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=p7 lab=in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=p8 lab=plate}
-T {CINJ 1.14u x 1.14u: the project's cap unit (the kit's least MIM width), 2.13 fF at tt
-(1.5 fF/um2 x 1.30 um2 + 40 aF/um x 4.56 um); Cf is built of the same unit.
+T {CINJ 1.14u x 1.15u: the project's cap unit, the kit's least MIM width (MIM.a) with the least
+MIM area 1.30 um2 (MIM.f; 1.14 x 1.14 is 1.2996 um2), 2.15 fF at tt
+(1.5 fF/um2 x 1.311 um2 + 40 aF/um x 4.58 um); Cf is built of the same unit.
 c0 = PLUS = top plate on in (the sensitive node); c1 = MINUS = bottom plate, the plate
 that the taps drive, which carries the larger parasitic to substrate} 30 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MHI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
