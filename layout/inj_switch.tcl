@@ -71,13 +71,13 @@ foreach n {pa pb} {
 }
 
 # --- tracks: metal3, one per net; metal2 stubs from the pins, via2 at the track ---
-set lo {tap_hi -1.0 plate -1.5 tap_lo -2.0 injb -2.5 gh -3.0 gl -3.5 vss -4.0 vdd -4.5}
+set lo {tap_hi -1.0 plate -1.5 tap_lo -2.0 vss -2.5 injb -3.0 gh -3.5 gl -4.0 vdd -4.5}
 set hi {inj 1.0 injb 1.5 gh 2.0 gl 2.5}
 # gh, gl and injb are gates above and drains below: a metal2 jumper joins their two tracks
 lappend pins(injb) {11.2 0 jump}
 lappend pins(gh) {14.4 0 jump}
 lappend pins(gl) {18.2 0 jump}
-set xr 28.6
+array set ends {}
 foreach {n yt} [concat $lo $hi] {
     set xs {}
     foreach p $pins($n) {
@@ -88,10 +88,12 @@ foreach {n yt} [concat $lo $hi] {
         cut via2 $x $yt
         lappend xs $x
     }
-    set x1 [tcl::mathfunc::min {*}$xs]
-    if {$n eq "plate"} { set x1 0 }
-    if {$n eq "vss"} { set x1 -5.3 }
-    r m3 [expr {$x1-0.15}] [expr {$yt-0.1}] $xr [expr {$yt+0.1}]
+    # each track only as long as its pins need: the plate reaches C_inj, vss the dummies' tie, a tap its label
+    if {$n eq "plate"} { lappend xs 0 }
+    if {$n eq "vss"} { lappend xs -5.3 }
+    if {$n in {tap_hi tap_lo}} { lappend xs [expr {[lindex $xs 0]-1.0}] }
+    set ends($n) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $yt]
+    r m3 [expr {[lindex $ends($n) 0]-0.15}] [expr {$yt-0.1}] [expr {[lindex $ends($n) 1]+0.15}] [expr {$yt+0.1}]
 }
 
 # --- C_inj: one cmim unit 1.14 x 1.15 um centred at (0, 0.7); plate = metal5 (bottom), in = TopMetal1 ---
@@ -130,8 +132,8 @@ r m5 -5.71 [expr {$yc-1.15}] -4.4 [expr {$yc+0.41}]
 r m6 -5.93 [expr {$yc-0.82}] -4.1 [expr {$yc+0.82}]
 cut via5 -5.3 $yc 0.31
 cut via4 -5.3 [expr {$yc-0.9}]
-r m4 -5.45 -4.15 -5.15 [expr {$yc-0.75}]
-cut via3 -5.3 -4.0
+r m4 -5.45 -2.65 -5.15 [expr {$yc-0.75}]
+cut via3 -5.3 -2.5
 
 # --- ports, labelled on metal ---
 proc pin {name layer x y} {
@@ -139,8 +141,10 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-foreach {n yt} $lo { if {$n in {tap_hi tap_lo vss vdd}} { pin $n metal3 [expr {$xr-0.1}] $yt } }
-pin inj metal3 [expr {$xr-0.1}] 1.0
+foreach n {tap_hi tap_lo vss vdd inj} {
+    lassign $ends($n) x1 x2 yt
+    pin $n metal3 [expr {$n in {tap_hi tap_lo} ? $x1 : $x2}] $yt
+}
 pin in metal6 0 5.8
 
 select top cell
