@@ -135,7 +135,7 @@ cut via4 -5.3 [expr {$yc-0.9}]
 r m4 -5.45 -2.65 -5.15 [expr {$yc-0.75}]
 cut via3 -5.3 -2.5
 
-# --- ports, labelled on metal ---
+# --- ports, labelled on bare metal ---
 proc pin {name layer x y} {
     box values $x $y $x $y
     label $name c $layer
@@ -143,7 +143,7 @@ proc pin {name layer x y} {
 }
 foreach n {tap_hi tap_lo vss vdd inj} {
     lassign $ends($n) x1 x2 yt
-    pin $n metal3 [expr {$n in {tap_hi tap_lo} ? $x1 : $x2}] $yt
+    pin $n metal3 [expr {$n in {tap_hi tap_lo} ? $x1 : $x2-0.6}] $yt
 }
 pin in metal6 0 5.8
 
