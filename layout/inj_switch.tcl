@@ -148,5 +148,6 @@ foreach n {tap_hi tap_lo vss vdd inj} {
 pin in metal6 0 5.8
 
 select top cell
+file mkdir build/layout
 gds write build/layout/inj_switch.gds
 quit -noprompt

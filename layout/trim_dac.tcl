@@ -206,5 +206,6 @@ foreach {n yt} {itrim_p -2.0 vss -2.5 vdd -3.0} { lassign $ends($n,$yt) x1 x2; p
 pin ib_trim metal3 10.0 $ytop
 
 select top cell
+file mkdir build/layout
 gds write build/layout/trim_dac.gds
 quit -noprompt
