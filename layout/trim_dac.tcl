@@ -159,7 +159,21 @@ foreach sl $slices {
     lassign $sl t tb d
     lappend trk $tb -1.0 $d -1.5 $t 1.8 $tb 2.3
 }
-lappend trk itrim_p -2.0 vss -2.5 vdd -3.0
+lappend trk vss -2.5 vdd -3.0
+# itrim_p, the disc's load node, on metal5 (least capacitance): each MSP drain by a via staircase
+set xi {}
+foreach p $pins(itrim_p) {
+    set x [lindex $p 0]
+    r m2 [expr {$x-0.15}] -2.15 [expr {$x+0.15}] -0.6
+    cut via2 $x -2.0
+    r m3 $x -2.15 [expr {$x+0.6}] -1.85
+    cut via3 [expr {$x+0.45}] -2.0
+    r m4 [expr {$x+0.45}] -2.15 [expr {$x+1.05}] -1.85
+    cut via4 [expr {$x+0.9}] -2.0
+    lappend xi [expr {$x+0.9}]
+}
+set ends(itrim_p) [list [tcl::mathfunc::min {*}$xi] [tcl::mathfunc::max {*}$xi]]
+r m5 [expr {[lindex $ends(itrim_p) 0]-0.15}] -2.1 [expr {[lindex $ends(itrim_p) 1]+0.15}] -1.9
 # channel above the row: each bit's source node to its bus, vdd from the column's strip
 set ych {d4 3.0 d3 3.5 d2 4.0 d1 4.5 d0 5.0 dh 5.5 vdd 6.0}
 foreach {n yt} $trk {
@@ -202,7 +216,8 @@ proc pin {name layer x y} {
 }
 # each label on bare metal3, between the last two vias of its track
 foreach sl $slices { lassign $sl t; lassign $ends($t,1.8) x1 x2 yt; pin $t metal3 [expr {$x1+1.0}] $yt }
-foreach {n yt} {itrim_p -2.0 vss -2.5 vdd -3.0} { lassign $ends($n,$yt) x1 x2; pin $n metal3 [expr {$x2-0.6}] $yt }
+foreach {n yt} {vss -2.5 vdd -3.0} { lassign $ends($n,$yt) x1 x2; pin $n metal3 [expr {$x2-0.6}] $yt }
+pin itrim_p metal5 [expr {[lindex $ends(itrim_p) 1]-0.6}] -2.0
 pin ib_trim metal3 10.0 $ytop
 
 select top cell
