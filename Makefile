@@ -1,6 +1,7 @@
 # Goatrim: build and test entry points.
 #   make netlist   xschem leaf schematics -> build/netlist/CELL.spice (subcircuits)
 #   make cosim     start-up logic -> build/cosim/goatrim_cosim.so for ngspice d_cosim (Verilator)
+#   make layout    the drawn core, Magic Tcl -> build/layout/CELL.gds (and a PNG of each)
 #   make sim       the channel bench at tt: calibration, injections and detector pulses
 #   make test      the whole check: netlists, library, layouts, unit tests, pending list, then signoff
 #                  on every configuration in signoff/ (the channel's last)
@@ -13,8 +14,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard cells/*.sch)
 NET := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCH))
 
-.PHONY: all netlist cosim clean
-all: netlist cosim
+.PHONY: all netlist cosim layout layout-png clean
+all: netlist cosim layout
 
 netlist: $(NET)
 
@@ -28,6 +29,22 @@ build/netlist/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# ---- The drawn core: one Magic Tcl script a block ----
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUT)
+
+# Magic exits 0 when a script fails, so the rule checks that the GDS was written.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1
+	@test -f $@ || { cat build/layout/$*.log; echo "layout of $* wrote no GDS"; exit 1; }
+
+# Small PNGs of the layouts for the documents (doc/layout_CELL.png; needs $$PYTHON_EXE with klayout).
+layout-png: layout
+	@for g in $(LAYOUT); do c=$$(basename $$g .gds); \
+	  $${PYTHON_EXE:-python3} scripts/plot_layout.py $$g doc/layout_$$c.png || exit 1; done
 
 # ---- Start-up logic ----
 RTL := rtl/goatrim_ctrl.sv rtl/goatrim_cosim.sv
@@ -65,7 +82,7 @@ pytest:
 # SIGNOFF PASS is signed off. The channel's configuration runs last.
 CONFIGS := $(filter-out signoff/goatrim.toml,$(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS)) signoff/goatrim.toml
-test: netlist cosim pytest pending
+test: netlist cosim layout pytest pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c -j $(shell nproc); done
 
 # The offsets bench at the other corners, 256 samples each (the locked rows judge tt only).

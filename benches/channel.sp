@@ -8,7 +8,9 @@
 * step that this deck measures at its corner, after the ramp (the pre-run below).
 * The strobe copies the search's cadence: high for 10 clock periods, falling edges 18 periods apart;
 * the calibration code changes only while strobe is low.
-* The figures are computed by benches/channel_post.py from channel.dat and this deck's .param lines.
+* The figures are computed by benches/channel_post.py from channel.dat and this deck's .param lines,
+* among them the actual injected charge: 1600 e- times pa_out's step at a 1060 e- strobe over its step
+* at a 1600 e- detector pulse, scaled to the calibration code.
 
 * ---- calibration codes, set in the control section from the measured tap steps ----
 .param c_cal=0 c_hi=0 c_lo=0 pre=1
@@ -25,11 +27,10 @@
 .param ipk_big={q_big*1.602177e-19/2n} ipk_small={q_small*1.602177e-19/2n}
 
 * ---- supplies and bench sources: vdd and iref ramp together from 0 ----
-* (the DC values serve the small-signal analysis at the end; a transient starts from the PWL's 0)
-Vdd vdd 0 DC {vdd} PWL(0 0 {t_ramp} {vdd})
+Vdd vdd 0 PWL(0 0 {t_ramp} {vdd})
 Vss vss 0 0
 * iref from its own source, not from vdd (the bench reference is excluded from the channel's power)
-Iref 0 iref DC 1u PWL(0 0 {t_ramp} 1u)
+Iref 0 iref PWL(0 0 {t_ramp} 1u)
 
 * the detector: 200 fF to ground, 10 pA leakage and the signal pulses, both drawn out of `in` (electrons)
 Cdet in 0 200f
@@ -118,7 +119,7 @@ Bt0 trim0 0 v = v(l_t0)*v(vdd)
 * step every t_prestep from t_pre0. tap_hi depends on the upper nibble alone (node 16(a+1)) and tap_lo
 * on the lower nibble alone (node 16-b), so the steps of all 256 codes follow from 16 + 16 readings,
 * each at the end of its step. The ladder carries no DC current into the taps.
-* Charge per code, referred to the nominal capacitance (2.1318 fF: one cap_cmim unit, w = l = 1.14 um,
+* Charge per code, referred to the nominal capacitance (2.1497 fF: one cap_cmim unit, w = 1.14 um, l = 1.15 um,
 * at the typical corner). Numbers pass from one analysis to the next in shell variables.
 setplot const
 let vhi = vector(16)
@@ -137,7 +138,7 @@ end
 setplot const
 * the code nearest 1000 e-, the largest at or below 1060 e-, the smallest at or above 940 e-:
 * the step grows by one ladder unit from each code to the next, so the charge is monotonic in the code
-let qn = 2.1318e-15 / 1.602177e-19
+let qn = 2.1497e-15 / 1.602177e-19
 let best = 1e9
 let ccal = 0
 let chi = 0
@@ -164,7 +165,6 @@ end
 let q_cal_e = qn * (vhi[floor(ccal/16)] - vlo[ccal - 16*floor(ccal/16)])
 let q_1060_e = qn * (vhi[floor(chi/16)] - vlo[chi - 16*floor(chi/16)])
 let q_940_e = qn * (vhi[floor(clo/16)] - vlo[clo - 16*floor(clo/16)])
-let dv_cal = q_cal_e / qn
 let e_per_code = qn * (vhi[15] - vlo[15]) / 255
 echo "e_per_code = $&e_per_code"
 echo "code_cal = $&ccal"
@@ -176,7 +176,6 @@ echo "q_940_e = $&q_940_e"
 set ccal_s = "$&ccal"
 set chi_s = "$&chi"
 set clo_s = "$&clo"
-set dvcal_s = "$&dv_cal"
 
 * ---- The transient: ramp, reset release, calibration, strobes and detector pulses ----
 alterparam pre = 0
@@ -185,9 +184,9 @@ alterparam c_hi = $chi_s
 alterparam c_lo = $clo_s
 reset
 save v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ i(vdd) v(vdd) v(xafe.sh_out) v(xafe.pa_out) v(xafe.tap_hi) v(xafe.tap_lo) v(xafe.vref)
++ i(vdd) v(vdd) v(xafe.sh_out) v(xafe.pa_out) v(xafe.vref)
 tran 2n 47u
-wrdata channel.dat v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) v(xafe.sh_out) v(xafe.vref) v(vdd)
+wrdata channel.dat v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) v(xafe.sh_out) v(xafe.vref) v(vdd) v(xafe.pa_out)
 * power after calibration, in a quiet window before the first strobe (t_pw0 to t_pw1); iref is not from vdd
 meas tran idd_avg avg i(vdd) from=16.4u to=17u
 let power = 0 - idd_avg * v(vdd)[length(v(vdd))-1] * 1e6
@@ -197,17 +196,5 @@ meas tran sh_base avg v(xafe.sh_out) from=16.4u to=17u
 meas tran vref_avg avg v(xafe.vref) from=16.4u to=17u
 let shb = (sh_base - vref_avg) * 1000
 echo "sh_offset_mv = $&shb"
-* The actual charge at the calibration code: C_inj as built (corner and mismatch) times the measured
-* step. C_inj is read from a small-signal analysis at 1 MHz about the operating point: an AC current
-* into `in` (the detector source) and the current through C_inj's 55 mOhm series resistor (the kit's
-* cap_cmim subcircuit) against the voltage across its capacitor (internal node 1 to the plate).
-save v(in) v(xafe.xinj.plate) v(xafe.xinj.xcinj.1)
-ac lin 1 1meg 1meg
-let yc = (v(in) - v(xafe.xinj.xcinj.1)) / 0.055 / (v(xafe.xinj.xcinj.1) - v(xafe.xinj.plate))
-let cact = abs(imag(yc)) / (2 * pi * 1e6)
-let cact_ff = cact * 1e15
-echo "cinj_actual_ff = $&cact_ff"
-let qact = cact * $dvcal_s / 1.602177e-19
-echo "qinj_actual_e = $&qact"
 .endc
 .end

@@ -5,6 +5,9 @@ electron edge (strobe's fall, or the detector pulse) to just before the next pul
 number of rising edges inside the four windows of that charge, so one edge for each of four pulses
 reads 4, a miss reads less and a double edge more. Edges after cal_done outside every window are
 stray_hits. The invariants count from cal_done + 50 ns. The times are the deck's own .param lines.
+The actual injected charge at the calibration code is 1600 e- times pa_out's mean step at the four
+1060 e- strobes over its mean step at the four 1600 e- detector pulses, times the deck's q_cal_e over
+q_1060_e (the two codes' steps, read from run.log).
 """
 import os
 import re
@@ -16,7 +19,9 @@ STROBE_WINDOW = 0.78e-6    # from the strobe's fall to just before the next stro
 DETECTOR_WINDOW = 1.5e-6
 SETTLE_BAND = 1e-3         # sh_out settled: within 1 mV (about 25 e-) of its value just before release
 NAMES = ["hit", "cal_done", "gclk", "inj", "strobe", "half",
-         "trim4", "trim3", "trim2", "trim1", "trim0", "idd", "sh_out", "vref", "vdd"]
+         "trim4", "trim3", "trim2", "trim1", "trim0", "idd", "sh_out", "vref", "vdd", "pa_out"]
+Q_BIG = 1600.0
+STEP_FIT, STEP_AT = 300e-9, 120e-9   # pa_out: a line through the 300 ns before an edge, read 120 ns after
 TIMES = ["t_ramp", "t_rel", "t_s0", "t_sp", "t_sh", "t_d0", "t_d1", "t_dp"]
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
@@ -80,7 +85,25 @@ def settle_time(t, v, t_from, t_to, band):
     return float(np.max(t[outside]))
 
 
-def figures(w, times):
+def charges(text):
+    """q_cal_e and q_1060_e from the deck's log."""
+    found = dict(re.findall(r"^(q_cal_e|q_1060_e)\s*=\s*([0-9.eE+-]+)\s*$", text, re.M))
+    if set(found) != {"q_cal_e", "q_1060_e"}:
+        raise PostError("run.log has no q_cal_e or q_1060_e")
+    return float(found["q_cal_e"]), float(found["q_1060_e"])
+
+
+def step(t, v, edge):
+    """Rise of v at an edge: v STEP_AT after it, less the line fitted to v over STEP_FIT before it
+    (the preamplifier's output may still drift or decay from an earlier pulse)."""
+    before = (t >= edge - STEP_FIT) & (t < edge)
+    if np.count_nonzero(before) < 3 or edge + STEP_AT > t[-1]:
+        raise PostError(f"no samples around {edge * 1e6:.3f} us")
+    slope, offset = np.polyfit(t[before] - edge, v[before], 1)
+    return float(np.interp(edge + STEP_AT, t, v) - (offset + slope * STEP_AT))
+
+
+def figures(w, times, q_cal=None, q_1060=None):
     """The bench's figures, as (name, value) pairs."""
     t = w["t"]
     vdd = float(np.max(w["vdd"]))
@@ -107,7 +130,14 @@ def figures(w, times):
     trim_moves = sum(np.count_nonzero(any_edges(t, w[b], half_level) > watch) for b in bits)
     trim_code = sum(int(w[f"trim{k}"][-1] > half_level) << k for k in range(5))
     settle = settle_time(t, w["sh_out"], times["t_ramp"], times["t_rel"], SETTLE_BAND)
-    return [
+    step_inj = np.mean([step(t, w["pa_out"], s) for s in falls[:4]])
+    step_det = np.mean([step(t, w["pa_out"], s) for s in det_big])
+    if step_det <= 0:
+        raise PostError("pa_out did not rise at the detector pulses")
+    q_actual = []
+    if q_cal is not None:
+        q_actual = [("qinj_actual_e", Q_BIG * step_inj / step_det * q_cal / q_1060)]
+    return q_actual + [
         ("cal_time_us", (t_done - times["t_rel"]) * 1e6),
         ("early_hits", int(np.count_nonzero(hits < t_done))),
         ("trim_moves", int(trim_moves)),
@@ -128,7 +158,9 @@ def main():
     try:
         with open(os.path.join(run, "run.sp")) as deck:
             times = deck_times(deck.read())
-        result = figures(load(os.path.join(run, "channel.dat")), times)
+        with open(os.path.join(run, "run.log")) as log:
+            q_cal, q_1060 = charges(log.read())
+        result = figures(load(os.path.join(run, "channel.dat")), times, q_cal, q_1060)
     except (PostError, OSError) as error:
         print(f"channel_post: {error}", file=sys.stderr)
         return 1

@@ -4,8 +4,8 @@ Goatrim inject bench: cal_ladder + inj_switch, ideal 100 nA into ilad, in held a
 * high from 200 to 1200 ns (hole), then low; the charge that the falling edge injects into in is read
 * from an ideal charge amplifier on the virtual ground that holds in (qe_cN, q94_e, q0_e), with the
 * plate's settling to 1 % of its step after the fall (settle_ns at code 94) and after the rise.
-* Electrons are counted positive (in would step down). C_inj,nom = 2.132 fF is the cap unit's
-* typical-corner value: 1.5 fF/um2 x 1.14u x 1.14u + 40 aF/um x 4 x 1.14u (kit cmim_core, cap_typ).
+* Electrons are counted positive (in would step down). C_inj,nom = 2.1497 fF is the cap unit's
+* typical-corner value (1.14u x 1.15u, measured by a small-signal analysis, cap_typ).
 
 Vdd vdd 0 {vdd}
 * I_lad from the bias block, ideal here: 100 nA into the ladder's top.
@@ -75,7 +75,7 @@ let dv16mv = dv[16] * 1e3
 let dv94mv = dv[94] * 1e3
 let dv100mv = dv[100] * 1e3
 let dv255mv = dv[255] * 1e3
-let qnom94 = 2.132e-15 * dv[94] / 1.602177e-19
+let qnom94 = 2.1497e-15 * dv[94] / 1.602177e-19
 echo "lsb_mv = $&lsbmv"
 echo "dnl_max = $&dnlmax"
 echo "inl_max = $&inlmax"

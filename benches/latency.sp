@@ -3,7 +3,7 @@
 * The threshold at trim 0, 16 and 31 (half = 0), found by bisection on the charge of a detector
 * pulse (a 4 ns triangle drawn out of `in`, electrons) to within 1 e-, then given in injector-nominal
 * electrons, the unit of calibration and of the hit rows: a detector charge Q is Q x C_nom / C_inj
-* injector-nominal electrons, with C_inj measured at the corner (below) and C_nom = 2.1318 fF; from
+* injector-nominal electrons, with C_inj measured at the corner (below) and C_nom = 2.1497 fF; from
 * them the trim range from code 16 up and down. Then the delay from the charge to disc's rising edge for a pulse
 * 1/2 trim LSB (the mean LSB of codes 16 to 31 and 0 to 16, whichever is smaller) above the trim-16
 * threshold, and a hole pulse of twice the threshold, which must not fire.
@@ -20,7 +20,7 @@ Vss vss 0 0
 Iref 0 iref 1u
 Cdet in 0 200f
 Ileak in 0 10p
-Idet in 0 DC 0 AC 1 PWL(0 0 200n 0 202n {ipk} 204n 0)
+Idet in 0 PWL(0 0 200n 0 202n {ipk} 204n 0)
 
 .include $ROOT/benches/thr_code.inc
 .param m4={floor(trim_code/16)-2*floor(trim_code/32)} m3={floor(trim_code/8)-2*floor(trim_code/16)}
@@ -32,10 +32,12 @@ Vtrim2 trim2 0 {vdd*m2}
 Vtrim1 trim1 0 {vdd*m1}
 Vtrim0 trim0 0 {vdd*m0}
 Vhalf half 0 0
-Vinj inj 0 0
+* injector: calibration code 96 on the pins; with inj_on = 1 the plate goes up at 0.6 us and down at 1.6 us
+.param inj_on=0
+Vinj inj 0 PWL(0 0 0.6u 0 0.601u {vdd*inj_on} 1.6u {vdd*inj_on} 1.601u 0)
 Vc7 cal7 0 0
-Vc6 cal6 0 0
-Vc5 cal5 0 0
+Vc6 cal6 0 {vdd}
+Vc5 cal5 0 {vdd}
 Vc4 cal4 0 0
 Vc3 cal3 0 0
 Vc2 cal2 0 0
@@ -47,17 +49,28 @@ Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2
 + trim4 trim3 trim2 trim1 trim0 half inj disc goatrim_afe
 
 .control
-* C_inj as built at this corner, from a small-signal analysis at 1 MHz (as in the channel bench): an
-* AC current into `in` and the current through C_inj's 55 mOhm series resistor against the voltage
-* across its capacitor
-save v(in) v(xafe.xinj.plate) v(xafe.xinj.xcinj.1)
-ac lin 1 1meg 1meg
-let yc = (v(in) - v(xafe.xinj.xcinj.1)) / 0.055 / (v(xafe.xinj.xcinj.1) - v(xafe.xinj.plate))
-let cact = abs(imag(yc)) / (2 * pi * 1e6)
-let cscale = 2.1318e-15 / cact
+* C_inj as built at this corner (wiring to `in` included): pa_out's step for the injection at code 96
+* against its step for a 1000 e- detector pulse at 200 ns, each read 120 ns after its edge less the
+* line through the 300 ns before it, with the tap step read before the fall
+alterparam inj_on = 1
+reset
+save v(xafe.pa_out) v(xafe.tap_hi) v(xafe.tap_lo)
+tran 1n 1.8u
+meas tran pa_d0 find v(xafe.pa_out) at=190n
+meas tran pa_d1 find v(xafe.pa_out) at=320n
+meas tran pa_i0 find v(xafe.pa_out) at=1.59u
+meas tran pa_im find v(xafe.pa_out) at=1.29u
+meas tran pa_i1 find v(xafe.pa_out) at=1.72u
+meas tran tap_h find v(xafe.tap_hi) at=1.55u
+meas tran tap_l find v(xafe.tap_lo) at=1.55u
+let step_d = pa_d1 - pa_d0
+let step_i = pa_i1 - pa_i0 - (pa_i0 - pa_im) / 300n * 130n
+let cact = step_i / step_d * 1000 * 1.602177e-19 / (tap_h - tap_l)
+let cscale = 2.1497e-15 / cact
 let cact_ff = cact * 1e15
 echo "cinj_actual_ff = $&cact_ff"
 set cscale_s = "$&cscale"
+alterparam inj_on = 0
 save v(disc) v(xafe.sh_out) v(xafe.vref)
 * threshold at three trim codes by bisection on q: fired = disc above vdd/2 within 1.2 us of the pulse
 foreach code 16 0 31

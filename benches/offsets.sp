@@ -76,7 +76,7 @@ dc vsel 0 15 1
 let const.vhi = v(xafe.tap_hi)
 let const.vlo = v(xafe.tap_lo)
 setplot const
-let qn = 2.1318e-15 / 1.602177e-19
+let qn = 2.1497e-15 / 1.602177e-19
 let best = 1e9
 let ccal = 0
 let c = 0

@@ -19,8 +19,10 @@ def pulse(t, start, width):
     return ((t >= start) & (t < start + width)).astype(float) * VDD
 
 
-def waves(hit_starts, done_at=16.15e-6, trim=23, gclk_after=(), trim_flip_at=None, sh=None):
-    """A channel.dat's waveforms: hit pulses of 100 ns at hit_starts, cal_done rising at done_at."""
+def waves(hit_starts, done_at=16.15e-6, trim=23, gclk_after=(), trim_flip_at=None, sh=None,
+          inj_step=0.03975, det_step=0.06):
+    """A channel.dat's waveforms: hit pulses of 100 ns at hit_starts, cal_done rising at done_at,
+    pa_out stepping by inj_step at each 1060 e- strobe's fall and det_step at each 1600 e- pulse."""
     t = np.arange(0.0, 47e-6, DT)
     w = {name: np.zeros_like(t) for name in cp.NAMES}
     w["t"] = t
@@ -35,6 +37,10 @@ def waves(hit_starts, done_at=16.15e-6, trim=23, gclk_after=(), trim_flip_at=Non
     if trim_flip_at is not None:
         w["trim0"] = np.where(t >= trim_flip_at, VDD - w["trim0"], w["trim0"])
     w["sh_out"] = np.full_like(t, 0.3) if sh is None else sh(t)
+    strobes, big, _ = electron_edges()
+    w["pa_out"] = np.full_like(t, 0.6)
+    for s, height in [(e, inj_step) for e in strobes[:4]] + [(e, det_step) for e in big]:
+        w["pa_out"] += height * ((t >= s + 20e-9) & (t < s + 600e-9))
     return w
 
 
@@ -45,8 +51,8 @@ def electron_edges():
     return strobes, big, small
 
 
-def as_dict(w):
-    return dict(cp.figures(w, TIMES))
+def as_dict(w, q_cal=None, q_1060=None):
+    return dict(cp.figures(w, TIMES, q_cal, q_1060))
 
 
 def test_the_ideal_channel():
@@ -111,6 +117,28 @@ def test_settling_of_a_signal_that_never_settles_is_the_release():
         return 0.3 + 0.01 * np.sin(t / 0.2e-6)
     f = as_dict(waves([], sh=sh))
     assert f["sh_settle_us"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_actual_charge_from_the_preamplifier_steps():
+    # 1060 e- strobe step over 1600 e- pulse step = 0.6625: 1060 actual electrons at the 1060 e- code,
+    # scaled to the calibration code by the nominal charges 1000 / 1053
+    f = as_dict(waves([]), q_cal=1000.0, q_1060=1053.0)
+    assert f["qinj_actual_e"] == pytest.approx(1060.0 * 1000.0 / 1053.0, rel=1e-6)
+    f = as_dict(waves([], inj_step=0.06, det_step=0.03975), q_cal=1000.0, q_1060=1053.0)
+    assert f["qinj_actual_e"] == pytest.approx(1600.0 / 0.6625 * 1000.0 / 1053.0, rel=1e-6)
+
+
+def test_step_ignores_a_drifting_baseline():
+    t = np.arange(0.0, 2e-6, DT)
+    v = 0.5 + 0.065e6 * t + 0.03 * (t >= 1e-6 + 20e-9)      # 65 mV/us of drift and a 30 mV step
+    assert cp.step(t, v, 1e-6) == pytest.approx(0.03, abs=1e-4)
+    assert cp.step(t, -v, 1e-6) == pytest.approx(-0.03, abs=1e-4)
+
+
+def test_charges_read_from_the_log_and_missing_ones_fail():
+    assert cp.charges("q_cal_e = 1001.1\nq_1060_e = 1053.3\n") == (1001.1, 1053.3)
+    with pytest.raises(cp.PostError):
+        cp.charges("q_cal_e = 1001.1\n")
 
 
 def test_cal_done_must_rise_once():
