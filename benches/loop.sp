@@ -1,74 +1,100 @@
-Goatrim loop bench: csa loop gain closed by Cf and reset with the 200 fF detector (Middlebrook double injection)
-* signoff supplies models, corner, temperature, {vdd} and the cell netlists.
-* The loop is broken at the csa's 0 V probe VLB (between the feedback node `in` and M1's gate g1):
-*   run 1, voltage injection in VLB:     Tv = -v(in)/v(g1)
-*   run 2, current injection into `in`:  Ti = -i_y/i_x, with i_x = -i(VLB) (into M1's side), i_y = i_x - 1
-*   T = (Tv*Ti - 1)/(Tv + Ti + 2)        (Middlebrook 1975; exact for any loading at the break)
-* Circuit a: csa with the detector only (no shaper load: the highest crossover, the binding case) -> pm_deg, ugf_mhz
-* Circuit b: csa driving the shaper and the discriminator's ~50 fF, as in the channel -> pm_loaded_deg
+Goatrim loop bench: the preamplifier's and the shaper's loop gains in place (Middlebrook double injection)
+* The blocks are joined as in goatrim_afe, with two breaks: the preamplifier's feedback node `in`
+* against its input gate g, and the shaper's OTA output sh_out against its feedback network shfb.
+* At a break between x (the driving side) and y (the amplifier's input side), Vb from y to x, Ib into y:
+*   voltage injection: Tv = -v(x)/v(y); current injection: Ti = i(Vb)/(1 - i(Vb)), i(Vb) the part of
+*   Ib that flows through Vb into x;  T = (Tv*Ti - 1)/(Tv + Ti + 2)  (Middlebrook, 1975)
 
-* circuit a
-Va vdd_a 0 {vdd}
-Iapa ib_pa 0 0.25u
-Iaca ib_ca 0 0.1u
-Iana vdd_a ib_na 0.25u
-Iara vdd_a ib_ra 0.05u
-Xa vdd_a 0 ina pa_a ib_pa ib_na ib_ca ib_ra csa
-Cdeta ina 0 200f
-Ilka ina 0 dc 10p
-Iinja 0 ina dc 0 ac 0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref 0 iref 1u
+Cdet in 0 200f
+Ileak in 0 10p
+.include $ROOT/benches/thr_code.inc
+Vt4 trim4 0 {vdd}
+Vt3 trim3 0 0
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+Vhalf half 0 0
+Vinj inj 0 0
+Vc7 cal7 0 0
+Vc6 cal6 0 {vdd}
+Vc5 cal5 0 0
+Vc4 cal4 0 {vdd}
+Vc3 cal3 0 {vdd}
+Vc2 cal2 0 {vdd}
+Vc1 cal1 0 {vdd}
+Vc0 cal0 0 0
 
-* circuit b
-Vb vdd_b 0 {vdd}
-Vrefb vrefb 0 {vdd/4}
-Ibpb ib_pb 0 0.25u
-Ibcb ib_cb 0 0.1u
-Ibnb vdd_b ib_nb 0.25u
-Ibrb vdd_b ib_rb 0.05u
-Ibsb ib_sb 0 0.1u
-Xb vdd_b 0 inb pa_b ib_pb ib_nb ib_cb ib_rb csa
-Xshb vdd_b 0 pa_b sh_b vrefb ib_sb shaper
-Cdiscb sh_b 0 50f
-Cdetb inb 0 200f
-Ilkb inb 0 dc 10p
-Iinjb 0 inb dc 0 ac 0
+* goatrim_afe's body, with the two breaks
+xbias vdd vss iref vref ib_csa_p ib_csa_c ib_shaper ib_disc ib_thr ib_trim ib_csa_n ib_csa_r ilad
++ ib_fol bias
+xcsa vdd vss in g pa_out pa_f vpz ib_csa_p ib_csa_n ib_csa_c ib_csa_r ib_fol csa
+xshaper vdd vss pa_f sh_out shfb vref vpz ib_shaper shaper
+xdisc vdd vss sh_out vref ith itrim disc ib_disc disc
+xthr vdd vss thr5 thr4 thr3 thr2 thr1 thr0 ib_thr ith thr_dac
+xtrim vdd vss trim4 trim3 trim2 trim1 trim0 half ib_trim itrim trim_dac
+xladder vdd vss ilad cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0 tap_hi tap_lo cal_ladder
+xinj vdd vss inj tap_hi tap_lo in inj_switch
+Cw_in in vss 10f
+Cw_pa pa_out vss 3f
+Cw_paf pa_f vss 5f
+Cw_sh sh_out vss 10f
+Cw_vref vref vss 10f
+Cw_ith ith vss 5f
+Cw_itrim itrim vss 5f
+Cw_bdisc ib_disc vss 5f
+Cw_bthr ib_thr vss 5f
+Cw_btrim ib_trim vss 5f
+Cw_bsh ib_shaper vss 5f
+Cw_bp ib_csa_p vss 5f
+Cw_bn ib_csa_n vss 5f
+Cw_bc ib_csa_c vss 5f
+Cw_br ib_csa_r vss 5f
+Cw_bf ib_fol vss 5f
+Cw_lad ilad vss 5f
+
+* breaks: preamplifier x = in (feedback network), y = g (M1's gate); shaper x = sh_out, y = shfb
+Vbc g in DC 0 AC 0
+Ibc 0 g DC 0 AC 0
+Vbs shfb sh_out DC 0 AC 0
+Ibs 0 shfb DC 0 AC 0
 
 .control
-* run 1: voltage injection
-alter @v.xa.vlb[acmag]=1
-alter @v.xb.vlb[acmag]=1
+op
+* one injection at a time (the preamplifier's signal reaches the shaper)
+alter @vbc[acmag] = 1
 ac dec 40 1k 10g
-let vxa = v(xa.g1)
-let vya = v(ina)
-let vxb = v(xb.g1)
-let vyb = v(inb)
-* run 2: current injection
-alter @v.xa.vlb[acmag]=0
-alter @v.xb.vlb[acmag]=0
-alter @iinja[acmag]=1
-alter @iinjb[acmag]=1
+let tv = -v(in)/v(g)
+alter @vbc[acmag] = 0
+alter @ibc[acmag] = 1
 ac dec 40 1k 10g
-let ia = i(v.xa.vlb)
-let ib = i(v.xb.vlb)
-let tva = -ac1.vya/ac1.vxa
-let tia = -(ia+1)/ia
-let ta = (tva*tia-1)/(tva+tia+2)
-let tvb = -ac1.vyb/ac1.vxb
-let tib = -(ib+1)/ib
-let tb = (tvb*tib-1)/(tvb+tib+2)
-let tadb = db(ta)
-let taph = cph(ta)*180/pi
-let tbdb = db(tb)
-let tbph = cph(tb)*180/pi
-meas ac ugfa when tadb=0 fall=1
-meas ac pha find taph at=ugfa
-meas ac t0a_db find tadb at=1e3
-meas ac ugfb when tbdb=0 fall=1
-meas ac phb find tbph at=ugfb
-let pm_deg = 180 + pha
-let ugf_mhz = ugfa/1e6
-let pm_loaded_deg = 180 + phb
-let ugf_loaded_mhz = ugfb/1e6
-print pm_deg ugf_mhz pm_loaded_deg ugf_loaded_mhz
+let ti = i(vbc)/(1 - i(vbc))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = cph(t)*180/pi
+meas ac ugf_c when tdb=0 fall=1
+meas ac ph_c find tph at=ugf_c
+meas ac t0_c_db find tdb at=1e4
+alter @ibc[acmag] = 0
+alter @vbs[acmag] = 1
+ac dec 40 1k 10g
+let tv = -v(sh_out)/v(shfb)
+alter @vbs[acmag] = 0
+alter @ibs[acmag] = 1
+ac dec 40 1k 10g
+let ti = i(vbs)/(1 - i(vbs))
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tdb = db(t)
+let tph = cph(t)*180/pi
+meas ac ugf_s when tdb=0 fall=1
+meas ac ph_s find tph at=ugf_s
+meas ac t0_s_db find tdb at=1e4
+let pm_deg = 180 + ac2.ph_c
+let ugf_mhz = ac2.ugf_c/1e6
+let shaper_pm_deg = 180 + ph_s
+let shaper_ugf_mhz = ugf_s/1e6
+print pm_deg ugf_mhz ac2.t0_c_db shaper_pm_deg shaper_ugf_mhz t0_s_db
 .endc
 .end

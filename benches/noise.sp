@@ -1,61 +1,100 @@
-Goatrim noise bench: ENC of csa + shaper with the detector load (200 fF, 10 pA)
-* signoff supplies models, corner, temperature, {vdd} and the cell netlists.
-* ENC = rms output noise at sh_out (.noise, 10 Hz to 1 GHz) / peak signal per electron,
-* the signal from a 1000 e- charge drawn out of `in` in 1 ns, in the same deck.
-* Prints enc_e, peak_ns (pulse start to the sh_out minimum), gain_mv_ke (peak drop per 1000 e-),
-* and, for the datasheet, the block supply currents and baselines.
+Goatrim noise bench: gain, peaking and ENC of the whole front end, goatrim_afe as in the channel
+* Gain per injector-nominal electron from the channel's own injector (inj falls: electrons), per
+* detector electron from a detector pulse; ENC in detector electrons from .noise at sh_out;
+* decision noise from .noise at the disc's first-stage output, in injector-nominal electrons.
 
-* supplies: one source a block, so each block's current (its bias pin currents included) is measured
-Vcsa vdd_csa 0 {vdd}
-Vsh vdd_sh 0 {vdd}
-Vref vref 0 {vdd/4}
+.param cal_code=94
+* detector pulse: a 4 ns triangle of q_det electrons drawn out of `in`
+* fixed at 1000 e- from 3 us (the measures below repeat both)
+.param q_det=1000 t_det=3u
+.param ipk={q_det*1.602177e-19/2n}
 
-* bias pins as the csa and shaper schematics state them (ideal here; the bias block supplies them in the channel)
-Iibp ib_p 0 0.25u
-Iibc ib_c 0 0.1u
-Iibn vdd_csa ib_n 0.25u
-Iibr vdd_csa ib_r 0.05u
-Iibs ib_s 0 0.1u
-
-Xcsa vdd_csa 0 in pa_out ib_p ib_n ib_c ib_r csa
-Xsh vdd_sh 0 pa_out sh_out vref ib_s shaper
-
-* detector: 200 fF to ground and 10 pA drawn out of `in` (the AC 1 A on it is the .noise input only)
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref 0 iref 1u
 Cdet in 0 200f
-Ileak in 0 dc 10p ac 1
-* shot noise of the 10 pA (2qI) as the thermal noise of R = 2kT/(q*10 pA) = 5.17 Gohm at 300 K, AC-coupled
-Rshot in nshot 5.17g
+Ileak in 0 10p
+Idet in 0 DC 0 AC 1 PWL(0 0 {t_det} 0 {t_det+2n} {ipk} {t_det+4n} 0)
+* shot noise of the 10 pA (2qI) as the thermal noise of 2kT/(q x 10 pA), AC-coupled
+Rshot in nshot {2*1.380649e-23*(273.15+temper)/(1.602177e-19*10p)}
 Cshot nshot 0 10n
-* signal: 1000 e- = 160.2 nA for 1 ns, drawn out of `in`, from 2 us
-Iq in 0 PULSE(0 160.2n 2u 10p 10p 1n 1)
-* discriminator input: its PMOS pair gate (~25-30 um2, strong inversion), about 50 fF
-Cdisc sh_out 0 50f
+
+* pins: global threshold code, trim 16, half 0, a fixed calibration code, inj high until 1 us
+.include $ROOT/benches/thr_code.inc
+Vt4 trim4 0 {vdd}
+Vt3 trim3 0 0
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+Vhalf half 0 0
+Vinj inj 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
+Vc7 cal7 0 {vdd*(floor(cal_code/128)-2*floor(cal_code/256))}
+Vc6 cal6 0 {vdd*(floor(cal_code/64)-2*floor(cal_code/128))}
+Vc5 cal5 0 {vdd*(floor(cal_code/32)-2*floor(cal_code/64))}
+Vc4 cal4 0 {vdd*(floor(cal_code/16)-2*floor(cal_code/32))}
+Vc3 cal3 0 {vdd*(floor(cal_code/8)-2*floor(cal_code/16))}
+Vc2 cal2 0 {vdd*(floor(cal_code/4)-2*floor(cal_code/8))}
+Vc1 cal1 0 {vdd*(floor(cal_code/2)-2*floor(cal_code/4))}
+Vc0 cal0 0 {vdd*(cal_code-2*floor(cal_code/2))}
+
+.include $ROOT/spice/goatrim_afe.spice
+Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
++ trim4 trim3 trim2 trim1 trim0 half inj disc goatrim_afe
 
 .control
+* .noise first: an operating point solved from scratch (after a transient the solve does not start)
 op
-let i_csa_ua = -i(vcsa)*1e6
-let i_shaper_ua = -i(vsh)*1e6
-let pa_base_v = v(pa_out)
-let sh_base_v = v(sh_out)
-let in_v = v(in)
-print i_csa_ua i_shaper_ua pa_base_v sh_base_v in_v
+let disc_op_v = v(disc)
+print disc_op_v
+noise v(xafe.sh_out) Idet dec 20 10 1g
+let vn_sh = onoise_total
+set vnsh = "$&vn_sh"
+* the decision node: the disc's first-stage differential output
+noise v(xafe.xdisc.a, xafe.ith) Idet dec 20 10 1g
+let vn_dn = onoise_total
+set vndn = "$&vn_dn"
 
-noise v(sh_out) Ileak dec 20 10 1g
-setplot noise2
-let vn_rms = onoise_total
-let vn_uv = vn_rms*1e6
-print vn_uv
-
-tran 0.2n 4u
-meas tran base find v(sh_out) at=1.99u
-meas tran vmin min v(sh_out) from=2u to=3.5u
-meas tran tmin when v(sh_out)='vmin+1e-7' fall=1 from=2u to=3.5u
-meas tran pbase find v(pa_out) at=1.99u
-meas tran pmax max v(pa_out) from=2u to=3.5u
-let gain_mv_ke = (base-vmin)*1000
-let peak_ns = (tmin-2u)*1e9
-let enc_e = noise2.vn_rms/((base-vmin)/1000)
-let pa_mv_ke = (pmax-pbase)*1000
-print gain_mv_ke peak_ns enc_e pa_mv_ke
+save v(xafe.sh_out) v(xafe.pa_out) v(xafe.pa_f) v(xafe.vref) v(xafe.tap_hi) v(xafe.tap_lo)
++ v(xafe.xdisc.a) v(xafe.ith) v(in) v(xafe.vpz) v(xafe.xcsa.vg) i(vdd) v(disc) v(vdd)
+tran 1n 4.5u
+* at rest, before the injection at 1 us
+meas tran idd avg i(vdd) from=0.8u to=0.95u
+meas tran sh_base find v(xafe.sh_out) at=0.98u
+meas tran vref_v find v(xafe.vref) at=0.98u
+meas tran pa_base_v find v(xafe.pa_out) at=0.98u
+meas tran paf_base_v find v(xafe.pa_f) at=0.98u
+meas tran vpz_v find v(xafe.vpz) at=0.98u
+meas tran vg_v find v(xafe.xcsa.vg) at=0.98u
+meas tran in_v find v(in) at=0.98u
+meas tran tap_hi_v find v(xafe.tap_hi) at=0.98u
+meas tran tap_lo_v find v(xafe.tap_lo) at=0.98u
+let dn = v(xafe.xdisc.a) - v(xafe.ith)
+meas tran dn_base find dn at=0.98u
+* injector step at 1 us (electrons): sh_out falls, the decision node rises
+meas tran sh_min min v(xafe.sh_out) from=1u to=2.5u
+meas tran dn_max max dn from=1u to=2.5u
+meas tran sh_2us find v(xafe.sh_out) at=2.95u
+* detector pulse at 3 us
+meas tran sh_b2 find v(xafe.sh_out) at=3u
+meas tran sh_min2 min v(xafe.sh_out) from=3u to=4.4u
+meas tran t_min2 when v(xafe.sh_out)='sh_min2+1e-7' fall=1 from=3u to=4.4u
+meas tran pa_b2 find v(xafe.pa_out) at=3u
+meas tran pa_max2 max v(xafe.pa_out) from=3u to=4.4u
+let q_inj_nom = 2.1318e-15 * (tap_hi_v - tap_lo_v) / 1.602177e-19
+let gain_mv_ke = (sh_base - sh_min) / q_inj_nom * 1e6
+let gain_det_mv_ke = (sh_b2 - sh_min2) / 1000 * 1e6
+let pa_mv_ke = (pa_max2 - pa_b2) / 1000 * 1e6
+let dn_mv_ke = (dn_max - dn_base) / q_inj_nom * 1e6
+let peak_ns = (t_min2 - 3u) * 1e9
+meas tran vdd_v find v(vdd) at=0.9u
+let power_uw = -idd * vdd_v * 1e6
+let sh_offset_mv = (sh_base - vref_v) * 1000
+let tail_2us_e = (sh_2us - sh_base) / (sh_base - sh_min) * q_inj_nom
+let pa_minus_vref_v = pa_base_v - vref_v
+let enc_e = $vnsh / (gain_det_mv_ke * 1e-6)
+let enc_decision_e = $vndn / (dn_mv_ke * 1e-6)
+print q_inj_nom gain_mv_ke gain_det_mv_ke pa_mv_ke dn_mv_ke peak_ns power_uw sh_offset_mv tail_2us_e
+print pa_base_v paf_base_v vpz_v vg_v in_v pa_minus_vref_v
+print enc_e enc_decision_e
 .endc
 .end
