@@ -1,9 +1,4 @@
-Goatrim loop bench: the preamplifier's and the shaper's loop gains in place (Middlebrook double injection)
-* The blocks are joined as in goatrim_afe, with two breaks: the preamplifier's feedback node `in`
-* against its input gate g, and the shaper's OTA output sh_out against its feedback network shfb.
-* At a break between x (the driving side) and y (the amplifier's input side), Vb from y to x, Ib into y:
-*   voltage injection: Tv = -v(x)/v(y); current injection: Ti = i(Vb)/(1 - i(Vb)), i(Vb) the part of
-*   Ib that flows through Vb into x;  T = (Tv*Ti - 1)/(Tv + Ti + 2)  (Middlebrook, 1975)
+Goatrim loop bench: preamplifier and shaper loop gains in place, Middlebrook double injection
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -55,7 +50,8 @@ Cw_br ib_csa_r vss 5f
 Cw_bf ib_fol vss 5f
 Cw_lad ilad vss 5f
 
-* breaks: preamplifier x = in (feedback network), y = g (M1's gate); shaper x = sh_out, y = shfb
+* breaks, driving side x to input side y: preamplifier in to g, shaper sh_out to shfb
+* Tv = -v(x)/v(y); Ti = i(Vb)/(1 - i(Vb)); T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook, 1975)
 Vbc g in DC 0 AC 0
 Ibc 0 g DC 0 AC 0
 Vbs shfb sh_out DC 0 AC 0
@@ -91,9 +87,10 @@ let tph = cph(t)*180/pi
 meas ac ugf_s when tdb=0 fall=1
 meas ac ph_s find tph at=ugf_s
 meas ac t0_s_db find tdb at=1e4
-let pm_deg = 180 + ac2.ph_c
+* phase margin with the phase wrapped to (-180, 180]
+let pm_deg = 180 + ac2.ph_c - 360*floor((ac2.ph_c + 180)/360)
 let ugf_mhz = ac2.ugf_c/1e6
-let shaper_pm_deg = 180 + ph_s
+let shaper_pm_deg = 180 + ph_s - 360*floor((ph_s + 180)/360)
 let shaper_ugf_mhz = ugf_s/1e6
 print pm_deg ugf_mhz ac2.t0_c_db shaper_pm_deg shaper_ugf_mhz t0_s_db
 .endc

@@ -1,7 +1,4 @@
-Goatrim noise bench: gain, peaking and ENC of the whole front end, goatrim_afe as in the channel
-* Gain per injector-nominal electron from the channel's own injector (inj falls: electrons), per
-* detector electron from a detector pulse; ENC in detector electrons from .noise at sh_out;
-* decision noise from .noise at the disc's first-stage output, in injector-nominal electrons.
+Goatrim noise bench: gain, peaking, ENC and decision noise of goatrim_afe as in the channel
 
 .param cal_code=94
 * detector pulse: a 4 ns triangle of q_det electrons drawn out of `in`
@@ -91,6 +88,7 @@ let power_uw = -idd * vdd_v * 1e6
 let sh_offset_mv = (sh_base - vref_v) * 1000
 let tail_2us_e = (sh_2us - sh_base) / (sh_base - sh_min) * q_inj_nom
 let pa_minus_vref_v = pa_base_v - vref_v
+* ENC in detector electrons; decision noise in injector-nominal electrons
 let enc_e = $vnsh / (gain_det_mv_ke * 1e-6)
 let enc_decision_e = $vndn / (dn_mv_ke * 1e-6)
 print q_inj_nom gain_mv_ke gain_det_mv_ke pa_mv_ke dn_mv_ke peak_ns power_uw sh_offset_mv tail_2us_e

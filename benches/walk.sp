@@ -1,6 +1,4 @@
-Goatrim walk bench: disc edge for 1600 e- and 16000 e- detector pulses, and recovery after 16000 e-
-* goatrim_afe as in the channel, trim 16, half 0; detector pulses (4 ns triangles drawn out of `in`):
-* 1600 e- at 1 us, 16000 e- at 4 us, 1600 e- at 6 us (2 us after the large one).
+Goatrim walk bench: disc edge for 1600 e- and 16000 e- detector pulses, recovery after 16000 e-
 
 .param q_small=1600 q_big=16000
 .param ip_s={q_small*1.602177e-19/2n} ip_b={q_big*1.602177e-19/2n}
@@ -10,6 +8,7 @@ Vss vss 0 0
 Iref 0 iref 1u
 Cdet in 0 200f
 Ileak in 0 10p
+* detector: 1600 e- at 1 us, 16000 e- at 4 us, 1600 e- at 6 us (4 ns triangles)
 Idet in 0 PWL(0 0 1u 0 1.002u {ip_s} 1.004u 0 4u 0 4.002u {ip_b} 4.004u 0 6u 0 6.002u {ip_s} 6.004u 0)
 
 .include $ROOT/benches/thr_code.inc
