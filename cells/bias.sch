@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: every current of the channel from the bench's iref (1 uA into MN0), as rows of equal 1/8 um units; vref = vdd/4 from four equal rhigh units, low-passed by a PMOS gate capacitor} -900 -1000 0 0 0.25 0.25 {}
+T {bias: two references. iref (1 uA from the bench, into MN0) for the disc, DACs, ladder, cascode and reset replica; a constant-gm cell (MB1, MB2 with RB, 1:4) for the preamplifier, follower and shaper, so that their gm follow 1/rhigh and their time constants track the shaper's rhigh x cmim. Rows of equal 1/8 um units; vref = vdd/4 from four equal rhigh units} -900 -1000 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -900 -800 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -770 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -900 -740 0 0 {name=p3 lab=iref}
@@ -24,86 +24,120 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 lab=vss}
-T {23 units: 1 uA, ~50 nA an output unit at the outputs' larger Vds} 30 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MNP[4:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -630 0 1 {name=l5 lab=ib_csa_p}
+T {23 units: 1 uA, ~50 nA an output unit at the outputs larger Vds} 30 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MNC[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -630 0 1 {name=l5 lab=ib_csa_c}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=l8 lab=vss}
-T {250 nA sink: preamplifier fold-source diode} 430 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=MNC[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -630 0 1 {name=l9 lab=ib_csa_c}
+T {100 nA sink: preamplifier cascode bias} 430 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=MND[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -630 0 1 {name=l9 lab=ib_disc}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l10 lab=iref}
 C {devices/lab_pin.sym} 820 -570 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l12 lab=vss}
-T {100 nA sink: preamplifier cascode bias} 830 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MNS[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -630 0 1 {name=l13 lab=ib_shaper}
+T {100 nA sink: discriminator bias diode} 830 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MNT[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -630 0 1 {name=l13 lab=ib_thr}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l14 lab=iref}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l16 lab=vss}
-T {100 nA sink: shaper tail diode} 1230 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -600 0 0 {name=MND[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -630 0 1 {name=l17 lab=ib_disc}
+T {50 nA sink: threshold DAC unit diode} 1230 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -600 0 0 {name=MNM[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -630 0 1 {name=l17 lab=ib_trim}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l18 lab=iref}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=l20 lab=vss}
-T {100 nA sink: discriminator bias diode} 1630 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MNT[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -630 0 1 {name=l21 lab=ib_thr}
+T {trim DAC unit diode: a row of 50 nA units (count sets the trim LSB)} 1630 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MNF[3:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -630 0 1 {name=l21 lab=pg}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l22 lab=iref}
 C {devices/lab_pin.sym} 2020 -570 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2020 -600 0 1 {name=l24 lab=vss}
-T {50 nA sink: threshold DAC unit diode} 2030 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MNM[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l25 lab=ib_trim}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l26 lab=iref}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l28 lab=vss}
-T {trim DAC unit diode: a row of 50 nA units (count sets the trim LSB)} 30 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MNO[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -430 0 1 {name=l29 lab=ib_fol}
-C {devices/lab_pin.sym} 380 -400 0 0 {name=l30 lab=iref}
-C {devices/lab_pin.sym} 420 -370 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 420 -400 0 1 {name=l32 lab=vss}
-T {50 nA sink: preamplifier follower source diode} 430 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MNF[7:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -430 0 1 {name=l33 lab=pg}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=l34 lab=iref}
-C {devices/lab_pin.sym} 820 -370 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 820 -400 0 1 {name=l36 lab=vss}
-T {400 nA into MP0: the sources' reference} 830 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MP0 l=8u w=1u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l38 lab=pg}
-C {devices/lab_pin.sym} 1220 -370 0 1 {name=l39 lab=pg}
-C {devices/lab_pin.sym} 1220 -400 0 1 {name=l40 lab=vdd}
-T {9 units: ~50 nA a source unit at the sources' larger Vsd} 1230 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MPN[4:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -430 0 1 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 1580 -400 0 0 {name=l42 lab=pg}
-C {devices/lab_pin.sym} 1620 -370 0 1 {name=l43 lab=ib_csa_n}
-C {devices/lab_pin.sym} 1620 -400 0 1 {name=l44 lab=vdd}
-T {250 nA source: preamplifier NMOS load diode} 1630 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MPR[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -430 0 1 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 1980 -400 0 0 {name=l46 lab=pg}
-C {devices/lab_pin.sym} 2020 -370 0 1 {name=l47 lab=ib_csa_r}
-C {devices/lab_pin.sym} 2020 -400 0 1 {name=l48 lab=vdd}
-T {50 nA source: reset-replica mirror} 2030 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPL[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l50 lab=pg}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l51 lab=ilad}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l52 lab=vdd}
-T {I_lad = 100 nA into the ladder} 30 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 -200 0 0 {name=RV[3:0] w=0.5e-6 l=500e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -230 0 1 {name=l53 lab=vdd,dv2,dv1,vref}
-C {devices/lab_pin.sym} 400 -170 0 1 {name=l54 lab=dv2,dv1,vref,vss}
-T {four equal units, ~1.5 Mohm each: vref = vdd/4 at any rhigh corner} 430 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MCV l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {200 nA into MP0: the sources reference} 2030 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP0 l=8u w=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l26 lab=pg}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l27 lab=pg}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l28 lab=vdd}
+T {5 units: ~50 nA a source unit at the sources larger Vsd} 30 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MPR[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -430 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l30 lab=pg}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=l31 lab=ib_csa_r}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l32 lab=vdd}
+T {50 nA source: reset-replica mirror} 430 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MPL[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l34 lab=pg}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l35 lab=ilad}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l36 lab=vdd}
+T {I_lad = 100 nA into the ladder} 830 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MB1[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -430 0 1 {name=l37 lab=nb1}
+C {devices/lab_pin.sym} 1180 -400 0 0 {name=l38 lab=nb1}
+C {devices/lab_pin.sym} 1220 -370 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 1220 -400 0 1 {name=l40 lab=vss}
+T {constant-gm cell: 2 units, ~86 nA at tt} 1230 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=MB2[7:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -430 0 1 {name=l41 lab=pb1}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l42 lab=nb1}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=l43 lab=sb}
+C {devices/lab_pin.sym} 1620 -400 0 1 {name=l44 lab=vss}
+T {4 x MB1: Vgs difference across RB} 1630 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2000 -400 0 0 {name=RB w=0.5e-6 l=200e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 -430 0 1 {name=l45 lab=sb}
+C {devices/lab_pin.sym} 2000 -370 0 1 {name=l46 lab=vss}
+T {~0.54 Mohm: ~86 nA at tt; the current goes as 1/rhigh} 2030 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBP1[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l48 lab=pb1}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l49 lab=pb1}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l50 lab=vdd}
+T {mirror diode} 30 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MBP2[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -230 0 1 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l52 lab=pb1}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l53 lab=nb1}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l54 lab=vdd}
+T {into MB1} 430 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MBS l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l55 lab=vdd}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l56 lab=vref}
-C {devices/lab_pin.sym} 820 -170 0 1 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l56 lab=pg}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=l57 lab=nb1}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l58 lab=vdd}
-T {~1 pF gate capacitor: 150 kHz pole, divider noise off the shaper} 830 -210 0 0 0.2 0.2 {}
+T {start-up: ~1.5 nA from the iref side into nb1, no zero-current state} 830 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MNP[4:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l59 lab=ib_csa_p}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l60 lab=nb1}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 1220 -200 0 1 {name=l62 lab=vss}
+T {~0.25 uA sink: preamplifier fold-source diode} 1230 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MNS[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -230 0 1 {name=l63 lab=ib_shaper}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l64 lab=nb1}
+C {devices/lab_pin.sym} 1620 -170 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1620 -200 0 1 {name=l66 lab=vss}
+T {~0.1 uA sink: shaper tail diode} 1630 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MNO[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -230 0 1 {name=l67 lab=ib_fol}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l68 lab=nb1}
+C {devices/lab_pin.sym} 2020 -170 0 1 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 2020 -200 0 1 {name=l70 lab=vss}
+T {~50 nA sink: follower source diode} 2030 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPN[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l72 lab=pb1}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l73 lab=ib_csa_n}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l74 lab=vdd}
+T {~0.1 uA source: preamplifier NMOS load diode} 30 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RV[3:0] w=0.5e-6 l=500e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=l75 lab=vdd,dv2,dv1,vref}
+C {devices/lab_pin.sym} 400 30 0 1 {name=l76 lab=dv2,dv1,vref,vss}
+T {four equal units, ~1.5 Mohm each: vref = vdd/4 at any rhigh corner} 430 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MCV l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l78 lab=vref}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l80 lab=vdd}
+T {~1 pF gate capacitor: 150 kHz pole, divider noise off the shaper} 830 -10 0 0 0.2 0.2 {}

@@ -17,11 +17,11 @@ C {devices/iopin.sym} -900 -560 0 0 {name=p9 lab=ib_n}
 C {devices/iopin.sym} -900 -530 0 0 {name=p10 lab=ib_c}
 C {devices/iopin.sym} -900 -500 0 0 {name=p11 lab=ib_r}
 C {devices/iopin.sym} -900 -470 0 0 {name=p12 lab=ib_f}
-C {sg13g2_pr/rhigh.sym} 0 -600 0 0 {name=RSD w=0.5e-6 l=312e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -600 0 0 {name=RSD w=0.5e-6 l=338e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=sd}
 T {26 x RS2: the diode sees M2's degeneration} 30 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPD l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPD l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l3 lab=sd}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l4 lab=ib_p}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l5 lab=ib_p}
@@ -37,46 +37,46 @@ C {devices/lab_pin.sym} 1180 -600 0 0 {name=l10 lab=pg}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l12 lab=vdd}
 T {gate capacitor of the filter} 1230 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 -600 0 0 {name=RS2 w=0.5e-6 l=12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1600 -600 0 0 {name=RS2 w=0.5e-6 l=13e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 -630 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1600 -570 0 1 {name=l14 lab=s2}
-T {~33 kohm, 0.22 V at 6.5 uA: degeneration, M2 noise below M1s} 1630 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M2[25:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {~36 kohm, 0.27 V at tt: the source noise current ~ 4kT/RS2, M2 itself degenerated away} 1630 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M2[25:0] l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 1 {name=l15 lab=s2}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l16 lab=pg}
 C {devices/lab_pin.sym} 2020 -570 0 1 {name=l17 lab=fold}
 C {devices/lab_pin.sym} 2020 -600 0 1 {name=l18 lab=vdd}
-T {26 units: 6.5 uA = M1 6.0 + M3 0.5; separate draws} 2030 -610 0 0 0.2 0.2 {}
+T {26 units: 6.3 uA = M1 5.8 + M3 0.5 at tt; weak inversion, Vsd(sat) ~0.1 V; separate draws} 2030 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l19 lab=fold}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l20 lab=ib_c}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l21 lab=pa_out}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l22 lab=vdd}
 T {cascode, 0.5 uA, weak inversion} 30 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M4[1:0] l=24u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M4[4:0] l=24u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l23 lab=pa_out}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l24 lab=ng}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l26 lab=vss}
-T {2 units: 0.5 uA load, long for ro (charge gain) and low gm (noise)} 430 -410 0 0 0.2 0.2 {}
+T {5 units of MND: 0.5 uA load, long for ro (charge gain) and low gm (noise)} 430 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M1C l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l27 lab=fold}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l28 lab=ib_n}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l29 lab=d1}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l30 lab=vss}
 T {holds M1 drain near 0.26 V: gate tunnelling below 1 pA} 830 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=M1 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=M1 l=0.35u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l31 lab=d1}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l32 lab=g}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l34 lab=vss}
-T {input, 5.1 uA weak inversion, gm 135 uS (noise)} 1230 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MCB l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input, 5.8 uA weak inversion at tt (noise); short: less induced gate noise} 1230 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MCB l=25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -430 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l36 lab=ib_c}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l37 lab=ib_c}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=l38 lab=vdd}
-T {strong-inversion diode, Vsg ~0.75 V: fold near 0.72 V, M2 saturated} 1630 -410 0 0 0.2 0.2 {}
+T {strong-inversion diode: fold ~vdd - 0.45 V, M2 and M3 both saturated at every corner} 1630 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=CPC l=5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -430 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l40 lab=ib_c}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 420 -230 0 1 {name=l47 lab=nb}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l48 lab=nb}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l50 lab=vss}
-T {unit of M4} 430 -210 0 0 0.2 0.2 {}
+T {unit of M4, 0.1 uA} 430 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=CNC l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l52 lab=ib_n}
@@ -150,26 +150,26 @@ C {devices/lab_pin.sym} 2020 -30 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l84 lab=ib_f}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l85 lab=ib_f}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l86 lab=vdd}
-T {follower source unit, 50 nA} 2030 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MFS[9:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {follower source unit, 50 nA at tt} 2030 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MFS[7:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l88 lab=ib_f}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l89 lab=pa_f}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l90 lab=vdd}
-T {10 units: 0.5 uA follower bias} 30 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MSF[9:0] l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 units: 0.4 uA follower bias} 30 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MSF[7:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l91 lab=pa_f}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l92 lab=pa_out}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l94 lab=pa_f}
-T {10 units: follower, gm ~16 uS (63 kohm against R1), n-well at its source} 430 190 0 0 0.2 0.2 {}
+T {8 units: follower, its 1/gm part of R1 x C1 (tracks with the bias), n-well at its source} 430 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MRFS l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l96 lab=ib_f}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l97 lab=vpz}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l98 lab=vdd}
 T {one unit, 50 nA} 830 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MRSF l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MRSF l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l99 lab=vpz}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l100 lab=vg}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l101 lab=vss}
