@@ -49,18 +49,18 @@ C {devices/lab_pin.sym} 1580 -600 0 0 {name=l18 lab=iref}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=l20 lab=vss}
 T {trim DAC unit diode: a row of 50 nA units (count sets the trim LSB)} 1630 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MNF[3:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MNF[4:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 1 {name=l21 lab=pg}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l22 lab=iref}
 C {devices/lab_pin.sym} 2020 -570 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2020 -600 0 1 {name=l24 lab=vss}
-T {200 nA into MP0: the sources reference} 2030 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP0 l=8u w=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+T {250 nA into MP0: the sources reference} 2030 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP0 l=8u w=1u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l26 lab=pg}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l27 lab=pg}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l28 lab=vdd}
-T {5 units: ~50 nA a source unit at the sources larger Vsd} 30 -410 0 0 0.2 0.2 {}
+T {6 units: ~50 nA a source unit at the sources larger Vsd} 30 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MPR[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l30 lab=pg}
