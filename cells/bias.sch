@@ -101,43 +101,55 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l52 lab=pb1}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l53 lab=nb1}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l54 lab=vdd}
 T {into MB1} 430 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MBS l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MSP l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l55 lab=vdd}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l56 lab=pg}
-C {devices/lab_pin.sym} 820 -170 0 1 {name=l57 lab=nb1}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=l57 lab=su}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l58 lab=vdd}
-T {start-up: ~1.5 nA from the iref side into nb1, no zero-current state} 830 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MNP[4:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -230 0 1 {name=l59 lab=ib_csa_p}
+T {start-up: weak pull-up on su, 12 to 30 nA over the corners} 830 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MSN[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l59 lab=su}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l60 lab=nb1}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l62 lab=vss}
-T {~0.25 uA sink: preamplifier fold-source diode} 1230 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MNS[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -230 0 1 {name=l63 lab=ib_shaper}
-C {devices/lab_pin.sym} 1580 -200 0 0 {name=l64 lab=nb1}
+T {pulls su low once the cell runs (2 units, 45 to 150 nA)} 1230 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MSU l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -230 0 1 {name=l63 lab=pb1}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l64 lab=su}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l66 lab=vss}
-T {~0.1 uA sink: shaper tail diode} 1630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MNO[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -230 0 1 {name=l67 lab=ib_fol}
+T {start-up: with su high, draws current from the mirror diode; long: its leakage once running ~1 %} 1630 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MNP[4:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -230 0 1 {name=l67 lab=ib_csa_p}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l68 lab=nb1}
 C {devices/lab_pin.sym} 2020 -170 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 2020 -200 0 1 {name=l70 lab=vss}
-T {~50 nA sink: follower source diode} 2030 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPN[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l72 lab=pb1}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l73 lab=ib_csa_n}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l74 lab=vdd}
-T {~0.1 uA source: preamplifier NMOS load diode} 30 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RV[3:0] w=0.5e-6 l=500e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -30 0 1 {name=l75 lab=vdd,dv2,dv1,vref}
-C {devices/lab_pin.sym} 400 30 0 1 {name=l76 lab=dv2,dv1,vref,vss}
-T {four equal units, ~1.5 Mohm each: vref = vdd/4 at any rhigh corner} 430 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MCV l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l77 lab=vdd}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l78 lab=vref}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l79 lab=vdd}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l80 lab=vdd}
-T {~1 pF gate capacitor: 150 kHz pole, divider noise off the shaper} 830 -10 0 0 0.2 0.2 {}
+T {~0.25 uA sink: preamplifier fold-source diode} 2030 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l71 lab=ib_shaper}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l72 lab=nb1}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l74 lab=vss}
+T {~0.1 uA sink: shaper tail diode} 30 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNO[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l75 lab=ib_fol}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l76 lab=nb1}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l78 lab=vss}
+T {~50 nA sink: follower source diode} 430 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPN[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l80 lab=pb1}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l81 lab=ib_csa_n}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l82 lab=vdd}
+T {~0.1 uA source: preamplifier NMOS load diode} 830 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RV[3:0] w=0.5e-6 l=500e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l83 lab=vdd,dv2,dv1,vref}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l84 lab=dv2,dv1,vref,vss}
+T {four equal units, ~1.5 Mohm each: vref = vdd/4 at any rhigh corner} 1230 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MCV l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l86 lab=vref}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l88 lab=vdd}
+T {~1 pF gate capacitor: 150 kHz pole, divider noise off the shaper} 1630 -10 0 0 0.2 0.2 {}
