@@ -27,23 +27,23 @@ Idc in 0 {idc}
 
 .include $ROOT/benches/thr_code.inc
 .func bitof(c, j) {floor(c/2**j) - 2*floor(c/2**(j+1))}
-* Pins from one swept selector vsel, so that a set of codes is one DC sweep:
-*  msel = 0: trim_code, half_on and c_cal as set;
-*  msel = 1: vsel 0 is trim 0, vsel 1 trim 31, vsel 2 half alone (calibration code c_cal);
-*  msel = 2: both nibbles of the calibration code equal vsel (code 17 vsel), trim 16.
+* Pins from one swept selector vsel, so that a set of codes is one DC sweep (msel = 1):
+*  vsel 0..15: both nibbles of the calibration code equal vsel (code 17 vsel), trim 16;
+*  vsel 16: trim 0; 17: trim 31; 18: half alone (the calibration code does not move V1 at rest).
+* With msel = 0: trim_code, half_on and c_cal as set.
 Vsel vsel 0 0
 .subckt trimbit out vsel k=0 code=16 msel=0 vh=1.2
-B1 out 0 v = {vh} * ({msel} == 1 ? (abs(v(vsel) - 1) < 0.5 ? 1 : 0) : {bitof(code, k)})
+B1 out 0 v = {vh} * ({msel} == 1 ? (v(vsel) < 15.5 ? {bitof(16, k)} : (abs(v(vsel) - 17) < 0.5 ? 1 : 0)) : {bitof(code, k)})
 .ends
 Xtrim4 trim4 vsel trimbit k=4 code={trim_code} msel={msel} vh={vdd}
 Xtrim3 trim3 vsel trimbit k=3 code={trim_code} msel={msel} vh={vdd}
 Xtrim2 trim2 vsel trimbit k=2 code={trim_code} msel={msel} vh={vdd}
 Xtrim1 trim1 vsel trimbit k=1 code={trim_code} msel={msel} vh={vdd}
 Xtrim0 trim0 vsel trimbit k=0 code={trim_code} msel={msel} vh={vdd}
-Bhalf half 0 v = {vdd} * ({msel} == 1 ? (abs(v(vsel) - 2) < 0.5 ? 1 : 0) : {half_on})
+Bhalf half 0 v = {vdd} * ({msel} == 1 ? (abs(v(vsel) - 18) < 0.5 ? 1 : 0) : {half_on})
 .subckt calbit out vsel k=0 c=0 msel=0 vh=1.2
 .param j={k - 4*floor(k/4)}
-B1 out 0 v = {vh} * ({msel} == 2 ? (floor(v(vsel) / ({2**j}) + 0.01) - 2 * floor(v(vsel) / ({2**(j+1)}) + 0.01)) : {bitof(c, k)})
+B1 out 0 v = {vh} * ({msel} == 1 ? (v(vsel) < 15.5 ? floor(v(vsel) / ({2**j}) + 0.01) - 2 * floor(v(vsel) / ({2**(j+1)}) + 0.01) : 0) : {bitof(c, k)})
 .ends
 Xcal7 cal7 vsel calbit k=7 c={c_cal} msel={msel} vh={vdd}
 Xcal6 cal6 vsel calbit k=6 c={c_cal} msel={msel} vh={vdd}
@@ -68,13 +68,23 @@ setplot const
 let vhi = vector(16)
 let vlo = vector(16)
 let v1r = vector(3)
-* ---- calibration code: both nibbles through 0..15 in one DC sweep ----
-alterparam msel = 2
+* ---- one DC sweep: both nibbles of the calibration code through 0..15, then trim 0, 31, half ----
+alterparam msel = 1
 reset
-save v(xafe.tap_hi) v(xafe.tap_lo)
-dc vsel 0 15 1
-let const.vhi = v(xafe.tap_hi)
-let const.vlo = v(xafe.tap_lo)
+save v(xafe.tap_hi) v(xafe.tap_lo) v($v1p) v($v1n)
+dc vsel 0 18 1
+let th = v(xafe.tap_hi)
+let tl = v(xafe.tap_lo)
+let v1s = v($v1p) - v($v1n)
+let n = 0
+while n < 16
+  let const.vhi[n] = th[n]
+  let const.vlo[n] = tl[n]
+  let n = n + 1
+end
+let const.v1r[0] = v1s[16]
+let const.v1r[1] = v1s[17]
+let const.v1r[2] = v1s[18]
 setplot const
 let qn = 2.1497e-15 / 1.602177e-19
 let best = 1e9
@@ -95,14 +105,6 @@ echo "code_cal = $&ccal"
 echo "q_cal_e = $&q_cal_e"
 set ccal_s = "$&ccal"
 
-* ---- V1 at rest: trim 0, trim 31, half alone, in one DC sweep ----
-alterparam c_cal = $ccal_s
-alterparam msel = 1
-reset
-save v($v1p) v($v1n) v(xafe.sh_out)
-dc vsel 0 2 1
-let v1s = v($v1p) - v($v1n)
-let const.v1r = v1s
 setplot const
 let r0 = v1r[0] * 1000
 let s31 = (v1r[1] - v1r[0]) * 1000
@@ -113,6 +115,7 @@ echo "v1_stephalf_mv = $&sh"
 
 * ---- decision noise at V1, trim 16, at rest ----
 alterparam msel = 0
+alterparam c_cal = $ccal_s
 alterparam trim_code = 16
 reset
 noise v($v1p, $v1n) Ileak dec 10 1k 1g
@@ -134,7 +137,8 @@ echo "a_v1_mv = $&a_v1_mv"
 alterparam inj_on = 0
 
 * ---- V1*: a DC current drawn out of `in` moves sh_out down until the disc fires (trim 16): a coarse
-* sweep, then a fine one from 0.2 nA before the coarse crossing (outside the hysteresis) ----
+* sweep, then a fine one (4 pA, ~1.5 e- of V1) from 0.2 nA before the coarse crossing (outside the
+* hysteresis) ----
 alterparam trim_code = 16
 reset
 save v($v1p) v($v1n) v(disc)
@@ -144,7 +148,7 @@ let i_lo = max(i_fire - 0.2n, 0)
 let i_hi = i_fire + 0.05n
 set ilo_s = "$&i_lo"
 set ihi_s = "$&i_hi"
-dc idc $ilo_s $ihi_s 2p
+dc idc $ilo_s $ihi_s 4p
 let v1d = v($v1p) - v($v1n)
 meas dc i_fire2 when v(disc)=0.6 rise=1
 meas dc v1_star find v1d at=i_fire2
