@@ -20,6 +20,47 @@ schematics and in the benches' output.
 - Signal polarity, as the plan: electrons leave `in`; `in` steps down, `pa_out` steps up, `sh_out`
   steps down from its baseline vref; `disc` is high while sh_out < vref - V_th.
 
+## How the benches measure (issue 6)
+
+- **Injector-nominal electrons.** Every gain, threshold and trim step is given per injector-nominal
+  electron, the unit of calibration and of the hit rows: Q = C_inj,nom x dV / q with C_inj,nom =
+  2.1497 fF, one cap_cmim of 1.14 x 1.15 um at the typical corner (measured by a small-signal analysis
+  of the kit's model; the unit is 1.15 um long because the kit's least MIM area is 1.30 um2). A
+  detector charge Q_det is Q_det x C_nom / C_inj injector-nominal electrons, with C_inj as the corner
+  (and the drawn wiring) makes it.
+- **The actual C_inj.** The extracted injector has no inner node of the kit's capacitor to probe, so
+  C_inj is measured through the preamplifier: its output step for an injection against its step for a
+  detector charge of known size, each read 120 ns after its edge less the straight line through the
+  300 ns before it (the output may still decay from an earlier pulse). The latency bench does it from
+  an operating point at code 96 against a 1000 e- pulse; the channel bench from its own strobes at
+  the 1060 e- code against its 1600 e- pulses, scaled to the calibration code (qinj_actual). This
+  counts the charge that the plate couples into `in` through wiring, which the channel really gets.
+- **Start-up.** The channel bench ramps vdd and iref from 0 in 2 us, so no operating point is
+  solved; en rises at 2.2 us and reset is released at 6 us. The logic's outputs are scaled by the
+  ramping supply (they never stand above vdd). sh_settle_us is the last time before release at which
+  sh_out is more than 1 mV (about 25 e-) from its value over the 0.3 us before release.
+- **Calibration codes.** A pre-run of the channel deck ramps the supply, then steps both nibbles of
+  the calibration code together through 0..15 (one step every 200 ns from 3 us). tap_hi depends on
+  the upper nibble alone and tap_lo on the lower, and the taps carry no DC current, so the 32
+  readings give all 256 codes' steps; the step grows by one ladder unit from each code to the next, so
+  the charge is monotonic in the code. The deck picks the code nearest 1000 e-, the largest at or
+  below 1060 e- and the smallest at or above 940 e-.
+- **The offsets bench.** goatrim_afe as in the channel deck, no other kit device, so a seed is the
+  same chip in both. Everything is read at V1, the discriminator's first-stage differential output:
+  one DC sweep gives the calibration code (as the channel picks it) and V1 at rest at trim 0, trim 31
+  and half; a 2.1 us transient at trim 31 (the disc then doesn't switch; the trim current enters the
+  loads only, so the rise does not depend on the code) gives A, the rise of V1 for the calibration
+  charge after its hole pulse, within the 800 ns that the logic waits, which holds the gain, the
+  band-limited first stage's pulse response (the plan's k) and the hole's tail; a DC current drawn
+  out of `in`, which the pole-zero device carries across C1, moves sh_out until the disc fires (a
+  0.2 nA sweep, then a 4 pA one from 0.2 nA before the crossing, outside the hysteresis), giving V1*;
+  .noise at V1 gives the decision noise. A code's threshold is q_cal x (V1* - V1_rest(code)) / A.
+  benches/offsets_post.py runs the search as goatrim_ctrl does, each decision with a Gaussian error of
+  q_cal x noise / A from a generator seeded with the sample's seed. A code's step is its binary share
+  of trim 31's: the DAC's units are separate instances of 20 um2 (0.65 % each), so a bit differs from
+  its share by about 1 e- rms against some 60 e- of decision noise; the full scale, the load and half
+  are the sample's own. A sample takes about 26 s at tt (its operating points and one transient).
+
 ## Departures from the plan
 
 ### vref is vdd/4, the shaper's OTA and the discriminator have PMOS input pairs
