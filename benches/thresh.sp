@@ -1,26 +1,29 @@
-* Goatrim thresh bench: disc + thr_dac + trim_dac; trip of sh_out below vref against the trim code
-* vref is an ideal vdd/4. sh_out is swept in DC from the idle side (near vref) downwards, so each trip is the
-* firing point (the release is a separate rising sweep). Trip points are in mV below vref.
-* The global threshold code is benches/thr_code.inc (one value for every corner and sample).
-* Prints: trip0_mv trip16_mv trip31_mv (half = 0), lsb_min_mv lsb_max_mv lsb_ratio lsb_avg_mv over trim 0..31,
-* up_mv = trip31 - trip16, down_mv = trip16 - trip0, hyst_mv (trip16 - release16), half_step_mv, idd_ua (all three
-* cells with their bias diodes, trim 16, idle), ith_na / itrim16_na (DAC output currents), and for CR-RC pulses of
-* 100 ns peaking whose peak is 1/2, 1 and 2 average trim LSB beyond trip16: delay_ns, delay_1lsb_ns, delay_2lsb_ns
-* (pulse start to disc rise; 1899.8 means no decision), release_2lsb_ns, and hole_fire (a +60 mV hole pulse: 0).
-.param tau=100n t0=1u
+* Goatrim thresh bench: disc + thr_dac + trim_dac; DC trip against the trim code, pulse trip, k
+* Trips are in mV of sh_out below vref (vref ideal, vdd/4). A DC trip is taken on a slow ramp of sh_out (5 mV in
+* 20 us), not a DC sweep: the disc's output flip defeated Newton on 10 uV sweep steps, and those points converged
+* only through ngspice's transient fallback (Goatrim: design review, F7).
+* Pulses: CR-RC of time constant tau = 100 ns x (rhigh x cmim at this corner) / (rhigh x cmim at tt), measured
+* here on one rhigh unit and one cmim unit: the shaper's time constants are rhigh x cmim.
+* k = DC trip / pulse peak at the trip (Goatrim: design review, G4), at trim 8 (k_lo), 16 (k_mid) and 24 (k_hi).
+* Prints: trip0_mv trip16_mv trip31_mv, lsb_min_mv lsb_max_mv lsb_ratio lsb_avg_mv, up_mv down_mv, hyst_mv,
+* half_step_mv, idd_ua, tail_vsd_mv, ith_na itrim16_na, tau_ns, ptrip8_mv ptrip16_mv ptrip24_mv, k_lo k_mid k_hi,
+* delay_ns delay_1lsb_ns delay_2lsb_ns (pulse peak 1/2, 1, 2 LSB beyond the pulse trip at trim 16; pulse start to
+* disc rise; 1899 means none), release_2lsb_ns, hole_fire (a +60 mV hole pulse: 0).
+.param t0=1u tramp=20u
 vdd vdd 0 {vdd}
 vref vref 0 {vdd/4}
-* sh_out = DC level shd minus a CR-RC pulse of peak v(ampn) that starts at t0 (electrons pull sh_out down)
+* sh_out = shd - ramp - pulse; the ramp starts at 0.5 us, the pulse at t0
 vsh shd 0 {vdd/4}
+vrmp rmp 0 0
 vamp ampn 0 0
-bsh sh_out 0 v = v(shd) - v(ampn)*(time > {t0} ? ((time-{t0})/{tau})*exp(1-(time-{t0})/{tau}) : 0)
-* bias currents that the bias block sinks from the cells' PMOS diodes (its ib_disc, ib_thr, ib_trim)
+vtau tau 0 100n
+bsh sh_out 0 v = v(shd) - v(rmp)*(time > 0.5u ? min((time-0.5u)/{tramp}, 1) : 0)
++ - v(ampn)*(time > {t0} ? ((time-{t0})/v(tau))*exp(1-(time-{t0})/v(tau)) : 0)
+* bias currents that the bias block sinks from the cells' PMOS diodes
 ibd ib_disc 0 100n
 ibt ib_thr 0 50n
 ibm ib_trim 0 50n
-* the global threshold code on the thr pins
 .include $ROOT/benches/thr_code.inc
-* trim code and half, set in the control section
 vtr4 trim4 0 0
 vtr3 trim3 0 0
 vtr2 trim2 0 0
@@ -33,38 +36,54 @@ vmtr itrim_dac itrim 0
 xdisc vdd 0 sh_out vref ith itrim disc ib_disc disc
 xthr vdd 0 thr5 thr4 thr3 thr2 thr1 thr0 ib_thr ith_dac thr_dac
 xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 half ib_trim itrim_dac trim_dac
-* a copy of disc that is forced high at the end of a transient, so that the crossing always exists
-bguard dguard 0 v = (time > 2.9u ? v(vdd) : v(disc))
-* a copy that is high before 0.2 us and low after 2.9 us: its last falling edge is the release (0.2 us: never fired)
-bguardf dguardf 0 v = (time < 0.2u ? v(vdd) : (time > 2.9u ? 0 : v(disc)))
+* rhigh x cmim probe: one load unit at 0.1 V, one 10/10 cmim at 1 MHz
+vrt rt 0 0.1 ac 0
+xrt rt 0 0 rhigh w=0.5e-6 l=16e-6 m=1 b=0
+vct ct 0 0 ac 1
+xct ct 0 cap_cmim w=10e-6 l=10e-6 m=1
+* copies of disc, forced high after the window end tg (a crossing always exists), or high before 0.2 us and
+* low after tg (its last falling edge is the release)
+vtg tg 0 20.9u
+bguard dguard 0 v = (time > v(tg) ? v(vdd) : v(disc))
+bguardf dguardf 0 v = (time < 0.2u ? v(vdd) : (time > v(tg) ? 0 : v(disc)))
 .control
-* scalar state lives in 'set' variables (global); vectors of results live in the const plot
 setplot const
 let trips = vector(32)
 let lsbs = vector(31)
+let ptr = vector(3)
+* rhigh x cmim, relative to tt (rhigh unit 52.13 kohm x cmim 10/10 151.6 fF at tt, this probe)
+ac lin 1 1meg 1meg
+let tmp = abs(imag(i(vct)))/(2*3.14159265*1e6)
+set cct = "$&tmp"
 op
+let tmp = -0.1/i(vrt)
+set rrt = "$&tmp"
+let tmp = 100*($rrt*$cct)/(52.13e3*151.6e-15)
+set taun = "$&tmp"
+echo "tau_ns = $taun"
+let tmp = $taun*1e-9
+alter vtau dc = $&tmp
 let tmp = v(vref)
 set vr = "$&tmp"
 let tmp = v(vdd)
 set vddv = "$&tmp"
 let tmp = v(vdd)/2
 set vh = "$&tmp"
-let tmp = -i(vdd)*1e6
-echo "idd_trim0_ua = $&tmp"
 * headroom of the pair's tail source at rest (second review of the plan, case 2): vdd - V(tail)
 let tmp = (v(vdd) - v(xdisc.tail))*1000
 echo "tail_vsd_mv = $&tmp"
 let tmp = i(vmth)*1e9
 echo "ith_na = $&tmp"
+* coarse trip at trim 0: 150 mV ramp
 setplot const
-* coarse sweep at trim 0: from vref down by 150 mV in 0.2 mV steps
-let vlo = $vr - 0.15
-dc vsh $vr $&vlo -0.0002
-meas dc tc when v(disc)=$vh cross=1
-set prev = "$&tc"
+alter vrmp dc = 0.15
+tran 20n 21u
+meas tran tc when v(dguard)=$vh rise=1
+let tmp = 0.15*(tc-0.5u)/20u
+set prev = "$&tmp"
 setplot const
-let prevd = $vr - $prev
-set prev = "$&prevd"
+* fine trips, codes 0 to 31: 5 mV ramp from 2.5 mV on the idle side of the last trip
+alter vrmp dc = 0.005
 let code = 0
 while code < 32
   let b4 = floor(code/16) - 2*floor(code/32)
@@ -82,16 +101,14 @@ while code < 32
   alter vtr2 dc = $&x2
   alter vtr1 dc = $&x1
   alter vtr0 dc = $&x0
-* fine sweep, 10 uV steps, from 2.5 mV on the idle side of the last trip (outside the hysteresis) to 2.5 mV past it
   let vst = $vr - ($prev - 0.0025)
-  let vsp = $vr - ($prev + 0.0025)
-  dc vsh $&vst $&vsp -0.00001
-  meas dc tf when v(disc)=$vh cross=1
-  set tfs = "$&tf"
+  alter vsh dc = $&vst
+  tran 20n 21u
+  meas tran tf when v(dguard)=$vh rise=1
+  let tmp = ($prev - 0.0025) + 0.005*(tf-0.5u)/20u
+  set prev = "$&tmp"
   setplot const
-  let trips[code] = ($vr - $tfs)*1000
-  let prevd = $vr - $tfs
-  set prev = "$&prevd"
+  let trips[code] = $prev*1000
   let code = code + 1
 end
 let k = 0
@@ -120,13 +137,14 @@ echo "down_mv = $&dnm"
 set t16 = "$&t16m"
 set lavgs = "$&lavg"
 print trips
-* trim 16, half = 0: supply current at idle, the trim current, the release point (hysteresis)
+* trim 16, half = 0, idle: supply current, DAC currents
 alter vtr4 dc = $vddv
 alter vtr3 dc = 0
 alter vtr2 dc = 0
 alter vtr1 dc = 0
 alter vtr0 dc = 0
 alter vsh dc = $vr
+alter vrmp dc = 0
 op
 let tmp = -i(vdd)*1e6
 echo "idd_ua = $&tmp"
@@ -134,42 +152,97 @@ let tmp = i(vmtr)*1e9
 echo "itrim16_na = $&tmp"
 let tmp = i(vmth)*1e9
 echo "ith16_na = $&tmp"
+* release at trim 16: rising ramp from 4 mV beyond the trip (hysteresis)
 setplot const
-let vst = $vr - ($t16/1000 + 0.008)
-let vsp = $vr - ($t16/1000 - 0.008)
-dc vsh $&vst $&vsp 0.00001
-meas dc trel when v(disc)=$vh cross=1
-let hys = $t16 - ($vr - trel)*1000
-echo "hyst_mv = $&hys"
+let vst = $vr - ($t16/1000 + 0.004)
+alter vsh dc = $&vst
+alter vrmp dc = -0.008
+tran 20n 21u
+meas tran trl when v(dguardf)=$vh fall=last
+let tmp = $t16 - ($t16 + 4 - 8*(trl-0.5u)/20u)
+echo "hyst_mv = $&tmp"
 * trim 16 with half = 1
+setplot const
 alter vhalf dc = $vddv
-setplot const
-let vst = $vr - ($t16/1000 - 0.003)
-let vsp = $vr - ($t16/1000 + 0.006)
-dc vsh $&vst $&vsp -0.00001
-meas dc th when v(disc)=$vh cross=1
-let hstep = ($vr - th)*1000 - $t16
-echo "half_step_mv = $&hstep"
+let vst = $vr - ($t16/1000 - 0.0025)
+alter vsh dc = $&vst
+alter vrmp dc = 0.005
+tran 20n 21u
+meas tran th when v(dguard)=$vh rise=1
+let tmp = ($t16 - 2.5 + 5*(th-0.5u)/20u) - $t16
+echo "half_step_mv = $&tmp"
 alter vhalf dc = 0
-* pulses at trim 16: CR-RC, 100 ns peaking, peak 1/2, 1 and 2 average trim LSB beyond the DC trip.
-* dguard follows disc and is forced high after 2.9 us: a delay near 1900 ns means no decision.
+alter vrmp dc = 0
 alter vsh dc = $vr
+alter vtg dc = 2.9u
+* pulse trips at trim 8, 16, 24: bisection on the pulse peak between the DC trip and 1.6 x it, 10 steps
+set kc = 0
+foreach code 8 16 24
+  let b4 = floor($code/16) - 2*floor($code/32)
+  let b3 = floor($code/8) - 2*floor($code/16)
+  let x4 = b4*$vddv
+  let x3 = b3*$vddv
+  alter vtr4 dc = $&x4
+  alter vtr3 dc = $&x3
+  alter vtr2 dc = 0
+  alter vtr1 dc = 0
+  alter vtr0 dc = 0
+  let tmp = trips[$code]/1000
+  set lo = "$&tmp"
+  let tmp = 1.6*trips[$code]/1000
+  set hi = "$&tmp"
+  set n = 0
+  while $n < 10
+    let mid = ($lo + $hi)/2
+    set am = "$&mid"
+    alter vamp dc = $am
+    tran 1n 2u
+    let vmax = vecmax(v(disc))
+    if vmax > $vh
+      set hi = "$am"
+    else
+      set lo = "$am"
+    end
+    let tmp = $n + 1
+    set n = "$&tmp"
+  end
+  setplot const
+  let ptr[$kc] = 1000*($lo + $hi)/2
+  let tmp = $kc + 1
+  set kc = "$&tmp"
+end
+let tmp = ptr[0]
+echo "ptrip8_mv = $&tmp"
+let tmp = ptr[1]
+echo "ptrip16_mv = $&tmp"
+set pt16 = "$&tmp"
+let tmp = ptr[2]
+echo "ptrip24_mv = $&tmp"
+let tmp = trips[8]/ptr[0]
+echo "k_lo = $&tmp"
+let tmp = trips[16]/ptr[1]
+echo "k_mid = $&tmp"
+let tmp = trips[24]/ptr[2]
+echo "k_hi = $&tmp"
+* pulses at trim 16: peak 1/2, 1 and 2 average trim LSB beyond the pulse trip
+alter vtr4 dc = $vddv
+alter vtr3 dc = 0
 setplot const
-let amp = ($t16 + 0.5*$lavgs)/1000
+let amp = ($pt16 + 0.5*$lavgs)/1000
 alter vamp dc = $&amp
 tran 1n 3u
 meas tran tdis when v(dguard)=$vh rise=1
 let dly = (tdis - 1u)*1e9
 echo "delay_ns = $&dly"
 setplot const
-let amp = ($t16 + 1*$lavgs)/1000
+let amp = ($pt16 + 1*$lavgs)/1000
 alter vamp dc = $&amp
 tran 1n 3u
 meas tran tdis when v(dguard)=$vh rise=1
 let dly = (tdis - 1u)*1e9
 echo "delay_1lsb_ns = $&dly"
 setplot const
-let amp = ($t16 + 2*$lavgs)/1000
+let amp = ($pt16 + 2*$lavgs)/1000
 alter vamp dc = $&amp
 tran 1n 3u
 meas tran tdis when v(dguard)=$vh rise=1

@@ -4,19 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {disc: continuous-time discriminator. disc = vdd while sh_out < vref - Vth, Vth = (I_ith + 7/8 I_itrim)/gm + offsets.
-Stage 1: PMOS pair (sh_out | vref) into rhigh loads Ra (node a) and Rb (node ith). ith enters at the top of Rb,
-itrim at its 7/8 tap. Both go into the branch that loses current as sh_out falls (the vref side).
-Stage 2: NMOS pair + PMOS mirror, output x; x is clamped at rest (Mc, level shift Mr from the mirror diode pb2)
-so that it sits just above its switching level and moves there with the signal, not from a rail.
-Stage 3: PMOS M8 at half the mirror's current density (switches at x = V(pb2)), load M10; two inverters.
-Hysteresis: Mh/Mhs sink I_h (~30 nA) from x while y is high (positive feedback; 1.5 mV at sh_out tt, 0.4 ss_cold, 2.1 ff_hot).
-Bias: ib_disc = 100 nA drawn OUT of the cell from the PMOS diode M7 (the bias block sinks it).
-Supply at tt: 2.38 uA idle, 2.13 uA firing (tail 1.53, stage 2 0.35 + its mirror copy 0.35 into the clamp at rest, nb 0.05, M7 0.1).
-That is 0.38 uA over the plan's 2.0 uA: the stage-2 current buys the decision speed at 1/2 LSB overdrive.
-Headroom, ss_cold (1.08 V, -30 C): vref 0.27 + Vsg(pair) 0.59 (|Vtp| ~0.40 + Vov ~0.19) = 0.86 at the tail node;
-tail Vsd = 1.08 - 0.86 = 0.22 V, against ~0.1 V that the 15/2 tail needs. Pair drains at trip ~0.45 V (Rb wcs),
-so the pair keeps Vsd ~0.4 V > Vov.} -1200 -900 0 0 0.25 0.25 {}
+T {disc: fires (disc = vdd) while sh_out < vref - Vth; Vth = (I_ith + 7/8 I_itrim) / gm of the pair, plus offsets.
+Stage 1 band-limited to the shaper (Cd); stage 2 with a clamped output x; stage 3 and two inverters; hysteresis Mh/Mhs.} -1200 -900 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1200 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1200 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -1200 -340 0 0 {name=p3 lab=sh_out}
@@ -39,22 +28,22 @@ C {devices/lab_pin.sym} -820 200 0 0 {name=l8tg lab=ib_disc}
 C {devices/lab_pin.sym} -780 230 0 1 {name=l8td lab=tail}
 C {devices/lab_pin.sym} -780 200 0 1 {name=l8tb lab=vdd}
 T {18/2: tail, 18x M7 (~1.5 uA tt); Vdsat ~0.1 V fits the 0.2 V left at ss_cold} -740 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M1 l=6.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M1[2:1] l=6.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -30 0 1 {name=l1s lab=tail}
 C {devices/lab_pin.sym} -420 0 0 0 {name=l1g lab=sh_out}
 C {devices/lab_pin.sym} -380 30 0 1 {name=l1d lab=a}
 C {devices/lab_pin.sym} -380 0 0 1 {name=l1b lab=vdd}
-T {4/6.5 = 26 um2: pair, Vov ~0.2 V (gm/I ~10, gm ~6.7 uS); sigma Vt 0.43 mV} -340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 200 0 0 {name=M2 l=6.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 x 2/6.5 = 26 um2: pair, Vov ~0.2 V (gm ~6.7 uS); sigma Vt 0.43 mV; two units for the common centroid} -340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 200 0 0 {name=M2[2:1] l=6.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 170 0 1 {name=l2s lab=tail}
 C {devices/lab_pin.sym} -420 200 0 0 {name=l2g lab=vref}
 C {devices/lab_pin.sym} -380 230 0 1 {name=l2d lab=ith}
 C {devices/lab_pin.sym} -380 200 0 1 {name=l2b lab=vdd}
-T {4/6.5: matched to M1 (vref side: the branch that loses current as sh_out falls)} -340 180 0 0 0.2 0.2 {}
+T {2 x 2/6.5: matched to M1 (vref side: loses current as sh_out falls)} -340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -400 400 0 0 {name=Ra[8:1] w=0.5e-6 l=16e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -400 370 0 1 {name=lrap lab=a,ra[7:1]}
 C {devices/lab_pin.sym} -400 430 0 1 {name=lram lab=ra[7:1],vss}
-T {8 x 0.5/16 rhigh (~48 k each, 385 k): gain gm R ~2.6, pole R C ~2 ns; drain ~0.35 V tt} -340 380 0 0 0.2 0.2 {}
+T {8 x 0.5/16 rhigh (52 k each, 417 k tt): gain gm R ~2.8; drain ~0.35 V tt; separate units, interleaved with Rb} -340 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -400 600 0 0 {name=Rb[8:1] w=0.5e-6 l=16e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -400 570 0 1 {name=lrbp lab=ith,itrim,rb[6:1]}
 C {devices/lab_pin.sym} -400 630 0 1 {name=lrbm lab=itrim,rb[6:1],vss}
@@ -71,24 +60,24 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l12g lab=nb}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l12s lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12b lab=vss}
 T {2/2: NMOS diode, 50 nA, weak inversion so the tail M9 keeps Vds ~0.1 V at ff_hot} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M9 l=2u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M9 l=2u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l9d lab=t2}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l9g lab=nb}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l9s lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l9b lab=vss}
-T {7/2: stage-2 tail, 0.35 uA tt (measured; not 3.5x of M12 by narrow width and Vds); sets the speed of x} 60 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5a l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3.5/2: stage-2 tail, ~0.2 uA tt; the disc draws 1.96 uA at tt (0.3 of it the clamp's copy at rest); delay at 1/2 LSB 185 ns tt, 260 ns ss_cold} 60 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5a[2:1] l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5ad lab=x}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5ag lab=a}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l5as lab=t2}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l5ab lab=vss}
-T {1/1: stage-2 pair, weak inversion (gm ~5 uS); small gate C on the rhigh nodes; sigma Vt 3.9 mV / stage-1 gain 2.6} 460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M5b l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 x 0.5/1: stage-2 pair, weak inversion; small gate C; sigma Vt 3.9 mV / stage-1 gain 2.6} 460 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M5b[2:1] l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l5bd lab=pb2}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l5bg lab=ith}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l5bs lab=t2}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l5bb lab=vss}
-T {1/1: matched to M5a} 460 180 0 0 0.2 0.2 {}
+T {2 x 0.5/1: matched to M5a} 460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M6a l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l6as lab=vdd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l6ag lab=pb2}
@@ -167,3 +156,7 @@ C {devices/lab_pin.sym} 1580 1000 0 0 {name=l19g lab=yb}
 C {devices/lab_pin.sym} 1620 1030 0 1 {name=l19s lab=vss}
 C {devices/lab_pin.sym} 1620 1000 0 1 {name=l19b lab=vss}
 T {0.3/0.5: output inverter} 1660 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 800 0 0 {name=Cd model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 770 0 1 {name=lcdp lab=a}
+C {devices/lab_pin.sym} -400 830 0 1 {name=lcdm lab=ith}
+T {5.8/5.8 cmim, ~53 fF across a-ith: differential pole 2 x 417 k x 53 fF ~44 ns, at the shaper's upper -3 dB point; rhigh x cmim like the shaper} -340 780 0 0 0.2 0.2 {}
