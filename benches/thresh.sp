@@ -1,5 +1,5 @@
 * Goatrim thresh bench: disc + thr_dac + trim_dac; DC trip against the trim code, pulse trip, k
-* Trips are in mV of sh_out below vref (vref ideal, vdd/4). A DC trip is taken on a slow ramp of sh_out (5 mV in
+* Trips are in mV of sh_out below vref (vref ideal, vdd/4). A DC trip is taken on a slow ramp of sh_out (8 mV in
 * 20 us), not a DC sweep: the disc's output flip defeated Newton on 10 uV sweep steps, and those points converged
 * only through ngspice's transient fallback (Goatrim: design review, F7).
 * Pulses: CR-RC of time constant tau = 100 ns x (rhigh x cmim at this corner) / (rhigh x cmim at tt), measured
@@ -21,6 +21,8 @@ bsh sh_out 0 v = v(shd) - v(rmp)*(time > 0.5u ? min((time-0.5u)/{tramp}, 1) : 0)
 + - v(ampn)*(time > {t0} ? ((time-{t0})/v(tau))*exp(1-(time-{t0})/v(tau)) : 0)
 * bias currents that the bias block sinks from the cells' PMOS diodes
 ibd ib_disc 0 100n
+* the bias line's own capacitance in the channel (estimate)
+cbd ib_disc 0 20f
 ibt ib_thr 0 50n
 ibm ib_trim 0 50n
 .include $ROOT/benches/thr_code.inc
@@ -74,16 +76,16 @@ let tmp = (v(vdd) - v(xdisc.tail))*1000
 echo "tail_vsd_mv = $&tmp"
 let tmp = i(vmth)*1e9
 echo "ith_na = $&tmp"
-* coarse trip at trim 0: 150 mV ramp
+* coarse trip at trim 0: 100 mV ramp
 setplot const
-alter vrmp dc = 0.15
+alter vrmp dc = 0.1
 tran 20n 21u
 meas tran tc when v(dguard)=$vh rise=1
-let tmp = 0.15*(tc-0.5u)/20u
+let tmp = 0.1*(tc-0.5u)/20u
 set prev = "$&tmp"
 setplot const
-* fine trips, codes 0 to 31: 5 mV ramp from 2.5 mV on the idle side of the last trip
-alter vrmp dc = 0.005
+* fine trips, codes 0 to 31: 8 mV ramp from 4 mV on the idle side of the last trip
+alter vrmp dc = 0.008
 let code = 0
 while code < 32
   let b4 = floor(code/16) - 2*floor(code/32)
@@ -101,11 +103,11 @@ while code < 32
   alter vtr2 dc = $&x2
   alter vtr1 dc = $&x1
   alter vtr0 dc = $&x0
-  let vst = $vr - ($prev - 0.0025)
+  let vst = $vr - ($prev - 0.004)
   alter vsh dc = $&vst
   tran 20n 21u
   meas tran tf when v(dguard)=$vh rise=1
-  let tmp = ($prev - 0.0025) + 0.005*(tf-0.5u)/20u
+  let tmp = ($prev - 0.004) + 0.008*(tf-0.5u)/20u
   set prev = "$&tmp"
   setplot const
   let trips[code] = $prev*1000
@@ -152,24 +154,24 @@ let tmp = i(vmtr)*1e9
 echo "itrim16_na = $&tmp"
 let tmp = i(vmth)*1e9
 echo "ith16_na = $&tmp"
-* release at trim 16: rising ramp from 4 mV beyond the trip (hysteresis)
+* release at trim 16: rising ramp of 16 mV from 4 mV beyond the trip (hysteresis)
 setplot const
 let vst = $vr - ($t16/1000 + 0.004)
 alter vsh dc = $&vst
-alter vrmp dc = -0.008
+alter vrmp dc = -0.016
 tran 20n 21u
 meas tran trl when v(dguardf)=$vh fall=last
-let tmp = $t16 - ($t16 + 4 - 8*(trl-0.5u)/20u)
+let tmp = $t16 - ($t16 + 4 - 16*(trl-0.5u)/20u)
 echo "hyst_mv = $&tmp"
 * trim 16 with half = 1
 setplot const
 alter vhalf dc = $vddv
-let vst = $vr - ($t16/1000 - 0.0025)
+let vst = $vr - ($t16/1000 - 0.004)
 alter vsh dc = $&vst
-alter vrmp dc = 0.005
+alter vrmp dc = 0.008
 tran 20n 21u
 meas tran th when v(dguard)=$vh rise=1
-let tmp = ($t16 - 2.5 + 5*(th-0.5u)/20u) - $t16
+let tmp = ($t16 - 4 + 8*(th-0.5u)/20u) - $t16
 echo "half_step_mv = $&tmp"
 alter vhalf dc = 0
 alter vrmp dc = 0
