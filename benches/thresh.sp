@@ -1,14 +1,7 @@
-* Goatrim thresh bench: disc + thr_dac + trim_dac; DC trip against the trim code, pulse trip, k
-* Trips are in mV of sh_out below vref (vref ideal, vdd/4). A DC trip is taken on a slow ramp of sh_out (8 mV in
-* 20 us), not a DC sweep: the disc's output flip defeated Newton on 10 uV sweep steps, and those points converged
-* only through ngspice's transient fallback (Goatrim: design review, F7).
-* Pulses: CR-RC of time constant tau = 100 ns x (rhigh x cmim at this corner) / (rhigh x cmim at tt), measured
-* here on one rhigh unit and one cmim unit: the shaper's time constants are rhigh x cmim.
-* k = DC trip / pulse peak at the trip (Goatrim: design review, G4), at trim 8 (k_lo), 16 (k_mid) and 24 (k_hi).
-* Prints: trip0_mv trip16_mv trip31_mv, lsb_min_mv lsb_max_mv lsb_ratio lsb_avg_mv, up_mv down_mv, hyst_mv,
-* half_step_mv, idd_ua, tail_vsd_mv, ith_na itrim16_na, tau_ns, ptrip8_mv ptrip16_mv ptrip24_mv, k_lo k_mid k_hi,
-* delay_ns delay_1lsb_ns delay_2lsb_ns (pulse peak 1/2, 1, 2 LSB beyond the pulse trip at trim 16; pulse start to
-* disc rise; 1899 means none), release_2lsb_ns, hole_fire (a +60 mV hole pulse: 0).
+* Goatrim thresh bench: disc + thr_dac + trim_dac; DC trips against the trim code, pulse trips and k
+* DC trip: sh_out below vref (mV) where disc rises on a slow ramp; a DC sweep through the flip converged only by the
+* transient fallback (Goatrim: design review, F7). Pulse: CR-RC, tau = 100 ns x this corner's rhigh x cmim over tt's.
+* k = DC trip / pulse trip (design review G4). Delays: pulse peak 1/2, 1, 2 LSB beyond the trim-16 pulse trip.
 .param t0=1u tramp=20u
 vdd vdd 0 {vdd}
 vref vref 0 {vdd/4}

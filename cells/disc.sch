@@ -90,12 +90,12 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l6bg lab=pb2}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l6bd lab=x}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l6bb lab=vdd}
 T {0.5/0.5: mirror output into x} 460 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M8 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M8 l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l8s lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l8g lab=x}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l8d lab=y}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l8b lab=vdd}
-T {0.5/1: half of M6's density; with the 50 nA load it switches near x = V(pb2)} 1060 -20 0 0 0.2 0.2 {}
+T {0.25/0.5: half of M6's density; with the 50 nA load it switches near x = V(pb2)} 1060 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M10 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l10d lab=y}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l10g lab=nb}
@@ -114,48 +114,48 @@ C {devices/lab_pin.sym} 980 600 0 0 {name=lirg lab=nb}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=lirs lab=vss}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=lirb lab=vss}
 T {0.5/2: 1/4 of M12, ~12 nA through Mr} 1060 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=Mc l=3.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=Mc l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 1 {name=lcs lab=x}
 C {devices/lab_pin.sym} 980 800 0 0 {name=lcg lab=cgp}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=lcd lab=vss}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=lcb lab=vdd}
-T {0.5/3.3 (W/L of 0.15/1; 0.5 wide for the kit cell's contacts): clamp of x, ~1 nA at x = V(pb2)} 1060 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=Mhs l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15/1: clamp of x, ~1 nA at x = V(pb2); small, x is the slow node (0.5/3.3: k 0.78 at ff_hot)} 1060 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=Mhs l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=lhsd lab=x}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=lhsg lab=y}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=lhss lab=h1}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=lhsb lab=vss}
-T {0.5/0.5: hysteresis switch, on while y is high (firing)} 1660 -20 0 0 0.2 0.2 {}
+T {0.15/0.5: hysteresis switch, on while y is high (firing); least C on x} 1660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=Mh l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=lhd lab=h1}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=lhg lab=nb}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=lhs lab=vss}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=lhb lab=vss}
-T {0.8/2: I_h ~30 nA; hysteresis I_h / (gm5 x stage-1 gain) ~1.5 mV tt; the positive feedback helps a 1/2 LSB pulse fire} 1660 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.8/2: I_h ~30 nA; hysteresis I_h / (gm5 x stage-1 gain), 1 to 9 mV at sh_out; its feedback holds k near 0.86 at every corner (0.4/2: 0.76 at ff_hot)} 1660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M16 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l16s lab=vdd}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l16g lab=y}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l16d lab=yb}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l16b lab=vdd}
-T {0.5/0.5: first inverter; 0.5 the narrowest kit cell with clean contacts} 1660 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M17 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15/0.5: first inverter, least gate C on y} 1660 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M17 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l17d lab=yb}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l17g lab=y}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l17s lab=vss}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l17b lab=vss}
 T {0.15/0.5: first inverter} 1660 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=M18 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=M18 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 770 0 1 {name=l18s lab=vdd}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l18g lab=yb}
 C {devices/lab_pin.sym} 1620 830 0 1 {name=l18d lab=disc}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l18b lab=vdd}
-T {0.5/0.5: output inverter, drives the logic's input} 1660 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M19 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3/0.5: output inverter, drives the logic's input} 1660 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M19 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 970 0 1 {name=l19d lab=disc}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l19g lab=yb}
 C {devices/lab_pin.sym} 1620 1030 0 1 {name=l19s lab=vss}
 C {devices/lab_pin.sym} 1620 1000 0 1 {name=l19b lab=vss}
-T {0.5/0.5: output inverter} 1660 980 0 0 0.2 0.2 {}
+T {0.3/0.5: output inverter} 1660 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -400 800 0 0 {name=Cd model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 770 0 1 {name=lcdp lab=a}
 C {devices/lab_pin.sym} -400 830 0 1 {name=lcdm lab=ith}

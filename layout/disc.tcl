@@ -56,6 +56,18 @@ proc dev {inst type x y args} {
         }
         foreach l {metal1 metal2} { rect $l [expr {$px-0.1}] $y1 [expr {$px+0.1}] $y2 }
     }
+    # narrow devices: the kit cell's own gate contact sits too near its drain and source contacts (Metal1
+    # spacing); these come without it, and get a poly extension with a contact 0.25 um further out
+    if {[dict exists $args topc] && [dict get $args topc] == 0} {
+        set w [dict get $args w]; set l [dict get $args l]
+        set yt [expr {$y + $w/2.0}]
+        set yc [expr {$yt + 0.4}]
+        rect poly [expr {$x-$l/2.0}] [expr {$yt-0.05}] [expr {$x+$l/2.0}] [expr {$yc+0.15}]
+        rect pc [expr {$x-0.08}] [expr {$yc-0.08}] [expr {$x+0.08}] [expr {$yc+0.08}]
+        foreach lay {metal1 metal2} { rect $lay [expr {$x-0.15}] [expr {$yc-0.15}] [expr {$x+0.15}] [expr {$yc+0.45}] }
+        via 1 $x $yc
+        set T($inst.G) [list $x $yc]
+    }
     set BB($inst) [list [expr {$x+[lindex $bb 0]}] [expr {$y+[lindex $bb 1]}] [expr {$x+[lindex $bb 2]}] [expr {$y+[lindex $bb 3]}]]
     return [expr {[lindex $bb 2]-[lindex $bb 0]}]
 }
@@ -158,9 +170,9 @@ foreach {n k} {ib_disc 0 vdd 1 tail 2 nb 3 a 4 ith 5 sh_out 6 vref 7} { set Y1($
 # row 2, PMOS: stage-2 mirror, clamp and its level shift, stage 3, inverters
 set r2 [row [expr {$c1 - 0.8*7 - 2.2}] 2.5 1.0 [list \
     [list M6a sg13_lv_pmos w 0.5 l 0.5 nf 1 m 1 botc 0] [list M6b sg13_lv_pmos w 0.5 l 0.5 nf 1 m 1 botc 0] \
-    [list Mr sg13_lv_pmos w 2 l 1 nf 1 m 1 botc 0] [list Mc sg13_lv_pmos w 0.5 l 3.3 nf 1 m 1 botc 0] \
-    [list M8 sg13_lv_pmos w 0.5 l 1 nf 1 m 1 botc 0] [list M16 sg13_lv_pmos w 0.5 l 0.5 nf 1 m 1 botc 0] \
-    [list M18 sg13_lv_pmos w 0.5 l 0.5 nf 1 m 1 botc 0]]]
+    [list Mr sg13_lv_pmos w 2 l 1 nf 1 m 1 botc 0] [list Mc sg13_lv_pmos w 0.15 l 1 nf 1 m 1 botc 0 topc 0] \
+    [list M8 sg13_lv_pmos w 0.25 l 0.5 nf 1 m 1 botc 0 topc 0] [list M16 sg13_lv_pmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] \
+    [list M18 sg13_lv_pmos w 0.3 l 0.5 nf 1 m 1 botc 0 topc 0]]]
 set c2 [expr {[lindex $r2 1] - 1.2}]
 foreach {n k} {vdd 0 pb2 1 x 2 y 3 cgp 4 vss 5 yb 6 disc 7} { set Y2($n) [expr {$c2 - 0.8*$k}] }
 # row 3, NMOS: bias, stage-2 tail, pair ABBA between dummies, stage-3 load, hysteresis, inverters
@@ -169,8 +181,8 @@ set r3 [row [expr {$c2 - 0.8*7 - 2.2}] 2.5 1.0 [list \
     [list M12 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] [list M9 sg13_lv_nmos w 3.5 l 2 nf 1 m 1 botc 0] \
     [list Mir sg13_lv_nmos w 0.5 l 2 nf 1 m 1 botc 0] [list Mh sg13_lv_nmos w 0.8 l 2 nf 1 m 1 botc 0] \
     [list DN1 {*}$N1] [list M5a1 {*}$N1] [list M5b1 {*}$N1] [list M5b2 {*}$N1] [list M5a2 {*}$N1] [list DN2 {*}$N1] \
-    [list M10 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] [list Mhs sg13_lv_nmos w 0.5 l 0.5 nf 1 m 1 botc 0] \
-    [list M17 sg13_lv_nmos w 0.5 l 0.5 nf 1 m 1 botc 0] [list M19 sg13_lv_nmos w 0.5 l 0.5 nf 1 m 1 botc 0]]]
+    [list M10 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] [list Mhs sg13_lv_nmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] \
+    [list M17 sg13_lv_nmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] [list M19 sg13_lv_nmos w 0.3 l 0.5 nf 1 m 1 botc 0 topc 0]]]
 set c3 [expr {[lindex $r3 1] - 1.2}]
 foreach {n k} {nb 0 vss 1 t2 2 x 3 pb2 4 a 5 ith 6 y 7 cgp 8 h1 9 yb 10 disc 11} { set Y3($n) [expr {$c3 - 0.8*$k}] }
 # channel 4 (row 4's upper terminals), bottom up
