@@ -158,15 +158,15 @@ snap internal
 
 # ---- devices ----
 set P2 {sg13_lv_pmos w 2 l 6.5 nf 1 m 1 botc 0}
-# row 1, PMOS: bias diode, tail, stage-2 bias; first-stage pair ABBA between dummies
+# row 1, PMOS: first-stage pair ABBA between dummies (over the rows that it feeds); bias diode, tail, stage-2 bias
 set r1 [row 0 2.5 1.0 [list \
+    [list DP1 {*}$P2] [list M1a {*}$P2] [list M2a {*}$P2] [list M2b {*}$P2] [list M1b {*}$P2] [list DP2 {*}$P2] \
     [list M7 sg13_lv_pmos w 1 l 2 nf 1 m 1 botc 0] \
     [list M8t sg13_lv_pmos w 6 l 2 nf 3 m 1 botc 0] \
-    [list M11 sg13_lv_pmos w 0.5 l 2 nf 1 m 1 botc 0] \
-    [list DP1 {*}$P2] [list M1a {*}$P2] [list M2a {*}$P2] [list M2b {*}$P2] [list M1b {*}$P2] [list DP2 {*}$P2]]]
+    [list M11 sg13_lv_pmos w 0.5 l 2 nf 1 m 1 botc 0]]]
 # channel 1 tracks, top down
 set c1 [expr {[lindex $r1 1] - 1.2}]
-foreach {n k} {ib_disc 0 vdd 1 tail 2 nb 3 a 4 ith 5 sh_out 6 vref 7} { set Y1($n) [expr {$c1 - 0.8*$k}] }
+foreach {n k} {ib_disc 0 tail 1 vdd 2 a 3 ith 4 nb 5 sh_out 6 vref 7} { set Y1($n) [expr {$c1 - 0.8*$k}] }
 # row 2, PMOS: stage-2 mirror, clamp and its level shift, stage 3, inverters
 set r2 [row [expr {$c1 - 0.8*7 - 2.2}] 2.5 1.0 [list \
     [list M6a sg13_lv_pmos w 0.5 l 0.5 nf 1 m 1 botc 0] [list M6b sg13_lv_pmos w 0.5 l 0.5 nf 1 m 1 botc 0] \
@@ -174,7 +174,7 @@ set r2 [row [expr {$c1 - 0.8*7 - 2.2}] 2.5 1.0 [list \
     [list M8 sg13_lv_pmos w 0.25 l 0.5 nf 1 m 1 botc 0 topc 0] [list M16 sg13_lv_pmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] \
     [list M18 sg13_lv_pmos w 0.3 l 0.5 nf 1 m 1 botc 0 topc 0]]]
 set c2 [expr {[lindex $r2 1] - 1.2}]
-foreach {n k} {vdd 0 pb2 1 x 2 y 3 cgp 4 vss 5 yb 6 disc 7} { set Y2($n) [expr {$c2 - 0.8*$k}] }
+foreach {n k} {pb2 0 vdd 1 x 2 vss 3 y 4 disc 5 yb 6 cgp 7} { set Y2($n) [expr {$c2 - 0.8*$k}] }
 # row 3, NMOS: bias, stage-2 tail, pair ABBA between dummies, stage-3 load, hysteresis, inverters
 set N1 {sg13_lv_nmos w 0.5 l 1 nf 1 m 1 botc 0}
 set r3 [row [expr {$c2 - 0.8*7 - 2.2}] 2.5 1.0 [list \
@@ -184,7 +184,7 @@ set r3 [row [expr {$c2 - 0.8*7 - 2.2}] 2.5 1.0 [list \
     [list M10 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] [list Mhs sg13_lv_nmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] \
     [list M17 sg13_lv_nmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] [list M19 sg13_lv_nmos w 0.3 l 0.5 nf 1 m 1 botc 0 topc 0]]]
 set c3 [expr {[lindex $r3 1] - 1.2}]
-foreach {n k} {nb 0 vss 1 t2 2 x 3 pb2 4 a 5 ith 6 y 7 cgp 8 h1 9 yb 10 disc 11} { set Y3($n) [expr {$c3 - 0.8*$k}] }
+foreach {n k} {t2 0 vss 1 x 2 nb 3 pb2 4 h1 5 a 6 ith 7 y 8 disc 9 yb 10 cgp 11} { set Y3($n) [expr {$c3 - 0.8*$k}] }
 # channel 4 (row 4's upper terminals), bottom up
 set c4 [expr {$c3 - 0.8*11 - 1.5}]
 foreach {n k} {a 0 ith 1 vss 2 l1 3 l2 4} { set Y4($n) [expr {$c4 - 0.8*$k}] }
@@ -203,10 +203,10 @@ foreach {n k r} [list tn1 n $r1 tn2 n $r2 tp3 p $r3] { strip $n $k 0.0 [expr {[l
 tap tp4 p 1.0 [expr {[lindex $r4 1]+1.0}]
 foreach r [list $r1 $r2] { rect nwell -0.5 [expr {[lindex $r 1]}] [expr {[lindex $r 2]+0.5}] [expr {[lindex $r 3]+1.8}] }
 
-# ---- risers, right of every row ----
-set xr0 [expr {max([lindex $r1 2],[lindex $r2 2],[lindex $r3 2],[lindex $r4 2]) + 2.0}]
+# ---- risers, right of rows 2 to 4 (under row 1's right end); supplies between the fast nets ----
+set xr0 [expr {max([lindex $r2 2],[lindex $r3 2],[lindex $r4 2]) + 2.0}]
 set k 0
-foreach n {a ith nb vdd vss x pb2 y cgp yb disc} { set XR($n) [expr {$xr0 + 0.8*$k}]; incr k }
+foreach n {x vss y vdd pb2 cgp yb disc a nb ith} { set XR($n) [expr {$xr0 + 0.8*$k}]; incr k }
 
 # ---- channel 1 (row 1, stubs down) ----
 track ib_disc $Y1(ib_disc) {M7.D M7.G M8t.G0 M8t.G1 M8t.G2 M11.G}
@@ -256,7 +256,7 @@ track vss $Y5(vss) {tp4.t DR1.R2 DR2.R2} $XR(vss)
 foreach n {a ith nb vdd vss x pb2 y cgp yb disc} { riser $n $XR($n) }
 
 # ---- band-limiting capacitor Cd (a to ith), right of the risers ----
-set xc [expr {$XR(disc) + 8.0}]
+set xc [expr {$XR(ith) + 8.0}]
 set yc [expr {$Y4(a) + 2.0}]
 dev Cd cap_cmim $xc $yc w 5.8 l 5.8
 # bottom plate (ith): a Metal5 tab and a via to the ith track, clear of the MIM
