@@ -281,6 +281,13 @@ pin itrim [expr {[lindex $T(Rb8.R2) 0]+0.5}] $Y5(l2)
 pin disc [expr {$XR(disc)-1.0}] $Y3(disc)
 pin ib_disc [expr {[lindex $T(M7.D) 0]+0.5}] $Y1(ib_disc)
 
+# inner nets that benches probe: labels, not ports
+foreach {n xx yy} [list a [expr {$XR(a)-1.0}] $Y3(a) x [expr {$XR(x)-1.0}] $Y3(x) y [expr {$XR(y)-1.0}] $Y3(y) \
+        pb2 [expr {$XR(pb2)-1.0}] $Y3(pb2) tail [expr {[lindex $T(M1a.S) 0]+0.5}] $Y1(tail)] {
+    box $xx $yy $xx $yy
+    label $n c metal4
+}
+
 select top cell
 file mkdir build/layout
 gds write build/layout/disc.gds
