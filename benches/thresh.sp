@@ -5,12 +5,14 @@
 .param t0=1u tramp=20u
 vdd vdd 0 {vdd}
 vref vref 0 {vdd/4}
-* sh_out = shd - ramp - pulse; the ramp starts at 0.5 us, the pulse at t0
+* sh_out = shd - pre - ramp - pulse: pre in 2 us from 0.5 us, then the slow ramp from 3 us; the pulse at t0.
+* Every run starts at rest (sh_out = vref), outside the hysteresis band, where the disc has one state.
 vsh shd 0 {vdd/4}
+vpre pre 0 0
 vrmp rmp 0 0
 vamp ampn 0 0
 vtau tau 0 100n
-bsh sh_out 0 v = v(shd) - v(rmp)*(time > 0.5u ? min((time-0.5u)/{tramp}, 1) : 0)
+bsh sh_out 0 v = v(shd) - v(pre)*min(max((time-0.5u)/2u, 0), 1) - v(rmp)*(time > 3u ? min((time-3u)/{tramp}, 1) : 0)
 + - v(ampn)*(time > {t0} ? ((time-{t0})/v(tau))*exp(1-(time-{t0})/v(tau)) : 0)
 * bias currents that the bias block sinks from the cells' PMOS diodes
 ibd ib_disc 0 100n
@@ -38,7 +40,7 @@ vct ct 0 0 ac 1
 xct ct 0 cap_cmim w=10e-6 l=10e-6 m=1
 * copies of disc, forced high after the window end tg (a crossing always exists), or high before 0.2 us and
 * low after tg (its last falling edge is the release)
-vtg tg 0 20.9u
+vtg tg 0 23.9u
 bguard dguard 0 v = (time > v(tg) ? v(vdd) : v(disc))
 bguardf dguardf 0 v = (time < 0.2u ? v(vdd) : (time > v(tg) ? 0 : v(disc)))
 .control
@@ -72,9 +74,9 @@ echo "ith_na = $&tmp"
 * coarse trip at trim 0: 100 mV ramp
 setplot const
 alter vrmp dc = 0.1
-tran 20n 21u
+tran 20n 24u
 meas tran tc when v(dguard)=$vh rise=1
-let tmp = 0.1*(tc-0.5u)/20u
+let tmp = 0.1*(tc-3u)/20u
 set prev = "$&tmp"
 setplot const
 * fine trips, codes 0 to 31: 8 mV ramp from 4 mV on the idle side of the last trip
@@ -96,11 +98,11 @@ while code < 32
   alter vtr2 dc = $&x2
   alter vtr1 dc = $&x1
   alter vtr0 dc = $&x0
-  let vst = $vr - ($prev - 0.004)
-  alter vsh dc = $&vst
-  tran 20n 21u
+  let vst = $prev - 0.004
+  alter vpre dc = $&vst
+  tran 20n 24u
   meas tran tf when v(dguard)=$vh rise=1
-  let tmp = ($prev - 0.004) + 0.008*(tf-0.5u)/20u
+  let tmp = ($prev - 0.004) + 0.008*(tf-3u)/20u
   set prev = "$&tmp"
   setplot const
   let trips[code] = $prev*1000
@@ -138,7 +140,7 @@ alter vtr3 dc = 0
 alter vtr2 dc = 0
 alter vtr1 dc = 0
 alter vtr0 dc = 0
-alter vsh dc = $vr
+alter vpre dc = 0
 alter vrmp dc = 0
 op
 let tmp = -i(vdd)*1e6
@@ -149,26 +151,26 @@ let tmp = i(vmth)*1e9
 echo "ith16_na = $&tmp"
 * release at trim 16: rising ramp of 16 mV from 4 mV beyond the trip (hysteresis)
 setplot const
-let vst = $vr - ($t16/1000 + 0.004)
-alter vsh dc = $&vst
+let vst = $t16/1000 + 0.004
+alter vpre dc = $&vst
 alter vrmp dc = -0.016
-tran 20n 21u
+tran 20n 24u
 meas tran trl when v(dguardf)=$vh fall=last
-let tmp = $t16 - ($t16 + 4 - 16*(trl-0.5u)/20u)
+let tmp = $t16 - ($t16 + 4 - 16*(trl-3u)/20u)
 echo "hyst_mv = $&tmp"
 * trim 16 with half = 1
 setplot const
 alter vhalf dc = $vddv
-let vst = $vr - ($t16/1000 - 0.004)
-alter vsh dc = $&vst
+let vst = $t16/1000 - 0.004
+alter vpre dc = $&vst
 alter vrmp dc = 0.008
-tran 20n 21u
+tran 20n 24u
 meas tran th when v(dguard)=$vh rise=1
-let tmp = ($t16 - 4 + 8*(th-0.5u)/20u) - $t16
+let tmp = ($t16 - 4 + 8*(th-3u)/20u) - $t16
 echo "half_step_mv = $&tmp"
 alter vhalf dc = 0
 alter vrmp dc = 0
-alter vsh dc = $vr
+alter vpre dc = 0
 alter vtg dc = 2.9u
 * pulse trips at trim 8, 16, 24: bisection on the pulse peak between the DC trip and 1.6 x it, 10 steps
 set kc = 0

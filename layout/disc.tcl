@@ -125,31 +125,60 @@ proc stub {term yt} {
     return $x
 }
 
-# one net in one channel: its stubs and its Metal4 track from the leftmost stub to xr (riser or end)
-array set RISE {}
-proc track {net yt terms {xr {}}} {
-    global W E RISE
+# one net in one channel: its stubs now, its Metal4 track later (tracks), from the leftmost stub to the
+# rightmost, and to the net's riser where it has one (rise = 1)
+set TR {}
+proc track {net yt terms {rise 0}} {
+    global TR
     set xs {}
     foreach t $terms { lappend xs [stub $t $yt] }
-    if {$xr ne ""} { lappend xs $xr }
-    set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
-    rect metal4 [expr {$x1-$E}] [expr {$yt-$W/2}] [expr {$x2+$E}] [expr {$yt+$W/2}]
-    lappend RISE($net) $yt
+    lappend TR [list $net $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $rise]
 }
 
-# a Metal5 riser at x joining a net's tracks
-proc riser {net x} {
-    global W E RISE
-    set ys $RISE($net)
+# a riser's place: where the net's tracks overlap (or mid-gap), 0.8 um from every riser placed before it
+set USED {}
+proc place_riser {net} {
+    global TR USED XR
+    set x1s {}; set x2s {}; set ys {}
+    foreach t $TR { lassign $t n yt a b r; if {$n eq $net && $r} { lappend x1s $a; lappend x2s $b; lappend ys $yt } }
+    set lo [tcl::mathfunc::min {*}$x2s]; set hi [tcl::mathfunc::max {*}$x1s]
+    set x0 [expr {round(($lo+$hi)/2.0*200)/200.0}]
+    set ylo [tcl::mathfunc::min {*}$ys]; set yhi [tcl::mathfunc::max {*}$ys]
+    foreach d {0 0.8 -0.8 1.6 -1.6 2.4 -2.4 3.2 -3.2 4.0 -4.0 4.8 -4.8 5.6 -5.6 6.4 -6.4} {
+        set x [expr {$x0+$d}]; set ok 1
+        foreach u $USED { lassign $u ux uy1 uy2; if {abs($ux-$x) < 0.79 && $uy1 < $yhi+1 && $uy2 > $ylo-1} { set ok 0 } }
+        if {$ok} break
+    }
+    lappend USED [list $x $ylo $yhi]
+    set XR($net) $x
+}
+
+# every track, then every riser (Metal5, joining a net's tracks)
+proc tracks {} {
+    global TR XR W E SPAN
+    foreach t $TR {
+        lassign $t n yt a b r
+        if {$r} { set a [expr {min($a,$XR($n))}]; set b [expr {max($b,$XR($n))}] }
+        rect metal4 [expr {$a-$E}] [expr {$yt-$W/2}] [expr {$b+$E}] [expr {$yt+$W/2}]
+        set SPAN($n,$yt) $a
+    }
+}
+proc riser {net} {
+    global W E TR XR
+    set ys {}
+    foreach t $TR { lassign $t n yt a b r; if {$n eq $net && $r} { lappend ys $yt } }
+    set x $XR($net)
     rect metal5 [expr {$x-$W/2}] [expr {[tcl::mathfunc::min {*}$ys]-$E}] [expr {$x+$W/2}] [expr {[tcl::mathfunc::max {*}$ys]+$E}]
     foreach y $ys { via 4 $x $y }
 }
 
-# a port label on Metal4 at x y
-proc pin {net x y} {
+# a label on Metal4 at the left end of the net's track at y; a port unless inner
+proc pin {net y {inner 0}} {
+    global SPAN
+    set x [expr {$SPAN($net,$y)-0.18}]
     box $x $y $x $y
     label $net c metal4
-    port make
+    if {!$inner} { port make }
 }
 
 load disc
@@ -170,19 +199,19 @@ foreach {n k} {ib_disc 0 tail 1 vdd 2 a 3 ith 4 nb 5 sh_out 6 vref 7} { set Y1($
 # row 2, PMOS: stage-2 mirror, clamp and its level shift, stage 3, inverters
 set r2 [row [expr {$c1 - 0.8*7 - 2.2}] 2.5 1.0 [list \
     [list M6a sg13_lv_pmos w 0.5 l 0.5 nf 1 m 1 botc 0] [list M6b sg13_lv_pmos w 0.5 l 0.5 nf 1 m 1 botc 0] \
-    [list Mr sg13_lv_pmos w 2 l 1 nf 1 m 1 botc 0] [list Mc sg13_lv_pmos w 0.15 l 1 nf 1 m 1 botc 0 topc 0] \
-    [list M8 sg13_lv_pmos w 0.25 l 0.5 nf 1 m 1 botc 0 topc 0] [list M16 sg13_lv_pmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] \
-    [list M18 sg13_lv_pmos w 0.3 l 0.5 nf 1 m 1 botc 0 topc 0]]]
+    [list Mc sg13_lv_pmos w 0.15 l 1 nf 1 m 1 botc 0 topc 0] [list M8 sg13_lv_pmos w 0.25 l 0.5 nf 1 m 1 botc 0 topc 0] \
+    [list M16 sg13_lv_pmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] [list M18 sg13_lv_pmos w 0.3 l 0.5 nf 1 m 1 botc 0 topc 0] \
+    [list Mr sg13_lv_pmos w 2 l 1 nf 1 m 1 botc 0]]]
 set c2 [expr {[lindex $r2 1] - 1.2}]
 foreach {n k} {pb2 0 vdd 1 x 2 vss 3 y 4 disc 5 yb 6 cgp 7} { set Y2($n) [expr {$c2 - 0.8*$k}] }
 # row 3, NMOS: bias, stage-2 tail, pair ABBA between dummies, stage-3 load, hysteresis, inverters
 set N1 {sg13_lv_nmos w 0.5 l 1 nf 1 m 1 botc 0}
 set r3 [row [expr {$c2 - 0.8*7 - 2.2}] 2.5 1.0 [list \
-    [list M12 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] [list M9 sg13_lv_nmos w 3.5 l 2 nf 1 m 1 botc 0] \
-    [list Mir sg13_lv_nmos w 0.5 l 2 nf 1 m 1 botc 0] [list Mh sg13_lv_nmos w 0.8 l 2 nf 1 m 1 botc 0] \
     [list DN1 {*}$N1] [list M5a1 {*}$N1] [list M5b1 {*}$N1] [list M5b2 {*}$N1] [list M5a2 {*}$N1] [list DN2 {*}$N1] \
-    [list M10 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] [list Mhs sg13_lv_nmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] \
-    [list M17 sg13_lv_nmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] [list M19 sg13_lv_nmos w 0.3 l 0.5 nf 1 m 1 botc 0 topc 0]]]
+    [list Mhs sg13_lv_nmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] [list M17 sg13_lv_nmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] \
+    [list M19 sg13_lv_nmos w 0.3 l 0.5 nf 1 m 1 botc 0 topc 0] [list M10 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] \
+    [list M12 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] [list M9 sg13_lv_nmos w 3.5 l 2 nf 1 m 1 botc 0] \
+    [list Mir sg13_lv_nmos w 0.5 l 2 nf 1 m 1 botc 0] [list Mh sg13_lv_nmos w 0.8 l 2 nf 1 m 1 botc 0]]]
 set c3 [expr {[lindex $r3 1] - 1.2}]
 foreach {n k} {t2 0 vss 1 x 2 nb 3 pb2 4 h1 5 a 6 ith 7 y 8 disc 9 yb 10 cgp 11} { set Y3($n) [expr {$c3 - 0.8*$k}] }
 # channel 4 (row 4's upper terminals), bottom up
@@ -203,90 +232,75 @@ foreach {n k r} [list tn1 n $r1 tn2 n $r2 tp3 p $r3] { strip $n $k 0.0 [expr {[l
 tap tp4 p 1.0 [expr {[lindex $r4 1]+1.0}]
 foreach r [list $r1 $r2] { rect nwell -0.5 [expr {[lindex $r 1]}] [expr {[lindex $r 2]+0.5}] [expr {[lindex $r 3]+1.8}] }
 
-# ---- risers, right of rows 2 to 4 (under row 1's right end); supplies between the fast nets ----
-set xr0 [expr {max([lindex $r2 2],[lindex $r3 2],[lindex $r4 2]) + 2.0}]
-set k 0
-foreach n {x vss y vdd pb2 cgp yb disc a nb ith} { set XR($n) [expr {$xr0 + 0.8*$k}]; incr k }
-
 # ---- channel 1 (row 1, stubs down) ----
 track ib_disc $Y1(ib_disc) {M7.D M7.G M8t.G0 M8t.G1 M8t.G2 M11.G}
-track vdd $Y1(vdd) {tn1.t M7.S M8t.S1 M8t.S2 M11.S DP1.D DP1.G DP1.S DP2.D DP2.G DP2.S} $XR(vdd)
+track vdd $Y1(vdd) {tn1.t M7.S M8t.S1 M8t.S2 M11.S DP1.D DP1.G DP1.S DP2.D DP2.G DP2.S} 1
 track tail $Y1(tail) {M8t.D0 M8t.D2 M1a.S M2a.S M2b.S M1b.S}
-track nb $Y1(nb) {M11.D} $XR(nb)
-track a $Y1(a) {M1a.D M1b.D} $XR(a)
-track ith $Y1(ith) {M2a.D M2b.D} $XR(ith)
+track nb $Y1(nb) {M11.D} 1
+track a $Y1(a) {M1a.D M1b.D} 1
+track ith $Y1(ith) {M2a.D M2b.D} 1
 track sh_out $Y1(sh_out) {M1a.G M1b.G}
 track vref $Y1(vref) {M2a.G M2b.G}
 
 # ---- channel 2 (row 2) ----
-track vdd $Y2(vdd) {tn2.t M6a.S M6b.S M8.S M16.S M18.S} $XR(vdd)
-track pb2 $Y2(pb2) {M6a.D M6a.G M6b.G Mr.S} $XR(pb2)
-track x $Y2(x) {M6b.D Mc.S M8.G} $XR(x)
-track y $Y2(y) {M8.D M16.G} $XR(y)
-track cgp $Y2(cgp) {Mr.D Mr.G Mc.G} $XR(cgp)
-track vss $Y2(vss) {Mc.D} $XR(vss)
-track yb $Y2(yb) {M16.D M18.G} $XR(yb)
-track disc $Y2(disc) {M18.D} $XR(disc)
+track vdd $Y2(vdd) {tn2.t M6a.S M6b.S M8.S M16.S M18.S} 1
+track pb2 $Y2(pb2) {M6a.D M6a.G M6b.G Mr.S} 1
+track x $Y2(x) {M6b.D Mc.S M8.G} 1
+track y $Y2(y) {M8.D M16.G} 1
+track cgp $Y2(cgp) {Mr.D Mr.G Mc.G} 1
+track vss $Y2(vss) {Mc.D} 1
+track yb $Y2(yb) {M16.D M18.G} 1
+track disc $Y2(disc) {M18.D} 1
 
 # ---- channel 3 (row 3) ----
-track nb $Y3(nb) {M12.D M12.G M9.G Mir.G Mh.G M10.G} $XR(nb)
-track vss $Y3(vss) {tp3.t M12.S M9.S Mir.S Mh.S DN1.D DN1.G DN1.S DN2.D DN2.G DN2.S M10.S M17.S M19.S} $XR(vss)
+track nb $Y3(nb) {M12.D M12.G M9.G Mir.G Mh.G M10.G} 1
+track vss $Y3(vss) {tp3.t M12.S M9.S Mir.S Mh.S DN1.D DN1.G DN1.S DN2.D DN2.G DN2.S M10.S M17.S M19.S} 1
 track t2 $Y3(t2) {M9.D M5a1.S M5b1.S M5b2.S M5a2.S}
-track x $Y3(x) {M5a1.D M5a2.D Mhs.D} $XR(x)
-track pb2 $Y3(pb2) {M5b1.D M5b2.D} $XR(pb2)
-track a $Y3(a) {M5a1.G M5a2.G} $XR(a)
-track ith $Y3(ith) {M5b1.G M5b2.G} $XR(ith)
-track y $Y3(y) {M10.D Mhs.G M17.G} $XR(y)
-track cgp $Y3(cgp) {Mir.D} $XR(cgp)
+track x $Y3(x) {M5a1.D M5a2.D Mhs.D} 1
+track pb2 $Y3(pb2) {M5b1.D M5b2.D} 1
+track a $Y3(a) {M5a1.G M5a2.G} 1
+track ith $Y3(ith) {M5b1.G M5b2.G} 1
+track y $Y3(y) {M10.D Mhs.G M17.G} 1
+track cgp $Y3(cgp) {Mir.D} 1
 track h1 $Y3(h1) {Mhs.S Mh.D}
-track yb $Y3(yb) {M17.D M19.G} $XR(yb)
-track disc $Y3(disc) {M19.D} $XR(disc)
+track yb $Y3(yb) {M17.D M19.G} 1
+track disc $Y3(disc) {M19.D} 1
 
 # ---- channels 4 and 5 (row 4: Ra k and Rb k alternate ends, so each chain steps between the two channels) ----
-track a $Y4(a) {Ra8.R1} $XR(a)
-track ith $Y4(ith) {Rb8.R1} $XR(ith)
-track vss $Y4(vss) {DR1.R1 Ra1.R1 Rb1.R1 DR2.R1} $XR(vss)
+track a $Y4(a) {Ra8.R1} 1
+track ith $Y4(ith) {Rb8.R1} 1
+track vss $Y4(vss) {DR1.R1 Ra1.R1 Rb1.R1 DR2.R1} 1
 foreach {p q} {7 6 5 4 3 2} { track ra$q $Y4(l1) [list Ra$p.R1 Ra$q.R1]; track rb$q $Y4(l2) [list Rb$p.R1 Rb$q.R1] }
 foreach {p q} {8 7 6 5 4 3 2 1} {
     if {$p == 8} { track itrim $Y5(l2) {Rb8.R2 Rb7.R2} } else { track rb$q $Y5(l2) [list Rb$p.R2 Rb$q.R2] }
     track ra$q $Y5(l1) [list Ra$p.R2 Ra$q.R2]
 }
-track vss $Y5(vss) {tp4.t DR1.R2 DR2.R2} $XR(vss)
+track vss $Y5(vss) {tp4.t DR1.R2 DR2.R2} 1
 
-foreach n {a ith nb vdd vss x pb2 y cgp yb disc} { riser $n $XR($n) }
+# risers: the fast nets first, so that they sit nearest their devices
+foreach n {x y pb2 cgp yb disc a ith nb vdd vss} { place_riser $n }
+tracks
+foreach n {x y pb2 cgp yb disc a ith nb vdd vss} { riser $n }
 
 # ---- band-limiting capacitor Cd (a to ith), right of the risers ----
-set xc [expr {$XR(ith) + 8.0}]
+set xc [expr {max([lindex $r2 2],[lindex $r3 2],[lindex $r4 2],[tcl::mathfunc::max {*}[lmap u $USED {lindex $u 0}]]) + 10.0}]
 set yc [expr {$Y4(a) + 2.0}]
 dev Cd cap_cmim $xc $yc w 5.8 l 5.8
 # bottom plate (ith): a Metal5 tab and a via to the ith track, clear of the MIM
 rect metal5 [expr {$xc+3.5}] [expr {$Y4(ith)-0.3}] [expr {$xc+5.0}] [expr {$yc+0.5}]
-rect metal4 [expr {$XR(ith)}] [expr {$Y4(ith)-$W/2}] [expr {$xc+4.6+$E}] [expr {$Y4(ith)+$W/2}]
+rect metal4 [expr {$SPAN(ith,$Y4(ith))}] [expr {$Y4(ith)-$W/2}] [expr {$xc+4.6+$E}] [expr {$Y4(ith)+$W/2}]
 via 4 [expr {$xc+4.6}] $Y4(ith)
 # top plate (a): TopMetal1 from the MIM contact to a TopVia1 left of the cap, Metal5 pad, via to the a track
 set xa [expr {$xc-6.0}]
 rect metal6 [expr {$xa-0.82}] [expr {$yc-0.82}] [expr {$xc}] [expr {$yc+0.82}]
 rect metal5 [expr {$xa-0.5}] [expr {$Y4(a)-0.3}] [expr {$xa+0.5}] [expr {$yc+0.5}]
 rect via5 [expr {$xa-0.31}] [expr {$yc-0.31}] [expr {$xa+0.31}] [expr {$yc+0.31}]
-rect metal4 [expr {$XR(a)}] [expr {$Y4(a)-$W/2}] [expr {$xa+$E}] [expr {$Y4(a)+$W/2}]
+rect metal4 [expr {$SPAN(a,$Y4(a))}] [expr {$Y4(a)-$W/2}] [expr {$xa+$E}] [expr {$Y4(a)+$W/2}]
 via 4 $xa $Y4(a)
 
-# ---- ports ----
-pin vdd [expr {$XR(vdd)-1.0}] $Y1(vdd)
-pin vss [expr {$XR(vss)-1.0}] $Y3(vss)
-pin sh_out [expr {[lindex $T(M1a.G) 0]+0.5}] $Y1(sh_out)
-pin vref [expr {[lindex $T(M2a.G) 0]+0.5}] $Y1(vref)
-pin ith [expr {$XR(ith)-1.0}] $Y1(ith)
-pin itrim [expr {[lindex $T(Rb8.R2) 0]+0.5}] $Y5(l2)
-pin disc [expr {$XR(disc)-1.0}] $Y3(disc)
-pin ib_disc [expr {[lindex $T(M7.D) 0]+0.5}] $Y1(ib_disc)
-
-# inner nets that benches probe: labels, not ports
-foreach {n xx yy} [list a [expr {$XR(a)-1.0}] $Y3(a) x [expr {$XR(x)-1.0}] $Y3(x) y [expr {$XR(y)-1.0}] $Y3(y) \
-        pb2 [expr {$XR(pb2)-1.0}] $Y3(pb2) tail [expr {[lindex $T(M1a.S) 0]+0.5}] $Y1(tail)] {
-    box $xx $yy $xx $yy
-    label $n c metal4
-}
+# ---- ports, and labels on the inner nets that benches probe ----
+foreach {n y} [list vdd $Y1(vdd) vss $Y3(vss) sh_out $Y1(sh_out) vref $Y1(vref) ith $Y1(ith) itrim $Y5(l2) disc $Y3(disc) ib_disc $Y1(ib_disc)] { pin $n $y }
+foreach {n y} [list a $Y3(a) x $Y3(x) y $Y3(y) pb2 $Y3(pb2) tail $Y1(tail)] { pin $n $y 1 }
 
 select top cell
 file mkdir build/layout
