@@ -60,12 +60,12 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l12g lab=nb}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l12s lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12b lab=vss}
 T {2/2: NMOS diode, 50 nA, weak inversion so the tail M9 keeps Vds ~0.1 V at ff_hot} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M9 l=2u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M9 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l9d lab=t2}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l9g lab=nb}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l9s lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l9b lab=vss}
-T {3.5/2: stage-2 tail, ~0.2 uA tt; the disc draws 1.96 uA at tt (0.3 of it the clamp's copy at rest); delay at 1/2 LSB 185 ns tt, 260 ns ss_cold} 60 380 0 0 0.2 0.2 {}
+T {5/2: stage-2 tail, ~0.27 uA tt, its copy into the clamp at rest as much; sets the speed of the drawn x node} 60 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5a[2:1] l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5ad lab=x}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5ag lab=a}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1580 1000 0 0 {name=l19g lab=yb}
 C {devices/lab_pin.sym} 1620 1030 0 1 {name=l19s lab=vss}
 C {devices/lab_pin.sym} 1620 1000 0 1 {name=l19b lab=vss}
 T {0.3/0.5: output inverter} 1660 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 800 0 0 {name=Cd model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 800 0 0 {name=Cd model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 770 0 1 {name=lcdp lab=a}
 C {devices/lab_pin.sym} -400 830 0 1 {name=lcdm lab=ith}
-T {5.8/5.8 cmim, ~53 fF across a-ith: differential pole 2 x 417 k x 53 fF ~44 ns, at the shaper's upper -3 dB point; rhigh x cmim like the shaper} -340 780 0 0 0.2 0.2 {}
+T {5/5 cmim, 41 fF across a-ith, with the drawn wiring's ~15 fF: differential pole ~2 x 417 k x 56 fF ~47 ns, near the shaper's upper -3 dB point} -340 780 0 0 0.2 0.2 {}

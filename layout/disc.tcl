@@ -210,7 +210,7 @@ set r3 [row [expr {$c2 - 0.8*7 - 2.2}] 2.5 1.0 [list \
     [list DN1 {*}$N1] [list M5a1 {*}$N1] [list M5b1 {*}$N1] [list M5b2 {*}$N1] [list M5a2 {*}$N1] [list DN2 {*}$N1] \
     [list Mhs sg13_lv_nmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] [list M17 sg13_lv_nmos w 0.15 l 0.5 nf 1 m 1 botc 0 topc 0] \
     [list M19 sg13_lv_nmos w 0.3 l 0.5 nf 1 m 1 botc 0 topc 0] [list M10 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] \
-    [list M12 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] [list M9 sg13_lv_nmos w 3.5 l 2 nf 1 m 1 botc 0] \
+    [list M12 sg13_lv_nmos w 2 l 2 nf 1 m 1 botc 0] [list M9 sg13_lv_nmos w 5 l 2 nf 1 m 1 botc 0] \
     [list Mir sg13_lv_nmos w 0.5 l 2 nf 1 m 1 botc 0] [list Mh sg13_lv_nmos w 0.8 l 2 nf 1 m 1 botc 0]]]
 set c3 [expr {[lindex $r3 1] - 1.2}]
 foreach {n k} {t2 0 vss 1 x 2 nb 3 pb2 4 h1 5 a 6 ith 7 y 8 disc 9 yb 10 cgp 11} { set Y3($n) [expr {$c3 - 0.8*$k}] }
@@ -285,9 +285,9 @@ foreach n {x y pb2 cgp yb disc a ith nb vdd vss} { riser $n }
 # ---- band-limiting capacitor Cd (a to ith), right of the risers ----
 set xc [expr {max([lindex $r2 2],[lindex $r3 2],[lindex $r4 2],[tcl::mathfunc::max {*}[lmap u $USED {lindex $u 0}]]) + 10.0}]
 set yc [expr {$Y4(a) + 2.0}]
-dev Cd cap_cmim $xc $yc w 5.8 l 5.8
+dev Cd cap_cmim $xc $yc w 5.0 l 5.0
 # bottom plate (ith): a Metal5 tab and a via to the ith track, clear of the MIM
-rect metal5 [expr {$xc+3.5}] [expr {$Y4(ith)-0.3}] [expr {$xc+5.0}] [expr {$yc+0.5}]
+rect metal5 [expr {$xc+2.9}] [expr {$Y4(ith)-0.3}] [expr {$xc+5.0}] [expr {$yc+0.5}]
 rect metal4 [expr {$SPAN(ith,$Y4(ith))}] [expr {$Y4(ith)-$W/2}] [expr {$xc+4.6+$E}] [expr {$Y4(ith)+$W/2}]
 via 4 [expr {$xc+4.6}] $Y4(ith)
 # top plate (a): TopMetal1 from the MIM contact to a TopVia1 left of the cap, Metal5 pad, via to the a track
