@@ -74,7 +74,8 @@ echo "ith_na = $&tmp"
 * coarse trip at trim 0: 100 mV ramp
 setplot const
 alter vrmp dc = 0.1
-tran 20n 24u
+* steps of at most 5 ns where the disc flips fast (ff_hot stopped with 'timestep too small' at 20 ns)
+tran 20n 24u 0 5n
 meas tran tc when v(dguard)=$vh rise=1
 let tmp = 0.1*(tc-3u)/20u
 set prev = "$&tmp"
@@ -154,7 +155,7 @@ setplot const
 let vst = $t16/1000 + 0.004
 alter vpre dc = $&vst
 alter vrmp dc = -0.016
-tran 20n 24u
+tran 20n 24u 0 5n
 meas tran trl when v(dguardf)=$vh fall=last
 let tmp = $t16 - ($t16 + 4 - 16*(trl-3u)/20u)
 echo "hyst_mv = $&tmp"
