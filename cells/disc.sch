@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 1620 170 0 1 {name=lhd lab=h1}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=lhg lab=nb}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=lhs lab=vss}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=lhb lab=vss}
-T {0.8/2: I_h ~30 nA; hysteresis I_h / (gm5 x stage-1 gain), 1 to 9 mV at sh_out; its feedback holds k near 0.86 at every corner (0.4/2: 0.76 at ff_hot)} 1660 180 0 0 0.2 0.2 {}
+T {0.8/2: I_h ~30 nA; hysteresis I_h / (gm5 x stage-1 gain), 1 to 6 mV at sh_out; its feedback helps a small overdrive fire (0.4/2: k 0.76 at ff_hot)} 1660 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M16 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l16s lab=vdd}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l16g lab=y}
