@@ -41,6 +41,13 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1
 	@test -f $@ || { cat build/layout/$*.log; echo "layout of $* wrote no GDS"; exit 1; }
 
+# The disc holds rhigh, which Magic writes without the kit's EXTBlock and nSD layers: a post-step adds them.
+build/layout/disc.gds: layout/disc.tcl layout/rhigh_layers.py
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/disc.log 2>&1
+	@test -f $@ || { cat build/layout/disc.log; echo "layout of disc wrote no GDS"; exit 1; }
+	$${PYTHON_EXE:?PYTHON_EXE must name a python with the klayout module} layout/rhigh_layers.py $@
+
 # Small PNGs of the layouts for the documents (doc/layout_CELL.png; needs $$PYTHON_EXE with klayout).
 layout-png: layout
 	@for g in $(LAYOUT); do c=$$(basename $$g .gds); \

@@ -202,3 +202,99 @@ current source above leaves the upper string floating, so the ladder's own distr
 nothing here: the plate has 1 us (10 clock periods) on tap_hi before the fall, > 25 time constants,
 and q94_e agrees with C_inj x dV to 0.01 % at tt. A bias block that feeds the ladder's top from a
 mirror sees the same (its output impedance is far above 2.9 MOhm).
+
+## Issue 6: front end (csa, shaper, bias)
+
+Found while the front end was rebuilt for gain from passive ratios, pole-zero cancellation and noise
+(noise, loop and walk benches, schematic; runs under the front-end worker's scratch folder).
+
+**The fold node was slow: the csa's crossover fell to 2.9 MHz.** Cause: more degeneration on the fold
+source lifted the fold node, left M2 with 0.12 V (triode) and put about 480 fF on the fold. Fix: the
+cascode-bias diode MCB longer, M2 redone as weak-inversion 4/2 units.
+
+**With a follower on pa_out the gain still moved +19 / -20 % over the corners.** Cause: the csa's rise
+and the shaper OTA's closed loop were set by gm's and MOS capacitance (the disc pair's ~200 fF on the
+OTA, a low feedback factor as R1 shunts the summing node) while rhigh x cmim moves 0.61x to 1.55x. Tried
+and not kept: a larger OTA tail or smaller pair, an isolation resistor to the disc (worse), a
+constant-gm tail on the OTA alone. Fix: csa, follower and OTA biased from an rhigh-referenced
+constant-gm cell, so their time constants move with the shaper's: the gain per injector-nominal
+electron is within -4.2 to +0.7 % of tt's 38.9 mV/ke- at every corner.
+
+**The loop bench read a shaper loop gain of -1.** Cause: the csa's and the shaper's injections ran in one
+AC analysis. Fix: one injection an analysis; the phase margin wrapped to (-180, 180] deg.
+
+**.noise stopped after a transient ("too many iterations").** Fix: .noise first, from a fresh operating point.
+
+**Pole-zero with N = C1/Cf = 48 units overcompensated** (-40 e- 2 us after 16000 e- at tt). Cause: the
+follower and the reset's nonlinearity do not make N = C1/Cf exact. Fix: the unit count trimmed on the
+walk bench: 40 units, -10 to +12 e- at every corner.
+
+**The constant-gm cell took over 40 us to start at ss_cold.** Cause: a permanent start-up current of
+~1.5 nA charging ~1 pF of gate. Fix: a start-up that switches itself off once the cell runs (leaks
+~2.5 % of the cell's current at ff_hot).
+
+**ENC at tt is 59.3 e- against the plan's 50 e-** (out of reach within 16 uW; signoff/pending). Attempts:
+(1) more degeneration on the fold source: headroom-bound at ss_hot, where the cascode M3 went into
+triode; (2) input device width and length swept: L = 0.35 um best, 55.5 to 57.7 e- with the shaping;
+(3) less current in the follower and load to free power for M1: 59 e- within 16 uW. M1 alone is 46.7 e-
+(channel thermal 37.6, induced gate 22.7, flicker 16.0); 50 e- at 100 ns peaking needs 1.5 to 2x M1's
+current.
+
+## Issue 6: discriminator
+
+**The thresh bench's operating points converged through ngspice's transient fallback** (review of the
+first cut, F7). Cause: DC sweeps in 10 uV steps through the disc's regenerative flip; Newton could not
+follow it. Fix: trips taken on slow ramps, every run starting at rest outside the hysteresis band.
+
+**An extracted run measured no trip.** Cause: ramps started 4 mV from the trip, inside the (now 5 mV)
+hysteresis band, and the operating point landed fired. Fix: every run starts at rest, with a 2 us
+pre-ramp. **At ss_hot the fine trip was missed**: the coarse ramp (7.5 mV/us) lagged past the fine
+window; a slower coarse ramp and a wider window. **At ff_hot "timestep too small" at the flip**: a 5 ns
+step limit on the fast ramps.
+
+**Magic's rhigh was no device.** Cause: the first post-step grew only the poly layer, which Magic
+writes at the heads alone. Fix: layout/rhigh_layers.py grows poly and the 128/0 body into EXTBlock and nSD.
+
+**Kit MOS cells under 0.5 um wide fail Metal1 spacing** (gate contact too near source and drain).
+Widening them slowed the clamped node x (k 0.78 at ff_hot). Fix: first-cut sizes, drawn without the
+cell's gate contact, with an own contact 0.25 um further out. DRC also met Metal1/Metal2 minimum area,
+Metal3 stub spacing, Via4 end caps and latch-up tie distance: grown pads, 0.2 um stubs, wire end caps
+and tap strips along each row.
+
+**Halving the stage-2 tail tripled the hysteresis** (1 to 5 mV schematic, 1.7 to 7.3 mV extracted);
+kept, since halving the hysteresis current dropped k to 0.76 at ff_hot.
+
+**On the extracted disc k (pulse trip over DC trip) falls to 0.69 to 0.82** against the rows' 0.8 (0.89
+to 0.91 on the schematic; signoff/pending). Cause: the wiring on the second- and third-stage nodes,
+about 13 fF each on x and y against a few fF of device, and more on a and ith. Attempts: (1) risers
+beside their devices and supply tracks between the fast nets: x from 22 to 13 fF, k at tt from
+0.67-0.70 to 0.72-0.74; (2) Cd from 5.8 to 5.0 um and the stage-2 tail from 3.5 to 5 um wide: k at tt
+0.77-0.79; (3) scratch trials: the tail at 7 um gives 0.79-0.81 at tt, a wider hysteresis sink or Cd
+4.5 um barely help (ff_hot 0.70-0.74). A tighter local layout of stages 2 and 3 is the next step.
+
+## Issue 6: drawn trim_dac and inj_switch
+
+**MIM.f: a 1.14 x 1.14 um cmim is under the kit's 1.30 um2 minimum area.** Fix: the unit is 1.14 x 1.15
+um (2.1497 fF at tt), for C_inj and for Cf alike.
+
+**MIM.h: Magic's capacitor generator drew no via over a 1.14 um MIM** (its contact ring plus the 0.36 um
+border Magic applies on writing leave no room for a 0.42 um cut). Fix: the unit painted with the MIM
+contact over the whole MIM.
+
+**Magic's transistor generator, w <= 0.3 um**: gate-contact metal 0.16 um from source/drain metal (rule
+0.18), minimum-area and via-spacing errors. Fix: those transistors drawn by the scripts themselves.
+
+**Metal2 notch, Metal3 minimum area, labels moved onto vias.** Fixes: stubs as wide as their pads, tap
+tracks extended 1 um, every label on bare metal.
+
+**trim_dac's first LVS: nets d[k] open** (the channel via2 at each slice jumper missing). Added.
+
+**The first inj_switch coupled the plate 3.4 fF to tap_hi and 3.2 fF to tap_lo** through full-length
+tracks. Fix: tracks only as long as their pins need.
+
+**itrim_p wiring (12.9 fF, Metal3 beside vss) stopped the disc deciding at 1/2 LSB** (thresh, tt). Fix:
+itrim_p on Metal5, 7.3 fF.
+
+**C_inj extracts 10 % high** (2.366 fF at tt): TopMetal1 (at least 1.64 um wide) over the MIM's 0.6 um
+Metal5 border adds 0.216 fF from `in` to the plate; a 1.14 um unit can't avoid it. Not a fault of
+function: the channel's rows count what the bench injects, and qinj_actual reports it.
