@@ -6,6 +6,7 @@
 #   make test      the whole check: netlists, library, layouts, unit tests, pending list, then signoff
 #                  on every configuration in signoff/ (the channel's last)
 #   make offsets-corners   the offsets bench's 256 samples at ss_cold, ss_hot and ff_hot (outside CI)
+#   make offsets-k         benches/offsets_k.csv, the thresh bench's k per corner (outside CI)
 #   make crossings         each block's shortest bench at the supply, temperature and passive
 #                          crossings that the specification's ranges allow (outside CI)
 PDK_ROOT ?= /opt/pdk
@@ -72,7 +73,7 @@ rtl-bench:
 	@sh tests/rtl/run.sh
 
 # ---- Entry points of the README ----
-.PHONY: sim test pending pytest offsets-corners crossings
+.PHONY: sim test pending pytest offsets-corners offsets-k crossings
 # The channel at the typical corner, schematic netlists: calibration, injections and detector pulses.
 sim: netlist cosim
 	signoff sim signoff/goatrim.toml channel --corner tt --samples 0
@@ -97,6 +98,13 @@ offsets-corners: netlist cosim
 	@set -e; for c in ss_cold ss_hot ff_hot; do \
 	  signoff sim signoff/goatrim.toml offsets --corner $$c --samples 256 -j $(shell nproc) \
 	    --out build/offsets/$$c | tail -5; done
+
+# benches/offsets_k.csv (generated, committed): the thresh bench's k at each corner, which the offsets
+# bench's post uses to turn DC trips into pulse trips. Rerun after a change to the disc or its layout.
+offsets-k: netlist cosim layout
+	@set -e; for c in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/goatrim.toml thresh --corner $$c -j 1 --out build/offsets_k/$$c > build/offsets_k.$$c.log 2>&1 & done; wait
+	python3 scripts/offsets_k.py benches/offsets_k.csv $(foreach c,tt ss_cold ss_hot ff_hot,build/offsets_k/$(c))
 
 # Crossings of the specification's ranges beyond its four corners, in a scratch configuration that
 # includes the channel's (build/crossings.toml, written here): each block's shortest bench once.

@@ -92,11 +92,13 @@ Xcal0 cal0 calbit k=0 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} v
 * ---- the channel: the level above the leaves, included (the leaves come from the configuration) ----
 .include $ROOT/spice/goatrim_afe.spice
 Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
-+ trim4 trim3 trim2 trim1 trim0 half inj disc goatrim_afe
++ trim4 trim3 trim2 trim1 trim0 half inj disc_out goatrim_afe
+* (the disc output's net is disc_out, not disc: signoff takes a deck line that names a drawn cell's
+* name as an instance of it, and would rename this instance's probes for the extracted disc)
 
 * ---- the start-up logic, co-simulated: bridges at vdd/2 in; out 0/1 with 1 ns edges, scaled by the
 * ramping supply, so that the logic's outputs never stand above vdd ----
-aadc [clk rst_n en disc strobe] [d_clk d_rst d_en d_disc d_stb] adcb
+aadc [clk rst_n en disc_out strobe] [d_clk d_rst d_en d_disc d_stb] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 actrl [d_clk d_rst d_en d_disc d_stb] [d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/goatrim_cosim.so"

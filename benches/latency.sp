@@ -46,7 +46,9 @@ Vc0 cal0 0 0
 
 .include $ROOT/spice/goatrim_afe.spice
 Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
-+ trim4 trim3 trim2 trim1 trim0 half inj disc goatrim_afe
++ trim4 trim3 trim2 trim1 trim0 half inj disc_out goatrim_afe
+* (the disc output's net is disc_out, not disc: signoff takes a deck line that names a drawn cell's
+* name as an instance of it, and would rename this instance's probes for the extracted disc)
 
 .control
 * C_inj as built at this corner (wiring to `in` included): pa_out's step for the injection at code 96
@@ -71,7 +73,7 @@ let cact_ff = cact * 1e15
 echo "cinj_actual_ff = $&cact_ff"
 set cscale_s = "$&cscale"
 alterparam inj_on = 0
-save v(disc) v(xafe.sh_out) v(xafe.vref)
+save v(disc_out) v(xafe.sh_out) v(xafe.vref)
 * threshold at three trim codes by bisection on q: fired = disc above vdd/2 within 1.2 us of the pulse
 foreach code 16 0 31
   alterparam trim_code = $code
@@ -85,7 +87,7 @@ foreach code 16 0 31
     alterparam pol = 1
     reset
     tran 1n 1.4u
-    let vmax = vecmax(v(disc))
+    let vmax = vecmax(v(disc_out))
     let vd = v(vdd)[0]
     if vmax > vd / 2
       set hi = "$qm"
@@ -122,7 +124,7 @@ alterparam q = $qd_s
 alterparam pol = 1
 reset
 tran 1n 1.4u
-meas tran t_fire when v(disc)=0.5*v(vdd)[0] rise=1
+meas tran t_fire when v(disc_out)=0.5*v(vdd)[0] rise=1
 let lat = (t_fire - 200n) * 1e9
 echo "latency_ns = $&lat"
 * a hole pulse of twice the threshold must not fire
@@ -132,7 +134,7 @@ alterparam q = $qh_s
 alterparam pol = -1
 reset
 tran 1n 1.4u
-let vmax = vecmax(v(disc))
+let vmax = vecmax(v(disc_out))
 let fired = vmax gt (v(vdd)[0] / 2)
 echo "hole_fires = $&fired"
 .endc

@@ -1,19 +1,6 @@
-* Goatrim offsets bench: one mismatch sample's threshold before and after trim, DC and small-signal
-*
-* goatrim_afe is instantiated exactly as in the channel deck, with no other kit device, so that a seed
-* is the same chip in both. Everything is read at V1, the discriminator's first-stage differential
-* output (sh_out side minus vref side), which rises as sh_out falls and fires the disc at V1*:
-*  - the calibration code: nearest 1000 e- by this sample's own tap steps, picked as the channel does
-*    (a staircase through both nibbles, one reading of tap_hi and tap_lo each step);
-*  - A: the rise of V1 for that calibration charge, injected as the logic does (plate up for 1 us, a
-*    hole pulse, then down), over its DC rest, within the 800 ns that the logic waits; it holds the
-*    gain, the pulse response of the band-limited first stage and the hole pulse's tail;
-*  - V1 at rest for trim code 0, each trim bit alone and half alone (DAC currents add into the loads);
-*  - V1*: V1 where the disc fires as a DC current drawn out of `in` pulls sh_out down;
-*  - the decision noise: .noise at V1.
-* A trim code's threshold, in injector-nominal electrons, is Q_cal x (V1* - V1_rest(code)) / A.
-* benches/offsets_post.py runs the search as goatrim_ctrl does, each decision with a Gaussian error of
-* this sample's decision noise, seeded from the sample, and prints the figures.
+* Goatrim offsets bench: one mismatch sample's threshold before and after trim (method: Goatrim: design notes)
+* goatrim_afe as in the channel deck, no other kit device: a seed is the same chip in both.
+* V1: the disc's first-stage differential output (sh_out side minus vref side); the disc fires at V1*.
 
 .param trim_code=16 half_on=0 c_cal=0 msel=0 inj_on=0 idc=0
 
@@ -58,7 +45,9 @@ Vinj inj 0 PWL(0 0 0.3u 0 0.301u {vdd*inj_on} 1.3u {vdd*inj_on} 1.301u 0)
 
 .include $ROOT/spice/goatrim_afe.spice
 Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
-+ trim4 trim3 trim2 trim1 trim0 half inj disc goatrim_afe
++ trim4 trim3 trim2 trim1 trim0 half inj disc_out goatrim_afe
+* (the disc output's net is disc_out, not disc: signoff takes a deck line that names a drawn cell's
+* name as an instance of it, and would rename this instance's probes for the extracted disc)
 
 .control
 * V1 and its two nodes
@@ -127,13 +116,17 @@ echo "v1_noise_mv = $&v1_noise_mv"
 alterparam trim_code = 31
 alterparam inj_on = 1
 reset
-save v($v1p) v($v1n)
+save v($v1p) v($v1n) v(xafe.sh_out)
 tran 5n 2.1u
 let v1t = v($v1p) - v($v1n)
 meas tran v1_rest31 find v1t at=0.29u
 meas tran v1_peak max v1t from=1.3u to=2.1u
 let a_v1_mv = (v1_peak - v1_rest31) * 1000
 echo "a_v1_mv = $&a_v1_mv"
+meas tran sh_rest31 find v(xafe.sh_out) at=0.29u
+meas tran sh_low min v(xafe.sh_out) from=1.3u to=2.1u
+let a_sh_mv = (sh_rest31 - sh_low) * 1000
+echo "a_sh_mv = $&a_sh_mv"
 alterparam inj_on = 0
 
 * ---- V1*: a DC current drawn out of `in` moves sh_out down until the disc fires (trim 16): a coarse
@@ -141,18 +134,27 @@ alterparam inj_on = 0
 * hysteresis) ----
 alterparam trim_code = 16
 reset
-save v($v1p) v($v1n) v(disc)
+save v($v1p) v($v1n) v(disc_out) v(xafe.sh_out)
 dc idc 0 20n 0.2n
-meas dc i_fire when v(disc)=0.6 rise=1
+let shs = v(xafe.sh_out)
+let v1c = v($v1p) - v($v1n)
+let sh_rest_mv = shs[0] * 1000
+let v1_rest16_mv = v1c[0] * 1000
+echo "sh_rest_mv = $&sh_rest_mv"
+echo "v1_rest16_mv = $&v1_rest16_mv"
+meas dc i_fire when v(disc_out)=0.6 rise=1
 let i_lo = max(i_fire - 0.2n, 0)
 let i_hi = i_fire + 0.05n
 set ilo_s = "$&i_lo"
 set ihi_s = "$&i_hi"
 dc idc $ilo_s $ihi_s 4p
 let v1d = v($v1p) - v($v1n)
-meas dc i_fire2 when v(disc)=0.6 rise=1
+meas dc i_fire2 when v(disc_out)=0.6 rise=1
 meas dc v1_star find v1d at=i_fire2
+meas dc sh_star find v(xafe.sh_out) at=i_fire2
 let v1_star_mv = v1_star * 1000
+let sh_star_mv = sh_star * 1000
 echo "v1_star_mv = $&v1_star_mv"
+echo "sh_star_mv = $&sh_star_mv"
 .endc
 .end

@@ -1,12 +1,14 @@
 """Threshold of one mismatch sample before and after trim, from the offsets bench's run.log.
 
-The bench prints V1 (the discriminator's first-stage differential output) at rest for trim 0, its
-step to trim 31 (a code's step is its binary share of that) and the step of `half`, the rise A of V1 for the calibration charge q_cal_e, the V1 at
-which the disc fires, and V1's noise. A code's threshold in injector-nominal electrons is
-q_cal x (V1* - V1_rest(code)) / A. The search runs as goatrim_ctrl runs it: from code 16, bit 4 down to
-bit 0, set the bit, inject q_cal, keep the bit if the disc fired; then half adds its step. Each
-decision carries a Gaussian error of the sample's decision noise, q_cal x noise / A, drawn from a
-generator seeded with the sample's seed (SIGNOFF_SEED).
+A code's DC trip at sh_out is the trim-16 trip (sh_out's rest less its value where the disc fires)
+scaled by that code's V1 distance to V1* over trim 16's (the DAC currents add into the loads: a code's
+V1 at rest is trim 0's plus its binary share of trim 31's step). It becomes a pulse trip with the thresh
+bench's k at this corner (benches/offsets_k.csv, interpolated in the code between trim 8 and 24), and
+electrons with the sample's own sh_out drop for its calibration charge: thr = q_cal x trip / (k x A_sh).
+The search runs as goatrim_ctrl runs it: from code 16, bit 4 down to bit 0, set the bit, inject q_cal,
+keep the bit if the disc fired; then half adds its step. Each decision carries a Gaussian error of the
+sample's decision noise, q_cal x (V1's noise) / (V1's rise for q_cal), from a generator seeded with the
+sample's seed (SIGNOFF_SEED).
 """
 import os
 import re
@@ -15,7 +17,8 @@ import sys
 import numpy as np
 
 NEEDED = ["code_cal", "q_cal_e", "v1_rest0_mv", "v1_step31_mv", "v1_stephalf_mv", "v1_noise_mv",
-          "a_v1_mv", "v1_star_mv"]
+          "a_v1_mv", "a_sh_mv", "v1_star_mv", "v1_rest16_mv", "sh_rest_mv", "sh_star_mv"]
+K_TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "offsets_k.csv")
 
 
 class PostError(Exception):
@@ -37,43 +40,58 @@ def parse(text):
     missing = [name for name in NEEDED if name not in values]
     if missing:
         raise PostError(f"run.log has no {', '.join(missing)}")
-    if values["a_v1_mv"] <= 0:
-        raise PostError(f"the calibration charge gave no rise of V1 (A = {values['a_v1_mv']} mV)")
+    for name in ("a_v1_mv", "a_sh_mv"):
+        if values[name] <= 0:
+            raise PostError(f"the calibration charge gave no swing ({name} = {values[name]})")
+    if values["v1_star_mv"] <= values["v1_rest16_mv"] or values["sh_rest_mv"] <= values["sh_star_mv"]:
+        raise PostError("the DC trip at trim 16 is not beyond the rest")
     return values
 
 
-def threshold(v, code, half):
-    """Threshold (injector-nominal electrons) at a trim code and half."""
-    v1 = v["v1_rest0_mv"] + half * v["v1_stephalf_mv"]
-    v1 += v["v1_step31_mv"] * code / 31
-    return v["q_cal_e"] * (v["v1_star_mv"] - v1) / v["a_v1_mv"]
+def k_of(table_text, corner):
+    """(k_lo, k_hi) of a corner from the k table; a missing corner fails."""
+    for line in table_text.splitlines():
+        if line.startswith("#") or line.startswith("corner,") or not line.strip():
+            continue
+        name, k_lo, k_hi = line.split(",")
+        if name == corner:
+            return float(k_lo), float(k_hi)
+    raise PostError(f"the k table has no corner {corner}")
 
 
-def search(v, sigma_e, rng):
+def threshold(v, code, half, k):
+    """Threshold (injector-nominal electrons) at a trim code and half; k = (k_lo, k_hi) at trim 8, 24."""
+    v1 = v["v1_rest0_mv"] + half * v["v1_stephalf_mv"] + v["v1_step31_mv"] * code / 31
+    trip_sh = (v["sh_rest_mv"] - v["sh_star_mv"]) * (v["v1_star_mv"] - v1) / (v["v1_star_mv"] - v["v1_rest16_mv"])
+    k_code = k[0] + (k[1] - k[0]) * (code + 0.5 * half - 8) / 16
+    return v["q_cal_e"] * trip_sh / (k_code * v["a_sh_mv"])
+
+
+def search(v, k, sigma_e, rng):
     """The final trim code of goatrim_ctrl's search; sigma_e = 0 (or rng None) is noiseless."""
     code = 16
     for b in range(4, -1, -1):
         code |= 1 << b
         noise = rng.normal(0.0, sigma_e) if (rng is not None and sigma_e > 0) else 0.0
-        fired = v["q_cal_e"] + noise > threshold(v, code, 0)
+        fired = v["q_cal_e"] + noise > threshold(v, code, 0, k)
         if not fired:
             code &= ~(1 << b)
     return code
 
 
-def figures(v, seed):
+def figures(v, k, seed):
     sigma = v["q_cal_e"] * v["v1_noise_mv"] / v["a_v1_mv"]
-    code = search(v, sigma, np.random.default_rng(seed))
-    quiet = search(v, 0.0, None)
+    code = search(v, k, sigma, np.random.default_rng(seed))
+    quiet = search(v, k, 0.0, None)
     return [
-        ("thr_untrimmed_e", threshold(v, 16, 0)),
-        ("thr_trimmed_e", threshold(v, code, 1)),
-        ("thr_trimmed_noiseless_e", threshold(v, quiet, 1)),
+        ("thr_untrimmed_e", threshold(v, 16, 0, k)),
+        ("thr_trimmed_e", threshold(v, code, 1, k)),
+        ("thr_trimmed_noiseless_e", threshold(v, quiet, 1, k)),
         ("decision_noise_e", sigma),
         ("trim_code", code),
         ("trim_code_noiseless", quiet),
         ("saturated", int(code in (0, 31))),
-        ("lsb_e", threshold(v, 1, 0) - threshold(v, 0, 0)),
+        ("lsb_e", (threshold(v, 31, 0, k) - threshold(v, 0, 0, k)) / 31),
     ]
 
 
@@ -83,10 +101,12 @@ def main():
     try:
         with open(os.path.join(run, "run.log")) as log:
             values = parse(log.read())
-    except (PostError, OSError) as error:
+        with open(K_TABLE) as table:
+            k = k_of(table.read(), os.environ.get("SIGNOFF_CORNER", ""))
+    except (PostError, OSError, ValueError) as error:
         print(f"offsets_post: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(values, seed):
+    for name, value in figures(values, k, seed):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
