@@ -77,7 +77,7 @@ meas tran sh_min2 min v(xafe.sh_out) from=3u to=4.4u
 meas tran t_min2 when v(xafe.sh_out)='sh_min2+1e-7' fall=1 from=3u to=4.4u
 meas tran pa_b2 find v(xafe.pa_out) at=3u
 meas tran pa_max2 max v(xafe.pa_out) from=3u to=4.4u
-let q_inj_nom = 2.1318e-15 * (tap_hi_v - tap_lo_v) / 1.602177e-19
+let q_inj_nom = 2.1497e-15 * (tap_hi_v - tap_lo_v) / 1.602177e-19
 let gain_mv_ke = (sh_base - sh_min) / q_inj_nom * 1e6
 let gain_det_mv_ke = (sh_b2 - sh_min2) / 1000 * 1e6
 let pa_mv_ke = (pa_max2 - pa_b2) / 1000 * 1e6

@@ -117,10 +117,10 @@ C {devices/lab_pin.sym} 1980 -200 0 0 {name=l62 lab=vg}
 C {devices/lab_pin.sym} 2020 -170 0 1 {name=l63 lab=in}
 C {devices/lab_pin.sym} 2020 -200 0 1 {name=l64 lab=pa_out}
 T {continuous reset, 10 pA weak inversion; own n-well at its source} 2030 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF[1:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF[1:0] model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l65 lab=pa_out}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l66 lab=in}
-T {Cf: two units of Cinj (2.13 fF each)} 30 -10 0 0 0.2 0.2 {}
+T {Cf: two units of C_inj (2.15 fF each): the cmim corner cancels} 30 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MRN l=4u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l67 lab=ib_r}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l68 lab=ib_r}

@@ -13,10 +13,10 @@ C {devices/iopin.sym} -900 -680 0 0 {name=p5 lab=shfb}
 C {devices/ipin.sym} -900 -650 0 0 {name=p6 lab=vref}
 C {devices/ipin.sym} -900 -620 0 0 {name=p7 lab=vpz}
 C {devices/iopin.sym} -900 -590 0 0 {name=p8 lab=ib_s}
-C {sg13g2_pr/cap_cmim.sym} 0 -600 0 0 {name=C1[95:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -600 0 0 {name=C1[95:0] model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=pa_f}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=x}
-T {96 units of Cinj (205 fF): C1/CF2 = 4.8 sets the gain} 30 -610 0 0 0.2 0.2 {}
+T {96 units of C_inj (206 fF): C1/CF2 = 4.8 sets the gain} 30 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPZ[39:0] l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l3 lab=pa_f}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l4 lab=vpz}
@@ -31,7 +31,7 @@ C {sg13g2_pr/rhigh.sym} 1200 -600 0 0 {name=RF w=0.5e-6 l=228e-6 model=rhigh bod
 C {devices/lab_pin.sym} 1200 -630 0 1 {name=l9 lab=sn}
 C {devices/lab_pin.sym} 1200 -570 0 1 {name=l10 lab=shfb}
 T {~0.62 Mohm with CF2: 27 ns; DC baseline at vref} 1230 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=CF2[19:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=CF2[19:0] model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -630 0 1 {name=l11 lab=sn}
 C {devices/lab_pin.sym} 1600 -570 0 1 {name=l12 lab=shfb}
 T {20 units (43 fF): feedback capacitor} 1630 -610 0 0 0.2 0.2 {}
