@@ -147,9 +147,15 @@ C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RV[3:0] w=0.5e-6 l=500e-6 model=rhigh b
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l83 lab=vdd,dv2,dv1,vref}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l84 lab=dv2,dv1,vref,vss}
 T {four equal units, ~1.5 Mohm each: vref = vdd/4 at any rhigh corner} 1230 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MCV l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MCVT l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l86 lab=vref}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l88 lab=vdd}
-T {~1 pF gate capacitor: 150 kHz pole, divider noise off the shaper} 1630 -10 0 0 0.2 0.2 {}
+T {vref to vdd: 1/4 of a capacitive divider, so vref = vdd/4 through the supply ramp} 1630 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCVB l=9u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l90 lab=vref}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l92 lab=vss}
+T {vref to vss, accumulation: 3/4 of the divider; with RV ~0.8 us, divider noise off the shaper} 30 190 0 0 0.2 0.2 {}

@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1580 -200 0 0 {name=l58 lab=ng}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l60 lab=vss}
 T {filter capacitor on M4 gate} 1630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=MF l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=MF l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -230 0 1 {name=l61 lab=pa_out}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l62 lab=vg}
 C {devices/lab_pin.sym} 2020 -170 0 1 {name=l63 lab=in}
@@ -127,24 +127,24 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l68 lab=ib_r}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l70 lab=vss}
 T {} 430 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MRS l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MRS l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l71 lab=vg}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l72 lab=ib_r}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l74 lab=vss}
-T {1 against 5 x 2/4 (MRN m=5): 5 nA to the replica} 830 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MD l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 against 5 x 2/4 (MRN m=5): 20 nA to the replica (slews vg down after the supply)} 830 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MD l=100u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l76 lab=vrs}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l77 lab=vrs}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l78 lab=vdd}
-T {strong-inversion diode at 5 nA: pa_out ~ vdd - 0.68 V} 1230 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MR l=20u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong-inversion diode at 20 nA: pa_out ~ vdd - 0.67 V} 1230 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MR l=5u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l79 lab=vrs}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l80 lab=vg}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l81 lab=vg}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l82 lab=vrs}
-T {replica of MF (same L, n-well at source), 40x its density} 1630 -10 0 0 0.2 0.2 {}
+T {replica of MF (same L, n-well at source), 40x its density; L 5 um: the replica settles in ~1 us after the supply} 1630 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MFD l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l84 lab=ib_f}

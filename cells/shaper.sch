@@ -16,8 +16,8 @@ C {devices/iopin.sym} -900 -590 0 0 {name=p8 lab=ib_s}
 C {sg13g2_pr/cap_cmim.sym} 0 -600 0 0 {name=C1[95:0] model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=pa_f}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=x}
-T {96 units of C_inj (206 fF): C1/CF2 = 4.8 sets the gain} 30 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPZ[39:0] l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {96 units of C_inj (206 fF): C1/CF2 = 4.2 sets the gain} 30 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPZ[39:0] l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l3 lab=pa_f}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l4 lab=vpz}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l5 lab=x}
@@ -27,14 +27,14 @@ C {sg13g2_pr/rhigh.sym} 800 -600 0 0 {name=R1 w=0.5e-6 l=26e-6 model=rhigh body=
 C {devices/lab_pin.sym} 800 -630 0 1 {name=l7 lab=x}
 C {devices/lab_pin.sym} 800 -570 0 1 {name=l8 lab=sn}
 T {~70 kohm + the follower 1/gm, with C1: ~28 ns} 830 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 -600 0 0 {name=RF w=0.5e-6 l=228e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 -600 0 0 {name=RF w=0.5e-6 l=198e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -630 0 1 {name=l9 lab=sn}
 C {devices/lab_pin.sym} 1200 -570 0 1 {name=l10 lab=shfb}
-T {~0.62 Mohm with CF2: 27 ns; DC baseline at vref} 1230 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=CF2[19:0] model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
+T {~0.54 Mohm with CF2: 27 ns; DC baseline at vref} 1230 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=CF2[22:0] model=cap_cmim w=1.14e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -630 0 1 {name=l11 lab=sn}
 C {devices/lab_pin.sym} 1600 -570 0 1 {name=l12 lab=shfb}
-T {20 units (43 fF): feedback capacitor} 1630 -610 0 0 0.2 0.2 {}
+T {23 units (49 fF): feedback capacitor; C1/CF2 with the x-node loss sets the gain} 1630 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=MSD l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l14 lab=ib_s}
