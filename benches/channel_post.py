@@ -17,12 +17,12 @@ import numpy as np
 
 STROBE_WINDOW = 0.78e-6    # from the strobe's fall to just before the next strobe rises
 DETECTOR_WINDOW = 1.5e-6
-SETTLE_BAND = 1e-3         # sh_out settled: within 1 mV (about 25 e-) of its value just before release
+SETTLE_BAND = 1e-3         # sh_out settled: within 1 mV (about 25 e-) of its rest after calibration
 NAMES = ["hit", "cal_done", "gclk", "inj", "strobe", "half",
          "trim4", "trim3", "trim2", "trim1", "trim0", "idd", "sh_out", "vref", "vdd", "pa_out"]
 Q_BIG = 1600.0
 STEP_FIT, STEP_AT = 300e-9, 120e-9   # pa_out: a line through the 300 ns before an edge, read 120 ns after
-TIMES = ["t_ramp", "t_rel", "t_s0", "t_sp", "t_sh", "t_d0", "t_d1", "t_dp"]
+TIMES = ["t_ramp", "t_rel", "t_s0", "t_sp", "t_sh", "t_d0", "t_d1", "t_dp", "t_pw0", "t_pw1"]
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
@@ -72,11 +72,12 @@ def any_edges(t, v, level):
     return t[idx + 1]
 
 
-def settle_time(t, v, t_from, t_to, band):
-    """Last time in [t_from, t_to) at which v is outside +-band of its mean over the last 0.3 us."""
-    ref_win = (t >= t_to - 0.3e-6) & (t < t_to)
+def settle_time(t, v, t_from, t_to, band, ref_from, ref_to):
+    """Last time in [t_from, t_to) at which v is outside +-band of its mean over [ref_from, ref_to) (the
+    quiet window after calibration, so a channel still drifting through calibration reads unsettled)."""
+    ref_win = (t >= ref_from) & (t < ref_to)
     if not np.any(ref_win):
-        raise PostError("no samples before reset release")
+        raise PostError("no samples in the reference window")
     ref = np.mean(v[ref_win])
     win = (t >= t_from) & (t < t_to)
     outside = win & (np.abs(v - ref) > band)
@@ -129,7 +130,8 @@ def figures(w, times, q_cal=None, q_1060=None):
     bits = ["trim4", "trim3", "trim2", "trim1", "trim0"]
     trim_moves = sum(np.count_nonzero(any_edges(t, w[b], half_level) > watch) for b in bits)
     trim_code = sum(int(w[f"trim{k}"][-1] > half_level) << k for k in range(5))
-    settle = settle_time(t, w["sh_out"], times["t_ramp"], times["t_rel"], SETTLE_BAND)
+    settle = settle_time(t, w["sh_out"], times["t_ramp"], times["t_rel"], SETTLE_BAND,
+                         times["t_pw0"], times["t_pw1"])
     step_inj = np.mean([step(t, w["pa_out"], s) for s in falls[:4]])
     step_det = np.mean([step(t, w["pa_out"], s) for s in det_big])
     if step_det <= 0:

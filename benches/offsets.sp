@@ -40,8 +40,10 @@ Xcal3 cal3 vsel calbit k=3 c={c_cal} msel={msel} vh={vdd}
 Xcal2 cal2 vsel calbit k=2 c={c_cal} msel={msel} vh={vdd}
 Xcal1 cal1 vsel calbit k=1 c={c_cal} msel={msel} vh={vdd}
 Xcal0 cal0 vsel calbit k=0 c={c_cal} msel={msel} vh={vdd}
-* inj: up at 0.3 us, down at 1.3 us (the logic's 10 cycles), when inj_on = 1
-Vinj inj 0 PWL(0 0 0.3u 0 0.301u {vdd*inj_on} 1.3u {vdd*inj_on} 1.301u 0)
+* inj: with inj_on = 1 the plate starts up (tap_hi) and falls at 20 ns. The hole pulse that precedes the
+* fall by 1 us in the channel is left out: its tail at the fall is 0.07 mV of a 42 mV pulse (0.17 %,
+* sh_out, tt, by hand on the front end of issue 6)
+Vinj inj 0 PWL(0 {vdd*inj_on} 20n {vdd*inj_on} 21n 0)
 
 .include $ROOT/spice/goatrim_afe.spice
 Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
@@ -117,14 +119,14 @@ alterparam trim_code = 31
 alterparam inj_on = 1
 reset
 save v($v1p) v($v1n) v(xafe.sh_out)
-tran 5n 2.1u
+tran 5n 0.85u
 let v1t = v($v1p) - v($v1n)
-meas tran v1_rest31 find v1t at=0.29u
-meas tran v1_peak max v1t from=1.3u to=2.1u
+meas tran v1_rest31 find v1t at=15n
+meas tran v1_peak max v1t from=21n to=0.85u
 let a_v1_mv = (v1_peak - v1_rest31) * 1000
 echo "a_v1_mv = $&a_v1_mv"
-meas tran sh_rest31 find v(xafe.sh_out) at=0.29u
-meas tran sh_low min v(xafe.sh_out) from=1.3u to=2.1u
+meas tran sh_rest31 find v(xafe.sh_out) at=15n
+meas tran sh_low min v(xafe.sh_out) from=21n to=0.85u
 let a_sh_mv = (sh_rest31 - sh_low) * 1000
 echo "a_sh_mv = $&a_sh_mv"
 alterparam inj_on = 0

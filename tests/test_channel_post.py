@@ -10,7 +10,7 @@ import channel_post as cp  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 TIMES = {"t_ramp": 2e-6, "t_rel": 6e-6, "t_s0": 17.3e-6, "t_sp": 1.8e-6, "t_sh": 1.0e-6,
-         "t_d0": 31.7e-6, "t_d1": 39.7e-6, "t_dp": 2e-6}
+         "t_d0": 31.7e-6, "t_d1": 39.7e-6, "t_dp": 2e-6, "t_pw0": 16.4e-6, "t_pw1": 17e-6}
 VDD = 1.2
 DT = 5e-9
 
@@ -104,12 +104,20 @@ def test_trim_margin_from_either_end(code, margin):
 
 
 def test_settling_time_of_a_known_ramp():
-    # sh_out = vref + 20 mV falling linearly to vref from 2 us to 5 us, then flat: within 1 mV of the
-    # value before release from 2 us + 0.95 x 3 us = 4.85 us on
+    # sh_out = vref + 20 mV falling linearly to vref from 2 us to 5 us, then flat: within 1 mV of its
+    # rest after calibration from 2 us + 0.95 x 3 us = 4.85 us on
     def sh(t):
         return 0.3 + 0.02 * np.clip(1 - (t - 2e-6) / 3e-6, 0, 1)
     f = as_dict(waves([], sh=sh))
     assert f["sh_settle_us"] == pytest.approx(4.85, abs=0.01)
+
+
+def test_a_channel_still_drifting_through_calibration_is_unsettled():
+    # flat before release, then 2 mV lower after calibration: the reference is the later rest
+    def sh(t):
+        return 0.3 - 0.002 * (t > 8e-6)
+    f = as_dict(waves([], sh=sh))
+    assert f["sh_settle_us"] == pytest.approx(6.0, abs=0.01)
 
 
 def test_settling_of_a_signal_that_never_settles_is_the_release():
