@@ -36,12 +36,13 @@ Vc0 cal0 0 {vdd*(cal_code-2*floor(cal_code/2))}
 
 .include $ROOT/spice/goatrim_afe.spice
 Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
-+ trim4 trim3 trim2 trim1 trim0 half inj disc goatrim_afe
++ trim4 trim3 trim2 trim1 trim0 half inj disc_out goatrim_afe
+* (disc_out, not disc: signoff takes a deck line that names a drawn cell as an instance of it)
 
 .control
 * .noise first: an operating point solved from scratch (after a transient the solve does not start)
 op
-let disc_op_v = v(disc)
+let disc_op_v = v(disc_out)
 print disc_op_v
 noise v(xafe.sh_out) Idet dec 20 10 1g
 let vn_sh = onoise_total
@@ -52,7 +53,7 @@ let vn_dn = onoise_total
 set vndn = "$&vn_dn"
 
 save v(xafe.sh_out) v(xafe.pa_out) v(xafe.pa_f) v(xafe.vref) v(xafe.tap_hi) v(xafe.tap_lo)
-+ v(xafe.xdisc.a) v(xafe.ith) v(in) v(xafe.vpz) v(xafe.xcsa.vg) i(vdd) v(disc) v(vdd)
++ v(xafe.xdisc.a) v(xafe.ith) v(in) v(xafe.vpz) v(xafe.xcsa.vg) i(vdd) v(disc_out) v(vdd)
 tran 1n 4.5u
 * at rest, before the injection at 1 us
 meas tran idd avg i(vdd) from=0.8u to=0.95u

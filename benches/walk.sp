@@ -30,17 +30,18 @@ Vc0 cal0 0 0
 
 .include $ROOT/spice/goatrim_afe.spice
 Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
-+ trim4 trim3 trim2 trim1 trim0 half inj disc goatrim_afe
++ trim4 trim3 trim2 trim1 trim0 half inj disc_out goatrim_afe
+* (disc_out, not disc: signoff takes a deck line that names a drawn cell as an instance of it)
 
 .control
-save v(disc) v(xafe.sh_out) v(vdd)
+save v(disc_out) v(xafe.sh_out) v(vdd)
 tran 1n 7.5u
 let vhalf = v(vdd)[0] / 2
 meas tran sh_base find v(xafe.sh_out) at=0.99u
 meas tran sh_min1 min v(xafe.sh_out) from=1u to=2u
 * disc's rising edges for the 1600 e- and the 16000 e- pulse
-meas tran t_small when v(disc)=vhalf rise=1 from=1u to=2u
-meas tran t_big when v(disc)=vhalf rise=1 from=4u to=5u
+meas tran t_small when v(disc_out)=vhalf rise=1 from=1u to=2u
+meas tran t_big when v(disc_out)=vhalf rise=1 from=4u to=5u
 let walk_ns = ((t_small - 1u) - (t_big - 4u)) * 1e9
 * recovery: sh_out 2 us after 16000 e-, in electrons at this corner's gain (from the first 1600 e- pulse)
 meas tran sh_rec find v(xafe.sh_out) at=6u
@@ -48,8 +49,8 @@ let gain_uv_e = (sh_base - sh_min1) / 1600 * 1e6
 let recovery_e = abs(sh_rec - sh_base) / (gain_uv_e * 1e-6)
 let rec_signed_e = (sh_rec - sh_base) / (gain_uv_e * 1e-6)
 * the late 1600 e- pulse fires: disc low just before it, high within 1.3 us after it
-meas tran d_before find v(disc) at=5.99u
-meas tran d_late max v(disc) from=6u to=7.3u
+meas tran d_before find v(disc_out) at=5.99u
+meas tran d_late max v(disc_out) from=6u to=7.3u
 let late_fires = (d_before lt vhalf) * (d_late gt vhalf)
 print walk_ns recovery_e rec_signed_e late_fires gain_uv_e
 .endc
