@@ -35,10 +35,11 @@ schematics and in the benches' output.
   an operating point at code 96 against a 1000 e- pulse; the channel bench from its own strobes at
   the 1060 e- code against its 1600 e- pulses, scaled to the calibration code (qinj_actual). This
   counts the charge that the plate couples into `in` through wiring, which the channel really gets.
-- **Start-up.** The channel bench ramps vdd and iref from 0 in 2 us, so no operating point is
-  solved; en rises at 2.2 us and reset is released at 6 us. The logic's outputs are scaled by the
-  ramping supply (they never stand above vdd). sh_settle_us is the last time before release at which
-  sh_out is more than 1 mV (about 25 e-) from its value over the 0.3 us before release.
+- **Start-up.** The channel bench ramps vdd, iref and the detector's leakage from 0 in 2 us, so no
+  operating point is solved; en rises at 2.2 us and reset is released at 44 us. The logic's outputs
+  are scaled by the ramping supply (they never stand above vdd). sh_settle_us is the last time before
+  release at which sh_out is more than 1 mV (about 25 e-) from its rest in the quiet window after
+  calibration, so a channel still drifting through calibration reads unsettled.
 - **Calibration codes.** A pre-run of the channel deck ramps the supply, then steps both nibbles of
   the calibration code together through 0..15 (one step every 200 ns from 3 us). tap_hi depends on
   the upper nibble alone and tap_lo on the lower, and the taps carry no DC current, so the 32
@@ -46,20 +47,22 @@ schematics and in the benches' output.
   the charge is monotonic in the code. The deck picks the code nearest 1000 e-, the largest at or
   below 1060 e- and the smallest at or above 940 e-.
 - **The offsets bench.** goatrim_afe as in the channel deck, no other kit device, so a seed is the
-  same chip in both. Everything is read at V1, the discriminator's first-stage differential output:
-  one DC sweep gives the calibration code (as the channel picks it) and V1 at rest at trim 0, trim 31
-  and half; a 2.1 us transient at trim 31 (the disc then doesn't switch; the trim current enters the
-  loads only, so the rise does not depend on the code) gives A, the rise of V1 for the calibration
-  charge after its hole pulse, within the 800 ns that the logic waits, which holds the gain, the
-  band-limited first stage's pulse response (the plan's k) and the hole's tail; a DC current drawn
-  out of `in`, which the pole-zero device carries across C1, moves sh_out until the disc fires (a
-  0.2 nA sweep, then a 4 pA one from 0.2 nA before the crossing, outside the hysteresis), giving V1*;
-  .noise at V1 gives the decision noise. A code's threshold is q_cal x (V1* - V1_rest(code)) / A.
-  benches/offsets_post.py runs the search as goatrim_ctrl does, each decision with a Gaussian error of
-  q_cal x noise / A from a generator seeded with the sample's seed. A code's step is its binary share
-  of trim 31's: the DAC's units are separate instances of 20 um2 (0.65 % each), so a bit differs from
-  its share by about 1 e- rms against some 60 e- of decision noise; the full scale, the load and half
-  are the sample's own. A sample takes about 26 s at tt (its operating points and one transient).
+  same chip in both. V1 is the discriminator's first-stage differential output. One DC sweep gives the
+  calibration code (as the channel picks it) and V1 at rest at trim 0, trim 31 and half; .noise at V1
+  gives the decision noise; a 0.85 us transient at trim 31 (the disc then doesn't switch; the trim
+  current enters the loads only) gives the drops of sh_out and of V1 for the sample's own calibration
+  charge, with the plate starting up and falling at 20 ns (the hole pulse that precedes it in the
+  channel leaves 0.07 mV of a 42 mV pulse 1 us later, at tt); a DC current drawn out of `in`, which the
+  pole-zero device carries across C1, moves sh_out until the disc fires (a 0.2 nA sweep, then a 4 pA
+  one from 0.2 nA before the crossing, outside the hysteresis), giving the DC trip at trim 16 at
+  sh_out and V1*. A code's DC trip is trim 16's scaled by its V1 distance to V1*, and its threshold is
+  q_cal x DC trip / (k x sh_out's drop), with k from the thresh bench at that corner
+  (benches/offsets_k.csv, made by `make offsets-k`, interpolated between trim 8 and 24), as the plan
+  says (design review G4). A code's V1 step is its binary share of trim 31's: the DAC's units are
+  separate instances of 20 um2 (0.65 % each), so a bit differs from its share by about 1 e- rms
+  against some 50 e- of decision noise. benches/offsets_post.py runs the search as goatrim_ctrl does,
+  each decision with a Gaussian error of q_cal x (V1's noise) / (V1's drop), from a generator seeded
+  with the sample's seed.
 
 ## Departures from the plan
 
@@ -87,19 +90,57 @@ drain voltage (8 % per 0.2 V, measured at tt by hand on the bias alone).
 The threshold current enters the top of the disc's vref-side rhigh load (8 units) and the trim
 current enters 7 units above vss, so one trim unit (12.5 nA) weighs 7/8 of its current: a subcircuit
 can't give two port names to one node. thr_dac: unit 10 nA, 6 bits; trim_dac: unit 12.5 nA, 5 bits and
-a half unit for `half`. The trim LSB came out ~40 e- at tt (28 at ss_cold, 61 at ff_hot; latency
-bench), not the plan's 34; the front end's gain at sh_out is 34.5 mV/ke- at tt (noise bench), below
-the plan's 40.
+a half unit for `half`.
 
-### The global threshold code is 12
-With code 12 the untrimmed threshold at trim 16 is 1130 e- at tt, 778 at ss_cold, 1363 at ss_hot
-and 1659 at ff_hot (latency bench, schematic, no mismatch). The spread comes mostly from the front
-end's gain, 24.9 mV/ke- at ff_hot to 43.8 at ss_cold (noise bench), while the disc's trip at trim 16 moves
--13 to +8 % from tt's 38.1 mV (thresh bench). The front end's designer traces the gain spread to C1 being driven by
-the preamplifier's output, so the differentiator follows the preamplifier's gm while the integrator
-follows rhigh x cmim; no run has isolated that cause yet. Code 12 puts the calibrated trim codes of the fixed-seed samples at 24 to 26
-at ss_cold and 4 to 5 at ff_hot: about 5 codes (~150 e-) from either end of the range at the two
-extremes. Narrowing the gain spread would widen that margin; it is the first thing to improve.
+### The front end's gain from passive ratios (issue 6)
+The first cut's gain moved 2.13x per injector-nominal electron over the corners, because the pulse was
+shaped by two gm's. The front end now takes both of the plan's routes at once: a PMOS follower on
+pa_out drives the CR (C1 of 96 cmim units, R1 rhigh), and the preamplifier, the follower and the
+shaper's OTA are biased from an rhigh-referenced constant-gm cell (with a start-up that switches itself
+off once the cell runs), so every gm-set time constant moves with the shaper's rhigh x cmim. A follower
+alone left the gain moving +19/-20 % (Goatrim: design failures). Cf, C1 and CF2 are built of the
+injector's unit (1.14 x 1.15 um), so the cmim corner cancels between injector and preamplifier. Gain
+per injector-nominal electron on the drawn injector: 42.5 mV/ke- at tt, 41.0 at ss_cold, 40.0 at
+ss_hot, 43.3 at ff_hot (noise bench, `signoff sim signoff/goatrim.toml noise --corner C`, commit
+after the front end's merge); -6.0 to +1.7 % of tt against the first cut's 2.13x.
+
+### Pole-zero cancellation
+40 separate units of the reset PMOS (L = 5 um, as the reset) across C1, gated from a replica of the
+follower (vpz) so that they follow the reset through the follower's level shift. 48 units (C1/Cf)
+overcompensated; 40 units trimmed on the walk bench leave sh_out within 1 to 19 e- of its baseline 2 us
+after 16000 e- at every corner (walk bench, schematic).
+
+### The discriminator's first stage is band-limited
+A cmim (5 x 5 um, ~41 fF) across the first-stage outputs, plus ~15 fF of drawn wiring, puts its pole
+near 45 ns at tt, tracking rhigh x cmim like the shaper: the disc's own share of the decision noise is
+4 to 14 e- at every corner (schematic; 4 to 12.5 e- extracted), against 16 e- at tt in the first cut.
+The decision noise is now below the noise at sh_out (the pole filters the front end's noise more than
+its pulse), so the plan's sqrt(decision^2 - sh_out^2) has no real value; the share is summed over
+the disc's devices. On the schematic k (pulse trip over DC trip) is 0.89 to 0.91; the drawn wiring on
+the second and third stages lowers it to 0.63 to 0.81 (signoff/pending).
+
+### The global threshold code is 1
+The threshold at trim 16 goes with the total current in the vref-side load, 10 nA x code + 175 nA of
+trim at code 16 (7/8 of 200 nA), so the trim current dominates it. With code 12 the pulse threshold at
+trim 16 was 1557 e- at tt, 1289 at ss_cold, 1765 at ss_hot and 1897 at ff_hot (latency bench, drawn
+disc, trim_dac and injector, injector-nominal electrons). Code 1 centres the calibrated trim codes
+(about 13 to 20 at the four corners, no mismatch). The spread between the corners (1.47x, from the
+disc's mobility law and its lower k at ff_hot) is wider than the 850 to 1150 e- window allows
+(1.35x), so that row is open (signoff/pending).
+
+### Trim LSB
+About 52 to 60 e- at tt per injector-nominal electron (latency bench, drawn disc) against the plan's
+45 e-: the drawn disc's k of 0.77 raises the pulse-referred step. The plan's own estimate is that a
+larger LSB costs 3 to 4 e- of trimmed dispersion at this decision noise; one 50 nA unit is the least
+the bias block gives the trim DAC, so a smaller LSB needs a change in the drawn trim_dac or disc.
+
+### Start-up
+The channel bench ramps the supply and releases reset at 44 us. The front end's bias settles with a
+time constant near 10 us: at tt sh_out is 9 mV from its rest at 12 us, 1.8 mV at 24 us, 0.16 mV at
+34 us (channel bench, tt, no mismatch), slower at ss_cold; the slow nodes are M2's gate filter
+(RP into CP and the M2 row) and M4's, and the reset replica. Faster filters latched the preamplifier
+with pa_out at 0 V (the reset conducts only while pa_out is above `in`, so an `in` that lands above its
+operating point drains only through the 10 pA leakage): Goatrim: design failures.
 
 ## The channel as built (first cut)
 
