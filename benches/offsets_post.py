@@ -2,8 +2,9 @@
 
 A code's DC trip at sh_out is the trim-16 trip (sh_out's rest less its value where the disc fires)
 scaled by that code's V1 distance to V1* over trim 16's (the DAC currents add into the loads: a code's
-V1 at rest is trim 0's plus its binary share of trim 31's step). It becomes a pulse trip with the thresh
-bench's k at this corner (benches/offsets_k.csv, interpolated in the code between trim 8 and 24), and
+V1 at rest is trim 0's plus its binary share of trim 31's step). It becomes a pulse trip with k at this
+corner (benches/offsets_k.csv, from the latency bench's pulse thresholds; linear in the code between
+trim 0, 16 and 31), and
 electrons with the sample's own sh_out drop for its calibration charge: thr = q_cal x trip / (k x A_sh).
 The search runs as goatrim_ctrl runs it: from code 16, bit 4 down to bit 0, set the bit, inject q_cal,
 keep the bit if the disc fired; then half adds its step. Each decision carries a Gaussian error of the
@@ -49,22 +50,26 @@ def parse(text):
 
 
 def k_of(table_text, corner):
-    """(k_lo, k_hi) of a corner from the k table; a missing corner fails."""
+    """(k0, k16, k31), k at trim 0, 16 and 31, of a corner from the k table; a missing corner fails."""
     for line in table_text.splitlines():
         if line.startswith("#") or line.startswith("corner,") or not line.strip():
             continue
-        name, k_lo, k_hi = line.split(",")
+        name, k0, k16, k31 = line.split(",")
         if name == corner:
-            return float(k_lo), float(k_hi)
+            return float(k0), float(k16), float(k31)
     raise PostError(f"the k table has no corner {corner}")
 
 
+def k_at(k, code):
+    """k at a (fractional) trim code, linear between trim 0, 16 and 31."""
+    return float(np.interp(code, [0, 16, 31], k))
+
+
 def threshold(v, code, half, k):
-    """Threshold (injector-nominal electrons) at a trim code and half; k = (k_lo, k_hi) at trim 8, 24."""
+    """Threshold (injector-nominal electrons) at a trim code and half; k = (k0, k16, k31)."""
     v1 = v["v1_rest0_mv"] + half * v["v1_stephalf_mv"] + v["v1_step31_mv"] * code / 31
     trip_sh = (v["sh_rest_mv"] - v["sh_star_mv"]) * (v["v1_star_mv"] - v1) / (v["v1_star_mv"] - v["v1_rest16_mv"])
-    k_code = k[0] + (k[1] - k[0]) * (code + 0.5 * half - 8) / 16
-    return v["q_cal_e"] * trip_sh / (k_code * v["a_sh_mv"])
+    return v["q_cal_e"] * trip_sh / (k_at(k, code + 0.5 * half) * v["a_sh_mv"])
 
 
 def search(v, k, sigma_e, rng):

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import offsets_post as op  # noqa: E402
 
 
-K1 = (1.0, 1.0)
+K1 = (1.0, 1.0, 1.0)
 
 
 def sample(lsb_mv=-4.0, rest0=-60.0, star=-100.0, a=100.0, q=1000.0, noise=0.0, half=None, a1=1.0):
@@ -40,17 +40,19 @@ def test_threshold_worked_by_hand():
 def test_threshold_through_k_and_the_dc_gain():
     v = sample(star=-100.0)
     # k = 0.5: a pulse needs twice the DC trip
-    assert op.threshold(v, 16, 0, (0.5, 0.5)) == pytest.approx(480.0)
-    # k interpolated in the code: k_lo at trim 8, k_hi at trim 24
-    assert op.threshold(v, 8, 0, (0.5, 1.0)) == pytest.approx(op.threshold(v, 8, 0, K1) / 0.5)
-    assert op.threshold(v, 24, 0, (0.5, 1.0)) == pytest.approx(op.threshold(v, 24, 0, K1))
+    assert op.threshold(v, 16, 0, (0.5, 0.5, 0.5)) == pytest.approx(480.0)
+    # k linear in the code between trim 0, 16 and 31
+    k = (0.5, 0.6, 1.0)
+    assert op.threshold(v, 0, 0, k) == pytest.approx(op.threshold(v, 0, 0, K1) / 0.5)
+    assert op.threshold(v, 8, 0, k) == pytest.approx(op.threshold(v, 8, 0, K1) / 0.55)
+    assert op.threshold(v, 31, 0, k) == pytest.approx(op.threshold(v, 31, 0, K1))
     # V1 moving 2 mV for 1 mV of sh_out at DC halves the DC trip at sh_out
     assert op.threshold(sample(star=-100.0, a1=2.0), 16, 0, K1) == pytest.approx(120.0)
 
 
 def test_k_table_read_by_corner():
-    text = "# generated\ncorner,k_lo,k_hi\ntt,0.77,0.79\nff_hot,0.69,0.73\n"
-    assert op.k_of(text, "ff_hot") == (0.69, 0.73)
+    text = "# generated\ncorner,k0,k16,k31\ntt,0.77,0.78,0.79\nff_hot,0.69,0.71,0.73\n"
+    assert op.k_of(text, "ff_hot") == (0.69, 0.71, 0.73)
     with pytest.raises(op.PostError):
         op.k_of(text, "ss_cold")
 
@@ -130,7 +132,7 @@ def test_main_fails_without_a_log_or_a_corner(tmp_path, monkeypatch):
     assert op.main() == 1
     (tmp_path / "run.log").write_text(log_of(sample(star=-50.0)))
     table = tmp_path / "k.csv"
-    table.write_text("corner,k_lo,k_hi\ntt,0.8,0.8\n")
+    table.write_text("corner,k0,k16,k31\ntt,0.8,0.8,0.8\n")
     monkeypatch.setattr(op, "K_TABLE", str(table))
     assert op.main() == 0
     monkeypatch.setenv("SIGNOFF_CORNER", "nowhere")
