@@ -146,7 +146,7 @@ echo "sh_rest_mv = $&sh_rest_mv"
 echo "v1_rest16_mv = $&v1_rest16_mv"
 meas dc i_fire when v(disc_out)=0.6 rise=1
 let i_lo = max(i_fire - 0.2n, 0)
-let i_hi = i_fire + 0.05n
+let i_hi = i_fire + 0.2n
 set ilo_s = "$&i_lo"
 set ihi_s = "$&i_hi"
 dc idc $ilo_s $ihi_s 4p
