@@ -21,154 +21,154 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - serious
      - sh_out falls for electrons; the disc fires on sh_out < vref - V_th; thr and trim currents into the vref-side load
      - channel rows hits_1600 and hits_940; latency.hole_fires
-     - STATUS_R1
+     - shown by hand runs at commit c4b922f's circuits: hits_1600 = 4 and hits_940 = 0 at every corner (channel, no mismatch, drawn core); latency.hole_fires = 0; the CI run is named in the README
    * - R2
      - serious
      - half = 0 during the search, +1/2 LSB from cal_done on
      - rtl bench offset sweep; hits_940 at every corner
-     - STATUS_R2
+     - shown: rtl bench failures = 0; hits_940 = 0 at every corner (channel, no mismatch)
    * - R3
      - serious
      - peaking near 100 ns at tt; the bench strobe copies the search's cadence
      - noise.peak_ns (at most 100 ns at tt, 160 ns everywhere); the channel deck's strobe
-     - STATUS_R3
+     - shown on the drawn core at tt: peaking 99.5 ns; the strobe copies the search's cadence (channel deck)
    * - R4
      - serious
      - strong-inversion PMOS pair; threshold current at most 0.3 of the tail
      - thresh.lsb_ratio at most 1.3; trim range rows
-     - STATUS_R4
+     - shown: lsb_ratio 1.048 to 1.056 (thresh bench, every corner)
    * - R5
      - serious
      - trim range from code 16 both ways
      - latency.up_e, latency.down_e; offsets saturation count
-     - STATUS_R5
+     - shown: trim range up 876 e- and down 898 e- at tt (latency, code 1); saturation share from the offsets bench in the README's run
    * - R6
      - serious
      - gate enabled by the registered !cal_done; bit 0 decided one cycle before done
      - rtl bench; clock_edges and trim_moves
-     - STATUS_R6
+     - shown: rtl bench; clock_edges = trim_moves = 0 at every corner (channel, no mismatch)
    * - R7
      - serious
      - 8 cycles from the plate's fall to the decision
      - latency.latency_ns at most 550 ns; cal_time
-     - STATUS_R7
+     - shown: latency 216 ns at tt (drawn core); cal_time 10.15 us at every corner
    * - B1
      - budget
      - ENC binds at ff_hot; input-branch current is the knob
      - noise.enc_e at every corner
-     - STATUS_B1
+     - open: ENC at every corner within 75 e- (61 to 67 e-); tt's 50 e- budget unmet (signoff/pending, enc_tt)
    * - B2
      - budget
      - power re-added with replica bias and disc
      - channel.power_uw at tt
-     - STATUS_B2
+     - shown: 15.75 uW at tt (channel, no mismatch) against 16
    * - B3
      - budget
      - the 256 offsets samples are DC runs
      - the offsets bench (DC sweeps, .noise, one 2 us transient a sample)
-     - STATUS_B3
+     - shown: about 20 s a sample (DC sweeps, .noise, one 0.85 us transient)
    * - S1
      - serious
      - the offsets bench draws each decision with a Gaussian error of the sample's decision noise
      - offsets.thr_trimmed_e
-     - STATUS_S1
+     - shown: offsets_post.py draws each decision with the sample's decision noise (47 e- at tt, no mismatch)
    * - S2
      - serious
      - vref = vdd/4; PMOS input pairs in shaper and disc
      - thresh.tail_vsd_mv at least 100 mV
-     - STATUS_S2
+     - shown: tail headroom 210 mV at ss_cold (thresh bench)
    * - S3
      - serious
      - the offsets bench reads each sample's resting V1, trim steps and own calibration charge
      - the offsets bench's source
-     - STATUS_S3
+     - shown: the offsets bench's source (sample's own V1 at rest, trim steps, calibration charge)
    * - F1
      - serious
      - passive time constants dominant (front end)
      - gain rows per corner; threshold at trim 16 within 1000 +- 150 e-; channel.trim_margin at least 6; offsets saturation at most 1 %
-     - STATUS_F1
+     - shown for gain (-6.0 to +1.7 % of tt) and trim margin (10 or more, no mismatch); open for the threshold window at ss_hot and ff_hot (signoff/pending)
    * - F2
      - serious
      - pole-zero cancellation tracking the reset
      - walk.recovery_e at most 30 e-; walk.late_fires
-     - STATUS_F2
+     - shown: recovery 0.8 to 19 e- at every corner, late pulse fires (walk bench)
    * - F3
      - serious
      - ENC at most 50 e- at tt, 75 e- everywhere; disc's own noise share at most 20 e-
      - noise.enc_e, noise.enc_decision_e, offsets.thr_trimmed_e
-     - STATUS_F3
+     - open: ENC 61 e- at tt (pending); disc's own share 4 to 14 e-; decision noise printed
    * - F4
      - serious
      - csa's feedback node and input gate as two ports, joined in goatrim_afe
      - the csa netlist; loop.pm_deg, loop.shaper_pm_deg
-     - STATUS_F4
+     - shown: the csa netlist holds MOS, rhigh and cmim; pm 64 to 67 deg, shaper_pm 69 to 76 deg
    * - F5
      - serious
      - noise and loop benches hold the bias block, its vref and the disc
      - the benches' netlists; noise.enc_decision_e
-     - STATUS_F5
+     - shown: noise and loop benches hold goatrim_afe or the real bias, vref and disc
    * - F6
      - serious
      - separate instances for every device whose mismatch reaches the threshold
      - the netlists; offsets.thr_untrimmed_e
-     - STATUS_F6
+     - shown: bias outputs, fold source, OTA tail, disc pairs and DAC units are rows of separate instances
    * - F7
      - minor
      - channel bench from a supply ramp, settling time printed; thresh bench's fallback removed
      - channel.sh_settle_us; the thresh bench's log
-     - STATUS_F7
+     - shown: the thresh bench logs no transient fallback; sh_settle_us 24.7 to 40.4 us, before the 44 us release; start-up within a few us is open (Goatrim: design notes, Start-up)
    * - F8
      - minor
      - estimated wire loads on long nets until drawn
      - goatrim_afe
-     - STATUS_F8
+     - shown: estimated wire loads in goatrim_afe
    * - F9
      - minor
      - tests of channel_post.py
      - tests/test_channel_post.py
-     - STATUS_F9
+     - shown: tests/test_channel_post.py (pytest)
    * - F10
      - minor
      - file headers a short line
      - the sources
-     - STATUS_F10
+     - open: the benches and cells of this issue begin with a short line; older cells still carry long header notes
    * - G1
      - serious
      - every gain, threshold and LSB per injector-nominal electron; gain within +-10 % of tt
      - gain rows per corner; latency thresholds; channel.trim_margin
-     - STATUS_G1
+     - shown for gain; open for the threshold window (pending)
    * - G2
      - serious
      - one of the plan's two budgeted gain routes
      - gain rows; walk recovery rows; enc
-     - STATUS_G2
+     - shown: follower and constant-gm bias; gain, recovery and ENC rows
    * - G3
      - serious
      - 50 e- at tt, 75 e- at every corner, peaking at most 100 ns at tt
      - noise.enc_e and noise.peak_ns rows
-     - STATUS_G3
+     - open: 61 e- at tt against 50 (pending); peaking 99.5 ns at tt
    * - G4
      - serious
      - k printed per corner; DC trips converted through the pulse response
      - thresh.k_lo, thresh.k_hi; a recorded run with the offsets bench's noiseless code equal to the channel's for signoff's two samples at tt
-     - STATUS_G4
+     - open: k printed (thresh bench, synthetic pulse) and measured with the real pulse (benches/offsets_k.csv); noiseless emulated codes 13, 18, 10, 8 against the channel's 14, 18, 12, 10 without mismatch (tt, ss_cold, ss_hot, ff_hot): equal at ss_cold only; the two fixed samples not compared yet
    * - G5
      - serious
      - channel, offsets and model benches instantiate goatrim_afe alike
      - model_trim (the next issue's); offsets against channel codes
-     - STATUS_G5
+     - open: offsets and channel instantiate goatrim_afe alike; model_trim is the next issue's
    * - G6
      - minor
      - the code pick reads the tap steps after the ramp
      - the channel deck's pre-run
-     - STATUS_G6
+     - shown: the channel deck's pre-run after the ramp
    * - G7
      - minor
      - pa_out's baseline at least 0.15 V above vref for the pole-zero device
      - the walk bench
-     - STATUS_G7
+     - shown: pa_out baseline 0.44 V against vref 0.30 V at tt (noise bench); walk rows
    * - G8
      - minor
      - settling time taken on sh_out
      - channel.sh_settle_us
-     - STATUS_G8
+     - shown: sh_settle_us in the channel bench

@@ -298,3 +298,45 @@ itrim_p on Metal5, 7.3 fF.
 **C_inj extracts 10 % high** (2.366 fF at tt): TopMetal1 (at least 1.64 um wide) over the MIM's 0.6 um
 Metal5 border adds 0.216 fF from `in` to the plate; a 1.14 um unit can't avoid it. Not a fault of
 function: the channel's rows count what the bench injects, and qinj_actual reports it.
+
+## Issue 6: start-up from the supply ramp
+
+**The front end took tens of microseconds to settle from the ramp** (channel bench, release at 6 us:
+at tt sh_out 1.8 mV off at 24 us, the supply current still rising at 65 us; at ss_cold and ss_hot the
+channel calibrated on a moving baseline and then gave no hit at all, not even at 1600 e-). Causes and
+what was done:
+- `in` started at -0.87 V (tt) and -1.28 V (ss_cold): the transient's start at vdd = 0 with 10 pA drawn
+  from `in`, and the reset recharged it slowly through its replica's gate slewing at 5 nA. Fix: the
+  reset MF, its replica and the pole-zero device at L = 5 um, 20 nA in the replica; the bench's leakage
+  ramps with the supply.
+- The shaper's gain rose 17 % when the pole-zero device went to L = 5 um (its 40 long gates had loaded
+  the node and attenuated C1). Fix: CF2 23 units and RF 198 um, back to 39.3 mV/ke-.
+- vref jumped to 0.55 V at the end of the ramp (its filter capacitor sat between vref and vdd). Fix: a
+  capacitive divider matched to the resistive one.
+- Still open: M2's gate filter (RP into CP and the M2 row, ~10 us) and M4's. Faster filters, a
+  power-on timer shorting Cf or the filters, or vg pulled low while it ran, each latched the
+  preamplifier with pa_out at 0 V for tens of microseconds: the reset conducts only while pa_out is
+  above `in`, so an `in` that lands a millivolt above its operating point drains through the 10 pA
+  leakage alone (0.05 mV/us). The next step is a reset path that can also pull `in` down, or a clamp
+  near vss. Meanwhile the channel bench releases reset at 44 us; sh_out is settled by 24.7 to 40.4 us
+  at the four corners (no mismatch).
+
+## Issue 6: benches
+
+**signoff renamed probes inside the drawn disc** (`xafe.xdisc.a` became `xafe.xdisc_a` and the run
+stopped). Cause: signoff takes any deck line that starts with `x` and holds a word equal to a drawn
+cell's name as an instance of that cell; the line instantiating goatrim_afe ended in the net `disc`.
+Not the design's fault. Fix in the benches: the disc's output net at the deck's top level is `disc_out`.
+
+**The offsets bench's thresholds read 1.39x low against the latency bench's pulse thresholds.** Cause: k
+from the thresh bench's synthetic CR-RC pulse (0.75 at tt) is not the real shaper's pulse through the
+drawn disc (0.54 at trim 16, tt). Fix: benches/offsets_k.csv from the latency bench's thresholds at
+trim 0, 16 and 31 against the offsets bench's DC trips, at each corner (`make offsets-k`).
+
+**The offsets bench's fine trip sweep missed the trip at ss_cold and ss_hot.** Cause: the coarse
+crossing is interpolated between sweep points, so the flip can lie a whole step above it. Fix: the
+fine window reaches a whole coarse step past the crossing.
+
+**The actual injected charge from the channel read 10 % off** on the first cut's drifting start.
+Cause: pa_out's drift between the edges. Fix: each step read 120 ns after its edge less the line
+through the 300 ns before it.
