@@ -132,7 +132,7 @@ echo "a_sh_mv = $&a_sh_mv"
 alterparam inj_on = 0
 
 * ---- V1*: a DC current drawn out of `in` moves sh_out down until the disc fires (trim 16): a coarse
-* sweep, then a fine one (4 pA, ~1.5 e- of V1) from 0.2 nA before the coarse crossing (outside the
+* sweep, then a fine one (8 pA, ~3 e-) from 0.6 nA before the coarse crossing (outside the
 * hysteresis) ----
 alterparam trim_code = 16
 reset
@@ -145,11 +145,11 @@ let v1_rest16_mv = v1c[0] * 1000
 echo "sh_rest_mv = $&sh_rest_mv"
 echo "v1_rest16_mv = $&v1_rest16_mv"
 meas dc i_fire when v(disc_out)=0.6 rise=1
-let i_lo = max(i_fire - 0.2n, 0)
+let i_lo = max(i_fire - 0.6n, 0)
 let i_hi = i_fire + 0.2n
 set ilo_s = "$&i_lo"
 set ihi_s = "$&i_hi"
-dc idc $ilo_s $ihi_s 4p
+dc idc $ilo_s $ihi_s 8p
 let v1d = v($v1p) - v($v1n)
 meas dc i_fire2 when v(disc_out)=0.6 rise=1
 meas dc v1_star find v1d at=i_fire2

@@ -37,7 +37,35 @@ is `rtl/goatrim_ctrl.sv`, co-simulated in ngspice through d_cosim and Verilator.
 
 ## Results
 
-RESULTS_TABLE
+Run: `.ci/run` from a clean clone with an empty HOME, commit c4b922f (the circuits of the final commit;
+later commits change the offsets bench's trip sweep, the pending list and documents), drawn disc,
+trim_dac and inj_switch extracted in the channel, two fixed-seed mismatch samples per corner for
+the channel rows. Figures read from the run's folders; the run's own verdict for the channel's
+configuration is not quoted here, see "Open items". Worst value over corners and samples.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| enc | at most 120 e- (project: 75 everywhere, 50 at tt) | 67.2 e- (61.2 at tt: unmet) | ff_hot |
+| hits_1060 | 4 of 4 | 2 (unmet) | ss_cold, sample 1; 4 in the seven others |
+| hits_940 | 0 of 4 | 0 | every corner and sample |
+| hits_1600 / hits_500 | 4 / 0 | 4 / 0 | every corner and sample |
+| power | at most 16 uW | 16.32 uW (unmet) | tt, sample 2 (15.39 sample 1) |
+| calibrated trim codes | project: 6 to 25 | 9 to 20 | every corner and sample |
+| sh_out settled (release at 44 us) | project: by 43.5 us | 40.1 us | ss_cold |
+| qinj_actual | reported | 1062 to 1274 e- | ff_hot to ss_cold (1164 at tt; the drawn C_inj is ~10 % over its nominal) |
+| gain per injector-nominal electron | project: +-10 % of tt | 40.0 to 43.3 mV/ke- (42.5 at tt) | ss_hot to ff_hot |
+| decision noise | printed | 40.4 to 58.5 e- | ss_cold to ff_hot |
+| peaking | project: at most 100 ns at tt, 160 everywhere | 99.5 ns at tt, 144.5 ns | ss_cold |
+| walk (stretch) | at most 30 ns | 56.8 to 111.5 ns (unmet) | ss_hot worst |
+| recovery 2 us after 16000 e- | project: 30 e- | 11.7 e- | ss_hot |
+| threshold at trim 16 | project: 850 to 1150 e- | 874 to 1391 e- (unmet) | ff_hot high (latency bench, hand run) |
+| trim LSB | plan: about 45 e- at tt | 58 e- at tt | latency bench |
+
+The offsets bench's 256 samples at tt (thr_sigma_untrimmed, thr_sigma_trimmed) did not all run in
+that CI run: 47 samples stopped when the trip sweep's fine window started inside the drawn disc's
+hysteresis; the final commit widens the window (tested by hand on two of the failed samples), so the
+two sigmas are not quoted yet. Without mismatch the offsets bench gives, at tt, 1100 e- untrimmed,
+994 e- after the noisy search, a decision noise of 47 e- and a trim LSB of 57 e-.
 
 ![The channel at tt](doc/channel_tt.png)
 
@@ -83,7 +111,10 @@ Outside CI: `make offsets-corners` (the offsets bench's 256 samples at the other
 benches), `make crossings` (each block's shortest bench at the supply, temperature and passive
 crossings beyond the four corners).
 
-CI_TIMES
+Times on this machine (8 cores): the channel bench takes about 7 to 8 min a corner (85 us of channel
+time); the clean-clone `.ci/run` of commit c4b922f ran its three drawn blocks' configurations in
+about a minute and the channel's configuration in over 30 minutes (the offsets bench's 256 samples,
+about 20 s each, and the latency bench, about 5 to 8 min a corner).
 
 ## Open items
 
