@@ -119,7 +119,8 @@ about 20 s each, and the latency bench, about 5 to 8 min a corner).
 ## Open items
 
 `signoff/pending`, printed by `make test`, lists every unmet row with its figure and the parts that
-are not built: ENC at tt 61 e- against the plan's 50 (out of reach within 16 uW, three attempts);
+are not built: hits_1060 at ss_cold, mismatch sample 1 (2 of 4); power at tt, mismatch sample 2
+(16.32 uW against 16); ENC at tt 61 e- against the plan's 50 (out of reach within 16 uW, three attempts);
 the threshold at trim 16 outside 850 to 1150 e- at ss_hot and ff_hot with one global code; k on the
 drawn disc under 0.8 (its wiring slows the second and third stages); walk 62 ns at tt (stretch);
 the model, the logic's bench, reset test and flow, and the datasheet (the next issue). Also open and
