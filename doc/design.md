@@ -53,8 +53,8 @@ schematics and in the benches' output.
   current enters the loads only) gives the drops of sh_out and of V1 for the sample's own calibration
   charge, with the plate starting up and falling at 20 ns (the hole pulse that precedes it in the
   channel leaves 0.07 mV of a 42 mV pulse 1 us later, at tt); a DC current drawn out of `in`, which the
-  pole-zero device carries across C1, moves sh_out until the disc fires (a 0.2 nA sweep, then a 4 pA
-  one from 0.2 nA before the crossing, outside the hysteresis), giving the DC trip at trim 16 at
+  pole-zero device carries across C1, moves sh_out until the disc fires (a 0.2 nA sweep, then an 8 pA
+  one from 0.6 nA before the crossing to a whole step past it, outside the hysteresis), giving the DC trip at trim 16 at
   sh_out and V1*. A code's DC trip is trim 16's scaled by its V1 distance to V1*, and its threshold is
   q_cal x DC trip / (k x sh_out's drop), with k from the thresh bench at that corner
   (benches/offsets_k.csv, made by `make offsets-k`, interpolated between trim 8 and 24), as the plan
