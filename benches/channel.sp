@@ -1,7 +1,9 @@
 * Goatrim channel bench: goatrim_afe with the start-up logic through d_cosim (Verilator)
 *
 * Sequence: the supply and iref ramp from 0 in 2 us (no operating point is solved), en rises, reset is
-* released at 44 us, once sh_out has settled (its offset decays with ~10 us at tt, slower at ss_cold), the channel calibrates at the calibration code nearest 1000 e-;
+* released at 64 us, once sh_out and the disc's first stage have settled (their offsets decay with ~10 us;
+* at 44 us the drift between the search and the strobes still moved the threshold by ~35 e- at ss_cold),
+* the channel calibrates at the calibration code nearest 1000 e-;
 * then 4 strobes at the largest code at or below 1060 e-, 4 at the smallest code at or above 940 e-,
 * 4 detector pulses of 1600 e- and 4 of 500 e-. The bench clock runs to the end.
 * Charges are referred to the injector's nominal capacitance: Q = C_inj,nom x dV / q, with dV the tap
@@ -16,12 +18,12 @@
 .param c_cal=0 c_hi=0 c_lo=0 pre=1
 
 * ---- times (plain numbers: benches/channel_post.py reads them from this deck) ----
-.param t_ramp=2u t_en=2.2u t_rel=44u t_stop=85u
+.param t_ramp=2u t_en=2.2u t_rel=64u t_stop=105u
 .param t_pre0=3u t_prestep=0.2u t_prestop=6.4u
-.param t_code1=55.05u t_code2=61.9u
-.param t_s0=55.3u t_sp=1.8u t_sh=1.0u
-.param t_d0=69.7u t_d1=77.7u t_dp=2u
-.param t_pw0=54.4u t_pw1=55u
+.param t_code1=75.05u t_code2=81.9u
+.param t_s0=75.3u t_sp=1.8u t_sh=1.0u
+.param t_d0=89.7u t_d1=97.7u t_dp=2u
+.param t_pw0=74.4u t_pw1=75u
 * detector pulses: a 4 ns triangle carrying q electrons has a peak current of q x 1.602e-19 C / 2 ns
 .param q_big=1600 q_small=500
 .param ipk_big={q_big*1.602177e-19/2n} ipk_small={q_small*1.602177e-19/2n}
@@ -188,15 +190,15 @@ alterparam c_lo = $clo_s
 reset
 save v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(vdd) v(vdd) v(xafe.sh_out) v(xafe.pa_out) v(xafe.vref)
-tran 2n 85u
+tran 2n 105u 0 10n
 wrdata channel.dat v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) v(xafe.sh_out) v(xafe.vref) v(vdd) v(xafe.pa_out)
 * power after calibration, in a quiet window before the first strobe (t_pw0 to t_pw1); iref is not from vdd
-meas tran idd_avg avg i(vdd) from=54.4u to=55u
+meas tran idd_avg avg i(vdd) from=74.4u to=75u
 let power = 0 - idd_avg * v(vdd)[length(v(vdd))-1] * 1e6
 echo "power_uw = $&power"
 * the resting sh_out against vref after calibration: an analog figure that mismatch moves
-meas tran sh_base avg v(xafe.sh_out) from=54.4u to=55u
-meas tran vref_avg avg v(xafe.vref) from=54.4u to=55u
+meas tran sh_base avg v(xafe.sh_out) from=74.4u to=75u
+meas tran vref_avg avg v(xafe.vref) from=74.4u to=75u
 let shb = (sh_base - vref_avg) * 1000
 echo "sh_offset_mv = $&shb"
 .endc

@@ -74,19 +74,20 @@ echo "cinj_actual_ff = $&cact_ff"
 set cscale_s = "$&cscale"
 alterparam inj_on = 0
 save v(disc_out) v(xafe.sh_out) v(xafe.vref)
-* threshold at three trim codes by bisection on q: fired = disc above vdd/2 within 1.2 us of the pulse
+* threshold at three trim codes by bisection on q, 10 halvings of 0..3000 (2.9 e-): fired = disc above
+* vdd/2 within 1.2 us of the pulse
 foreach code 16 0 31
   alterparam trim_code = $code
   set lo = 0
   set hi = 3000
   set n = 0
-  while $n < 12
+  while $n < 10
     let mid = ($lo + $hi) / 2
     set qm = "$&mid"
     alterparam q = $qm
     alterparam pol = 1
     reset
-    tran 1n 1.4u
+    tran 1n 1.4u 0 5n
     let vmax = vecmax(v(disc_out))
     let vd = v(vdd)[0]
     if vmax > vd / 2
@@ -123,7 +124,7 @@ set qd_s = "$&qd"
 alterparam q = $qd_s
 alterparam pol = 1
 reset
-tran 1n 1.4u
+tran 1n 1.4u 0 5n
 meas tran t_fire when v(disc_out)=0.5*v(vdd)[0] rise=1
 let lat = (t_fire - 200n) * 1e9
 echo "latency_ns = $&lat"
@@ -133,7 +134,7 @@ set qh_s = "$&qh"
 alterparam q = $qh_s
 alterparam pol = -1
 reset
-tran 1n 1.4u
+tran 1n 1.4u 0 5n
 let vmax = vecmax(v(disc_out))
 let fired = vmax gt (v(vdd)[0] / 2)
 echo "hole_fires = $&fired"

@@ -3,6 +3,10 @@
 * V1: the disc's first-stage differential output (sh_out side minus vref side); the disc fires at V1*.
 
 .param trim_code=16 half_on=0 c_cal=0 msel=0 inj_on=0 idc=0
+* itl2: Newton follows the code steps of the DC sweeps without gmin stepping; rshunt (1e15 ohm, 1 fA
+* at 1 V) keeps the ladder's switched-off taps from making the first matrix singular. Same figures to
+* five digits as without, at a third of the time (tt sample 5, by hand).
+.option itl2=400 rshunt=1e15
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -109,6 +113,9 @@ alterparam msel = 0
 alterparam c_cal = $ccal_s
 alterparam trim_code = 16
 reset
+op
+let power_uw = 0 - i(vdd) * v(vdd) * 1e6
+echo "power_uw = $&power_uw"
 noise v($v1p, $v1n) Ileak dec 10 1k 1g
 let v1_noise_mv = onoise_total * 1000
 echo "v1_noise_mv = $&v1_noise_mv"

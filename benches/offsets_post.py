@@ -9,7 +9,7 @@ electrons with the sample's own sh_out drop for its calibration charge: thr = q_
 The search runs as goatrim_ctrl runs it: from code 16, bit 4 down to bit 0, set the bit, inject q_cal,
 keep the bit if the disc fired; then half adds its step. Each decision carries a Gaussian error of the
 sample's decision noise, q_cal x (V1's noise) / (V1's rise for q_cal), from a generator seeded with the
-sample's seed (SIGNOFF_SEED).
+sample's seed (SIGNOFF_SEED). The supply power at rest (trim 16, iref from its own source) passes through.
 """
 import os
 import re
@@ -18,7 +18,7 @@ import sys
 import numpy as np
 
 NEEDED = ["code_cal", "q_cal_e", "v1_rest0_mv", "v1_step31_mv", "v1_stephalf_mv", "v1_noise_mv",
-          "a_v1_mv", "a_sh_mv", "v1_star_mv", "v1_rest16_mv", "sh_rest_mv", "sh_star_mv"]
+          "a_v1_mv", "a_sh_mv", "v1_star_mv", "v1_rest16_mv", "sh_rest_mv", "sh_star_mv", "power_uw"]
 K_TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "offsets_k.csv")
 
 
@@ -97,6 +97,7 @@ def figures(v, k, seed):
         ("trim_code_noiseless", quiet),
         ("saturated", int(code in (0, 31))),
         ("lsb_e", (threshold(v, 31, 0, k) - threshold(v, 0, 0, k)) / 31),
+        ("power_uw", v["power_uw"]),
     ]
 
 

@@ -42,13 +42,13 @@ C {devices/lab_pin.sym} 1220 -630 0 1 {name=l13 lab=ib_thr}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l14 lab=iref}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l16 lab=vss}
-T {50 nA sink: threshold DAC unit diode} 1230 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -600 0 0 {name=MNM[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {43 nA sink: threshold DAC unit diode} 1230 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -600 0 0 {name=MNM[3:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -630 0 1 {name=l17 lab=ib_trim}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l18 lab=iref}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=l20 lab=vss}
-T {trim DAC unit diode: a row of 50 nA units (count sets the trim LSB)} 1630 -610 0 0 0.2 0.2 {}
+T {4 units, 175 nA sink into ib_trim: the trim DAC's 4 diode units and MPT's 12 share it, one unit current as before (the count sets the trim LSB); 4x the first cut's current, so that the DAC's gates (~2 pF) settle within about 20 us of the supply ramp} 1630 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MNF[4:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 1 {name=l21 lab=pg}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l22 lab=iref}
@@ -143,10 +143,10 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l80 lab=pb1}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l81 lab=ib_csa_n}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l82 lab=vdd}
 T {~0.1 uA source: preamplifier NMOS load diode} 830 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RV[3:0] w=0.5e-6 l=500e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RV[3:0] w=0.5e-6 l=2000e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l83 lab=vdd,dv2,dv1,vref}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l84 lab=dv2,dv1,vref,vss}
-T {four equal units, ~1.5 Mohm each: vref = vdd/4 at any rhigh corner} 1230 -10 0 0 0.2 0.2 {}
+T {four equal units, ~5.4 Mohm each (55 nA): vref = vdd/4 at any rhigh corner} 1230 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MCVT l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l86 lab=vref}
@@ -158,4 +158,10 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l90 lab=vref}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l92 lab=vss}
-T {vref to vss, accumulation: 3/4 of the divider; with RV ~0.8 us, divider noise off the shaper} 30 190 0 0 0.2 0.2 {}
+T {vref to vss, accumulation: 3/4 of the divider; with RV ~3 us, divider noise off the shaper} 30 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=MPT[11:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -830 0 1 {name=l_mpts lab=vdd}
+C {devices/lab_pin.sym} 1580 -800 0 0 {name=l_mptg lab=ib_trim}
+C {devices/lab_pin.sym} 1620 -770 0 1 {name=l_mptd lab=ib_trim}
+C {devices/lab_pin.sym} 1620 -800 0 1 {name=l_mptb lab=vdd}
+T {12 x 0.5/40, the trim DAC's unit: diode units beside the DAC's own 4, so that 4x the current leaves the unit current as it was} 1630 -810 0 0 0.2 0.2 {}

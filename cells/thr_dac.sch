@@ -6,10 +6,10 @@ S {}
 E {}
 T {thr_dac: 6-bit binary current-steering threshold DAC. Each unit (PMOS 0.5/40, ~10 nA) is a separate instance
 so that each has its own mismatch draw; bit k has 2^k units. A set bit steers its units into ith_p (into the
-disc's ith pin, the top of its vref-side load); a clear bit steers them into vss. The supply current is the full
-scale (63 units, ~0.63 uA tt) plus the diode, whatever the code. Inputs thr5..thr0 are 0/vdd CMOS levels.
-Bias: ib_thr = 50 nA drawn OUT of the cell from the diode of 5 units (the bias block sinks it), so one unit
-carries ib_thr / 5 = 10 nA. Output: ith_p sources code x 10 nA (about code x 1.3 mV of threshold at sh_out, tt; thr_code 13 gives
+disc's ith pin, the top of its vref-side load); a clear bit leaves its units without a drain path, so they carry no current (the
+code is static: the global threshold code). The supply current is the set units plus the diode. Inputs thr5..thr0 are 0/vdd CMOS levels.
+Bias: ib_thr = 43 nA drawn OUT of the cell from the diode of 5 units (the bias block sinks it), so one unit
+carries ib_thr / 5 = 9 nA. Output: ith_p sources code x 10 nA (about code x 1.3 mV of threshold at sh_out, tt; thr_code 13 gives
 trip16 = 39.4 mV, thresh bench).} -1200 -900 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1200 -500 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1200 -470 0 0 {name=p2 lab=vss}
@@ -21,13 +21,13 @@ C {devices/ipin.sym} -1200 -320 0 0 {name=p7 lab=thr1}
 C {devices/ipin.sym} -1200 -290 0 0 {name=p8 lab=thr0}
 C {devices/iopin.sym} -1200 -260 0 0 {name=p9 lab=ib_thr}
 C {devices/opin.sym} -1200 -230 0 0 {name=p10 lab=ith_p}
-T {ib_thr: 50 nA flows out of this pin. ith_p: code x 10 nA flows out of this pin into the disc} -1160 -270 0 0 0.2 0.2 {}
+T {ib_thr: 43 nA flows out of this pin. ith_p: code x 10 nA flows out of this pin into the disc} -1160 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 0 0 0 {name=MD[5:1] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -30 0 1 {name=lds lab=vdd}
 C {devices/lab_pin.sym} -820 0 0 0 {name=ldg lab=ib_thr}
 C {devices/lab_pin.sym} -780 30 0 1 {name=ldd lab=ib_thr}
 C {devices/lab_pin.sym} -780 0 0 1 {name=ldb lab=vdd}
-T {5 x 0.5/40: diode of five units, 50 nA; 20 um2 each (sigma dI/I ~0.65 %), gm/I ~13} -740 -20 0 0 0.2 0.2 {}
+T {5 x 0.5/40: diode of five units, 43 nA; 20 um2 each (sigma dI/I ~0.65 %), gm/I ~13} -740 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=MU5[32:1] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -30 0 1 {name=l5s lab=vdd}
 C {devices/lab_pin.sym} -420 0 0 0 {name=l5g lab=ib_thr}
@@ -71,12 +71,6 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=lspd lab=ith_p}
 C {devices/lab_pin.sym} 220 0 0 1 {name=lspb lab=vdd}
 T {1/0.3: steer to ith_p when the bit is set (gate = complement low); carries up to 320 nA with Vsg ~0.5 V,
 so the unit drains sit ~0.5 V above ith_p and the units keep Vsd > 0.3 V at ss_cold} 260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MSN[5:0] l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 1 {name=lsns lab=d[5:0]}
-C {devices/lab_pin.sym} 180 200 0 0 {name=lsng lab=thr5,thr4,thr3,thr2,thr1,thr0}
-C {devices/lab_pin.sym} 220 230 0 1 {name=lsnd lab=vss}
-C {devices/lab_pin.sym} 220 200 0 1 {name=lsnb lab=vdd}
-T {1/0.3: dump to vss when the bit is clear; the same switch as MSP, so the unit sees the same Vsd either way} 260 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MIP[5:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 1 {name=lips lab=vdd}
 C {devices/lab_pin.sym} 180 400 0 0 {name=lipg lab=thr5,thr4,thr3,thr2,thr1,thr0}

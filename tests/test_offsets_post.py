@@ -20,7 +20,7 @@ def sample(lsb_mv=-4.0, rest0=-60.0, star=-100.0, a=100.0, q=1000.0, noise=0.0, 
     v = {"code_cal": 96, "q_cal_e": q, "v1_rest0_mv": rest0, "v1_noise_mv": noise,
          "a_v1_mv": a, "a_sh_mv": a, "v1_star_mv": star, "v1_rest16_mv": v1_16,
          "sh_rest_mv": 300.0, "sh_star_mv": 300.0 - (star - v1_16) / a1,
-         "v1_stephalf_mv": lsb_mv / 2 if half is None else half}
+         "v1_stephalf_mv": lsb_mv / 2 if half is None else half, "power_uw": 15.0}
     v["v1_step31_mv"] = 31 * lsb_mv
     return v
 

@@ -36,7 +36,7 @@ schematics and in the benches' output.
   the 1060 e- code against its 1600 e- pulses, scaled to the calibration code (qinj_actual). This
   counts the charge that the plate couples into `in` through wiring, which the channel really gets.
 - **Start-up.** The channel bench ramps vdd, iref and the detector's leakage from 0 in 2 us, so no
-  operating point is solved; en rises at 2.2 us and reset is released at 44 us. The logic's outputs
+  operating point is solved; en rises at 2.2 us and reset is released at 64 us. The logic's outputs
   are scaled by the ramping supply (they never stand above vdd). sh_settle_us is the last time before
   release at which sh_out is more than 1 mV (about 25 e-) from its rest in the quiet window after
   calibration, so a channel still drifting through calibration reads unsettled.
@@ -90,7 +90,9 @@ drain voltage (8 % per 0.2 V, measured at tt by hand on the bias alone).
 The threshold current enters the top of the disc's vref-side rhigh load (8 units) and the trim
 current enters 7 units above vss, so one trim unit (12.5 nA) weighs 7/8 of its current: a subcircuit
 can't give two port names to one node. thr_dac: unit 10 nA, 6 bits; trim_dac: unit 12.5 nA, 5 bits and
-a half unit for `half`.
+a half unit for `half`. The threshold DAC's clear bits have no drain path, so at a static code it draws only
+its set units and its diode (it dumped all 63 units, 0.55 uA, into vss in the first cut); the trim DAC
+still steers, since its bits move during the search.
 
 ### The front end's gain from passive ratios (issue 6)
 The first cut's gain moved 2.13x per injector-nominal electron over the corners, because the pulse was
@@ -119,14 +121,20 @@ its pulse), so the plan's sqrt(decision^2 - sh_out^2) has no real value; the sha
 the disc's devices. On the schematic k (pulse trip over DC trip) is 0.89 to 0.91; the drawn wiring on
 the second and third stages lowers it to 0.63 to 0.81 (signoff/pending).
 
-### The global threshold code is 1
+### The global threshold code is 0
 The threshold at trim 16 goes with the total current in the vref-side load, 10 nA x code + 175 nA of
 trim at code 16 (7/8 of 200 nA), so the trim current dominates it. With code 12 the pulse threshold at
 trim 16 was 1557 e- at tt, 1289 at ss_cold, 1765 at ss_hot and 1897 at ff_hot (latency bench, drawn
-disc, trim_dac and injector, injector-nominal electrons). Code 1 centres the calibrated trim codes
-(about 13 to 20 at the four corners, no mismatch). The spread between the corners (1.47x, from the
-disc's mobility law and its lower k at ff_hot) is wider than the 850 to 1150 e- window allows
-(1.35x), so that row is open (signoff/pending).
+disc, trim_dac and injector, injector-nominal electrons). Code 1 put the calibrated trim codes at 14,
+18, 12 and 10 (tt, ss_cold, ss_hot, ff_hot, no mismatch), and with a mismatch sigma of about 2.5 codes
+both of CI's ff_hot samples of one netlist order calibrated to code 5 (channel bench, ff_hot,
+--samples 2). Code 0 moves every threshold down by one 10 nA unit (about 60 e-) and every calibrated
+code up by about one, which centres the corners' codes in the trim range: the low end (ff_hot) and the
+high end (ss_cold) then keep about the same distance from the 6 and 25 bounds. The threshold DAC then
+carries no current at this operating point; its range is there for a higher global threshold. The
+spread between the corners (1.59x, the first stage's threshold current over its gm, which goes with
+the absolute temperature at a fixed tail current, and its lower k at ff_hot) is wider than the 850 to
+1150 e- window allows (1.35x), so that row is open (signoff/pending).
 
 ### Trim LSB
 About 52 to 60 e- at tt per injector-nominal electron (latency bench, drawn disc) against the plan's
@@ -135,12 +143,30 @@ larger LSB costs 3 to 4 e- of trimmed dispersion at this decision noise; one 50 
 the bias block gives the trim DAC, so a smaller LSB needs a change in the drawn trim_dac or disc.
 
 ### Start-up
-The channel bench ramps the supply and releases reset at 44 us. The front end's bias settles with a
+The channel bench ramps the supply and releases reset at 64 us: a system that powers the channel up
+releases its reset at least 60 us after the supply is up. The front end's bias settles with a
 time constant near 10 us: at tt sh_out is 9 mV from its rest at 12 us, 1.8 mV at 24 us, 0.16 mV at
 34 us (channel bench, tt, no mismatch), slower at ss_cold; the slow nodes are M2's gate filter
 (RP into CP and the M2 row) and M4's, and the reset replica. Faster filters latched the preamplifier
 with pa_out at 0 V (the reset conducts only while pa_out is above `in`, so an `in` that lands above its
 operating point drains only through the 10 pA leakage): Goatrim: design failures.
+
+The DACs' bias nodes start near vdd after the ramp and are pulled down by their mirror currents
+through the DAC units' gates (about 2 pF each). With one 43 nA unit the trim DAC's ib_trim was still
+moving at the release and moved the calibrated threshold between the search and the strobes (the
+hits_1060 failure at ss_cold, Goatrim: design failures). The trim DAC's bias is now four units into
+four times the diode units (12 of them in the bias block, beside the DAC's own 4): the unit current is
+unchanged and ib_trim settles by about 20 us at ss_cold (a scratch start-up deck with the bias nodes
+probed, mismatch seed 1). The threshold DAC keeps one unit: at the global code 0 it carries no current
+into the disc, so its settling does not reach the threshold.
+
+With ib_trim fast, the threshold still drifted between the search and the strobes with the release at
+44 us: at ss_cold (CI's sample 2 of this netlist order) the disc's first-stage output at rest moved
+-0.3 mV/us at 45 us and -0.07 mV/us at 66 us (sh_out rising against vref as the preamplifier's bias
+filters settle, and the first stage's loads with it), about 35 e- between the search's first
+decision and the strobes, and 2 of 4 strobes at 1053 e- hit. The release moved to 64 us, where the
+same drift over the 20 us from the first decision to the last strobe is about 10 e-. It costs every
+channel run 20 us of quiet simulation.
 
 ## The channel as built (first cut)
 

@@ -321,6 +321,65 @@ what was done:
   near vss. Meanwhile the channel bench releases reset at 44 us; sh_out is settled by 24.7 to 40.4 us
   at the four corners (no mismatch).
 
+## Issue 6: after the clean-clone run of commit c4b922f
+
+**hits_1060 at ss_cold, sample 1: 2 of 4 strobes hit.** The channel had calibrated to trim 20; the four
+1052 e- strobes gave the same sh_out peak (-43.26 mV) on an unchanged baseline (within 0.1 mV), yet the
+first two fired and the last two did not: the threshold itself was moving. Cause: the trim DAC's bias
+node ib_trim (and the threshold DAC's ib_thr) starts near vdd after the ramp and is pulled down by one
+43 nA mirror unit through about 2 pF of DAC gates: it slewed at 20 to 30 mV/us for some 20 us, then
+settled with a ~10 us tail, still moving 0.65 mV/us at the 44 us release; the disc's reference-side
+node moved by 6 mV of V1 between the search's last decision and the strobes (a scratch rerun of the
+CI deck with the disc's and the DACs' nodes probed). Fix: the trim DAC's bias at four times the
+current, into four times the diode units (the DAC's own 4 and 12 more in the bias block), so that the
+unit current, and the LSB, stay as they were; ib_trim now settles by 15 us at ss_cold (same scratch
+deck). Both ss_cold samples then hit 4 of 4 at 1060 e- (channel bench, ss_cold, --samples 2); the
+threshold DAC's bias stays at one unit, since at the global code 0 (below) it carries no current into
+the disc.
+
+**hits_1060 at ss_cold, sample 2 of the new netlist order: 2 of 4 again** (the netlist's new devices
+reorder the mismatch draws, so CI's two samples are two other chips). The same pattern: first two
+strobes fire, last two do not, at one pulse height. A rerun with the disc's first-stage output probed
+showed its trip at V1 = 26.4 mV; the strobes peaked at 26.66, 26.47, 26.30 and 26.07 mV while its rest
+drifted -0.2 mV over the four; between the search's decision on bit 4 (46 us) and the first strobe
+(56 us) the rest had drifted 3.3 mV beyond half's own step, about 35 e-, from sh_out rising against
+vref (+0.47 mV) as the preamplifier's bias filters settle and the first stage's loads with it. With
+the search leaving the threshold up to half an LSB above the calibration charge, the 1060 e- strobe
+keeps about 30 e- of margin, and the drift took it. Fix: reset released at 64 us instead of 44 us
+(Goatrim: design notes, Start-up).
+
+**Power at tt, sample 2: 16.32 uW against 16.** Causes: the nominal 15.75 uW left about 1.5 sigma for
+the mismatch of the constant-gm bias (sigma 0.41 uW over 16 samples of the offsets bench at tt, seed
+777; the preamplifier's current follows the cell and its weak-inversion mirrors), and the threshold
+DAC dumped all 63 units (0.55 uA) into vss whatever the code. Fix: the threshold DAC's clear bits have
+no drain path (its code is static); the vref divider at four times the resistance (55 nA); the trim
+DAC's faster bias adds 0.13 uA. Offsets bench at tt, 16 samples, seed 777: mean 15.07 uW, sigma 0.38,
+highest 15.78.
+
+**trim_margin at ff_hot: both of CI's samples of the new netlist order calibrated to code 5** (at
+least 6). Cause: the corners' calibrated codes without mismatch were 14, 18, 12 and 10 (tt, ss_cold,
+ss_hot, ff_hot) with the global code 1, so ff_hot sat 4 codes from the bound, about 1.6 sigma of the
+mismatch (about 2.5 codes); both samples happen to be about 1.5 sigma low. Fix: the global code 0, one
+threshold unit lower, which moves every calibrated code up by about one and centres the corners' codes
+(ff_hot 10 and 6, 6 with mismatch; ss_cold 19, 18 and 16). The margin stays near 2 sigma at both ends:
+the corner spread of the threshold (thr16_window, open) and the mismatch together nearly fill the
+range.
+
+**A larger constant-gm cell made the preamplifier relax.** Tried to halve the power's spread: MB1,
+MB2, their PMOS mirror and the output mirrors at 2/16 um (four times the area). At ss_cold (mismatch
+seed 1, scratch deck) pa_out then swung between 0.31 and 0.45 V with a 2.8 us period and sh_out jumped
+by up to 45 mV; with the 1/8 um units it drifts smoothly. Reverted; the spread stays as above.
+
+**The CI run took 37 minutes** (the issue asks under 30). Causes: the offsets bench's first DC sweep
+took 44 s of a sample's 52 s (gmin stepping at most code steps, and a singular first matrix on the
+ladder's switched-off taps, which in 16 of 256 samples fell back to a transient operating point); the
+channel and latency transients stepped at their print step (2 ns and 1 ns) through quiet stretches.
+Fixes: the offsets bench with itl2 = 400 and rshunt = 1e15 ohm (the same figures to five digits, tt
+sample 5, by hand; no transient fallback in 16 samples); the channel's transient with a 10 ns largest
+step (the same figures at tt to 0.03 %, 1.9 times faster); the latency bench's with 5 ns (thresholds
+within 0.5 %, latency within 0.3 ns, 1.7 times faster) and 10 halvings of 0 to 3000 e- (2.9 e-)
+instead of 12.
+
 ## Issue 6: benches
 
 **signoff renamed probes inside the drawn disc** (`xafe.xdisc.a` became `xafe.xdisc_a` and the run
