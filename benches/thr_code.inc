@@ -1,6 +1,6 @@
 * The global threshold code on the thr pins: one value for every corner and sample, included by every
 * bench that drives those pins (channel, latency, thresh). Bit k of the code drives thrk to 0 or vdd.
-.param thr_code=0
+.param thr_code=1
 Vthr5 thr5 0 {vdd*(floor(thr_code/32)-2*floor(thr_code/64))}
 Vthr4 thr4 0 {vdd*(floor(thr_code/16)-2*floor(thr_code/32))}
 Vthr3 thr3 0 {vdd*(floor(thr_code/8)-2*floor(thr_code/16))}

@@ -121,20 +121,20 @@ its pulse), so the plan's sqrt(decision^2 - sh_out^2) has no real value; the sha
 the disc's devices. On the schematic k (pulse trip over DC trip) is 0.89 to 0.91; the drawn wiring on
 the second and third stages lowers it to 0.63 to 0.81 (signoff/pending).
 
-### The global threshold code is 0
+### The global threshold code is 1
 The threshold at trim 16 goes with the total current in the vref-side load, 10 nA x code + 175 nA of
 trim at code 16 (7/8 of 200 nA), so the trim current dominates it. With code 12 the pulse threshold at
 trim 16 was 1557 e- at tt, 1289 at ss_cold, 1765 at ss_hot and 1897 at ff_hot (latency bench, drawn
-disc, trim_dac and injector, injector-nominal electrons). Code 1 put the calibrated trim codes at 14,
-18, 12 and 10 (tt, ss_cold, ss_hot, ff_hot, no mismatch), and with a mismatch sigma of about 2.5 codes
-both of CI's ff_hot samples of one netlist order calibrated to code 5 (channel bench, ff_hot,
---samples 2). Code 0 moves every threshold down by one 10 nA unit (about 60 e-) and every calibrated
-code up by about one, which centres the corners' codes in the trim range: the low end (ff_hot) and the
-high end (ss_cold) then keep about the same distance from the 6 and 25 bounds. The threshold DAC then
-carries no current at this operating point; its range is there for a higher global threshold. The
-spread between the corners (1.59x, the first stage's threshold current over its gm, which goes with
-the absolute temperature at a fixed tail current, and its lower k at ff_hot) is wider than the 850 to
-1150 e- window allows (1.35x), so that row is open (signoff/pending).
+disc, trim_dac and injector, injector-nominal electrons). Code 1 puts the calibrated trim codes at 14,
+18, 12 and 10 (tt, ss_cold, ss_hot, ff_hot, no mismatch). Code 0 was tried: it moved the mismatch
+samples' codes up by one (ff_hot's two CI samples from 5 to 6, channel bench) but left the corners'
+codes without mismatch where they were, and it put the threshold at trim 0 at the baseline (1 e- at
+tt and ff_hot, latency bench), so the bottom of the trim range fires on noise and its k is undefined.
+The spread between the corners (1.59x, the first stage's threshold current over its gm, which goes
+with the absolute temperature at a fixed tail current, and its lower k at ff_hot) is wider than the
+850 to 1150 e- window allows (1.35x), so that row is open (signoff/pending); with the mismatch (about
+2.5 codes, one sigma) it also leaves ff_hot's calibrated codes near the bottom of the range
+(trim_margin, signoff/pending).
 
 ### Trim LSB
 About 52 to 60 e- at tt per injector-nominal electron (latency bench, drawn disc) against the plan's
@@ -157,8 +157,9 @@ moving at the release and moved the calibrated threshold between the search and 
 hits_1060 failure at ss_cold, Goatrim: design failures). The trim DAC's bias is now four units into
 four times the diode units (12 of them in the bias block, beside the DAC's own 4): the unit current is
 unchanged and ib_trim settles by about 20 us at ss_cold (a scratch start-up deck with the bias nodes
-probed, mismatch seed 1). The threshold DAC keeps one unit: at the global code 0 it carries no current
-into the disc, so its settling does not reach the threshold.
+probed, mismatch seed 1). The threshold DAC keeps one unit: at the global code 1 a single unit of it
+is set, about 5 % of the threshold at trim 16, and it is within a few per cent of its current by the
+release.
 
 With ib_trim fast, the threshold still drifted between the search and the strobes with the release at
 44 us: at ss_cold (CI's sample 2 of this netlist order) the disc's first-stage output at rest moved

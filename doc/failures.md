@@ -333,9 +333,9 @@ node moved by 6 mV of V1 between the search's last decision and the strobes (a s
 CI deck with the disc's and the DACs' nodes probed). Fix: the trim DAC's bias at four times the
 current, into four times the diode units (the DAC's own 4 and 12 more in the bias block), so that the
 unit current, and the LSB, stay as they were; ib_trim now settles by 15 us at ss_cold (same scratch
-deck). Both ss_cold samples then hit 4 of 4 at 1060 e- (channel bench, ss_cold, --samples 2); the
-threshold DAC's bias stays at one unit, since at the global code 0 (below) it carries no current into
-the disc.
+deck). Both ss_cold samples then hit 4 of 4 at 1060 e- (channel bench, ss_cold, --samples 2). The
+threshold DAC's bias stays at one unit: at the global code 1 its one set unit is about 5 % of the
+threshold at trim 16.
 
 **hits_1060 at ss_cold, sample 2 of the new netlist order: 2 of 4 again** (the netlist's new devices
 reorder the mismatch draws, so CI's two samples are two other chips). The same pattern: first two
@@ -356,14 +356,15 @@ no drain path (its code is static); the vref divider at four times the resistanc
 DAC's faster bias adds 0.13 uA. Offsets bench at tt, 16 samples, seed 777: mean 15.07 uW, sigma 0.38,
 highest 15.78.
 
-**trim_margin at ff_hot: both of CI's samples of the new netlist order calibrated to code 5** (at
-least 6). Cause: the corners' calibrated codes without mismatch were 14, 18, 12 and 10 (tt, ss_cold,
-ss_hot, ff_hot) with the global code 1, so ff_hot sat 4 codes from the bound, about 1.6 sigma of the
-mismatch (about 2.5 codes); both samples happen to be about 1.5 sigma low. Fix: the global code 0, one
-threshold unit lower, which moves every calibrated code up by about one and centres the corners' codes
-(ff_hot 10 and 6, 6 with mismatch; ss_cold 19, 18 and 16). The margin stays near 2 sigma at both ends:
-the corner spread of the threshold (thr16_window, open) and the mismatch together nearly fill the
-range.
+**trim_margin at ff_hot: both of CI's samples of the new netlist order calibrate to code 5** (at
+least 6). Cause: the corners' calibrated codes without mismatch are 14, 18, 12 and 10 (tt, ss_cold,
+ss_hot, ff_hot) with the global code 1, so ff_hot sits 4 codes from the bound, about 1.6 sigma of the
+mismatch (about 2.5 codes); both samples happen to be about 1.5 sigma low. Tried: the global code 0
+(one threshold unit lower): the samples' codes went to 6, but the corners' codes without mismatch did
+not move, and the threshold at trim 0 fell to the baseline (1 e- at tt and ff_hot, latency bench), so
+the bottom of the trim range fires on noise and the offsets bench's k at trim 0 is undefined.
+Reverted to code 1. The row stays open (signoff/pending): the corner spread of the threshold
+(thr16_window, open) and the mismatch together nearly fill the trim range.
 
 **A larger constant-gm cell made the preamplifier relax.** Tried to halve the power's spread: MB1,
 MB2, their PMOS mirror and the output mirrors at 2/16 um (four times the area). At ss_cold (mismatch
