@@ -26,11 +26,14 @@ Idet in 0 PWL(0 0 200n 0 202n {ipk} 204n 0)
 .param m4={floor(trim_code/16)-2*floor(trim_code/32)} m3={floor(trim_code/8)-2*floor(trim_code/16)}
 .param m2={floor(trim_code/4)-2*floor(trim_code/8)} m1={floor(trim_code/2)-2*floor(trim_code/4)}
 .param m0={trim_code-2*floor(trim_code/2)}
-Vtrim4 trim4 0 {vdd*m4}
-Vtrim3 trim3 0 {vdd*m3}
-Vtrim2 trim2 0 {vdd*m2}
-Vtrim1 trim1 0 {vdd*m1}
-Vtrim0 trim0 0 {vdd*m0}
+* the operating point is solved at trim 31, where the disc can only rest low, and the pins step to the
+* code at 2 ns: at a low code the disc's rest can lie inside its hysteresis (trim 0 at ff_hot), and
+* an operating point solved there may start it latched high
+Vtrim4 trim4 0 PWL(0 {vdd} 2n {vdd} 3n {vdd*m4})
+Vtrim3 trim3 0 PWL(0 {vdd} 2n {vdd} 3n {vdd*m3})
+Vtrim2 trim2 0 PWL(0 {vdd} 2n {vdd} 3n {vdd*m2})
+Vtrim1 trim1 0 PWL(0 {vdd} 2n {vdd} 3n {vdd*m1})
+Vtrim0 trim0 0 PWL(0 {vdd} 2n {vdd} 3n {vdd*m0})
 Vhalf half 0 0
 * injector: calibration code 96 on the pins; with inj_on = 1 the plate goes up at 0.6 us and down at 1.6 us
 .param inj_on=0
