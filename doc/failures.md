@@ -366,6 +366,15 @@ the bottom of the trim range fires on noise and the offsets bench's k at trim 0 
 Reverted to code 1. The row stays open (signoff/pending): the corner spread of the threshold
 (thr16_window, open) and the mismatch together nearly fill the trim range.
 
+**The latency bench read the threshold at trim 0, ff_hot, as 1 e-** (after the threshold DAC lost its
+dump path; k at trim 0 then came out as 58). Cause: at ff_hot the disc's rest at trim 0 lies inside
+its hysteresis: a run by hand with that deck shows the disc resting high or low at the same V1
+(-4.3 mV) depending on what came before (a hole pulse brings it low, and it stays low), and the
+operating point landed in the high state, so every bisection step "fired". Fix in the bench: the
+operating point is solved at trim 31, where the disc can only rest low, and the pins step to the
+code at 2 ns, before the pulse at 200 ns. Open in the design: at ff_hot a channel at trim 0 that has
+fired once may stay high at rest; only a chip calibrated to code 0 (saturated) meets it.
+
 **A larger constant-gm cell made the preamplifier relax.** Tried to halve the power's spread: MB1,
 MB2, their PMOS mirror and the output mirrors at 2/16 um (four times the area). At ss_cold (mismatch
 seed 1, scratch deck) pa_out then swung between 0.31 and 0.45 V with a 2.8 us period and sh_out jumped
