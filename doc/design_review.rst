@@ -61,12 +61,12 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - budget
      - power re-added with replica bias and disc
      - channel.power_uw at tt
-     - shown: 15.75 uW at tt (channel, no mismatch) against 16
+     - shown: 15.10 uW at tt without mismatch, 15.70 and 15.57 uW for CI's two samples (channel, by hand at commit a42c0a3); offsets bench at tt, 16 samples of seed 777: mean 15.07 uW, sigma 0.38, highest 15.78 (threshold DAC without dump path, vref divider at 55 nA)
    * - B3
      - budget
      - the 256 offsets samples are DC runs
      - the offsets bench (DC sweeps, .noise, one 2 us transient a sample)
-     - shown: about 20 s a sample (DC sweeps, .noise, one 0.85 us transient)
+     - shown: about 20 to 30 s a sample on a loaded machine (DC sweeps with itl2 = 400 and rshunt, .noise, one 0.85 us transient)
    * - S1
      - serious
      - the offsets bench draws each decision with a Gaussian error of the sample's decision noise
@@ -86,7 +86,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - serious
      - passive time constants dominant (front end)
      - gain rows per corner; threshold at trim 16 within 1000 +- 150 e-; channel.trim_margin at least 6; offsets saturation at most 1 %
-     - shown for gain (-6.0 to +1.7 % of tt) and trim margin (10 or more, no mismatch); open for the threshold window at ss_hot and ff_hot (signoff/pending)
+     - shown for gain (-6.0 to +1.7 % of tt); open for the trim margin (ff_hot: CI's two samples calibrate to code 5, no mismatch 10) and for the threshold window at ss_cold, ss_hot and ff_hot (signoff/pending)
    * - F2
      - serious
      - pole-zero cancellation tracking the reset
@@ -116,7 +116,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - minor
      - channel bench from a supply ramp, settling time printed; thresh bench's fallback removed
      - channel.sh_settle_us; the thresh bench's log
-     - shown: the thresh bench logs no transient fallback; sh_settle_us 24.7 to 40.4 us, before the 44 us release; start-up within a few us is open (Goatrim: design notes, Start-up)
+     - shown: the thresh bench logs no transient fallback, nor the offsets bench since its solver options; sh_settle_us 23 to 43 us, before the 64 us release (the DACs' bias sped up; the release moved from 44 us after the threshold drifted by ~35 e- between search and strobes at ss_cold); start-up within a few us is open (Goatrim: design notes, Start-up)
    * - F8
      - minor
      - estimated wire loads on long nets until drawn
@@ -136,7 +136,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - serious
      - every gain, threshold and LSB per injector-nominal electron; gain within +-10 % of tt
      - gain rows per corner; latency thresholds; channel.trim_margin
-     - shown for gain; open for the threshold window (pending)
+     - shown for gain; open for the threshold window and the trim margin at ff_hot (pending)
    * - G2
      - serious
      - one of the plan's two budgeted gain routes

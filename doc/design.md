@@ -169,6 +169,32 @@ decision and the strobes, and 2 of 4 strobes at 1053 e- hit. The release moved t
 same drift over the 20 us from the first decision to the last strobe is about 10 e-. It costs every
 channel run 20 us of quiet simulation.
 
+## Crossings (issue 6, section 4)
+
+`make crossings` ran the noise, loop, thresh and inject benches once at four crossings that the
+specification's ranges allow, outside CI, at commit a42c0a3 (drawn disc, trim_dac and inj_switch
+extracted; no mismatch). ff_lowv_hot: ff, 1.08 V, 70 C; ff_highv_cold: ff, 1.32 V, -30 C; ss_bcs_cold:
+ss transistors, bcs passives, 1.08 V, -30 C; ff_wcs_hot: ff transistors, wcs passives, 1.32 V, 70 C.
+The gain rows are bounds around tt's gain (42.5 mV/ke-, +-10 %).
+
+| crossing | gain mV/ke- | ENC e- | peaking ns | pm / shaper pm deg | k lo / hi | other |
+|---|---|---|---|---|---|---|
+| ff_lowv_hot | 40.2 | 68.6 | 91.5 | 69.3 / 75.7 | 0.72 / 0.77 | power 16.4 uW; ladder DNL 0.11 LSB |
+| ff_highv_cold | **56.7 (+33 %)** | 56.4 | **104.5** | **54.4** / 81.5 | 0.79 / 0.81 | disc delay 253 ns |
+| ss_bcs_cold | **37.2 (-12 %)** | 56.4 | 89.5 | 67.4 / 70.7 | 0.63 / 0.71 | trim LSB ratio 1.15 |
+| ff_wcs_hot | 46.2 | 65.2 | **104.5** | 64.7 / 81.1 | 0.77 / 0.80 | disc delay 290 ns |
+
+What misses there: at ff, 1.32 V and -30 C the gain per injector-nominal electron is a third above
+tt's and the preamplifier's loop phase margin falls to 54 deg (the rows ask 60); at ss with bcs
+passives and -30 C the gain is 12 % below tt's. The peaking stays within 160 ns everywhere (the 100 ns
+figure is tt's), the ENC within 75 e-, and the disc's k is under 0.8 as at the four corners
+(disc_k_lo and disc_k_hi, open). The injector (ladder DNL at most 0.12 LSB, plate settled in at most
+14 ns) and the DACs (LSB ratio at most 1.15) work at every crossing. The gain and phase-margin misses
+are not mended in this issue: they are listed in signoff/pending (`crossings`). The ENC is the same to
+five digits at ff_highv_cold and ss_bcs_cold (56.40249 and 56.40251 e-) at gains of 51.3 and 36.4
+mV/ke- at the detector; that coincidence has not been looked into. The channel bench (the hit rows)
+was not run at the crossings.
+
 ## The channel as built (first cut)
 
 | block | supply current in the channel at tt | main figures (schematic, no mismatch unless said) |
