@@ -169,6 +169,26 @@ decision and the strobes, and 2 of 4 strobes at 1053 e- hit. The release moved t
 same drift over the 20 us from the first decision to the last strobe is about 10 e-. It costs every
 channel run 20 us of quiet simulation.
 
+## The offsets bench at the other corners
+
+`make offsets-corners` at commit 8c89e2a (256 samples each, drawn core; the tt figures come from CI's run
+in the README). Thresholds in injector-nominal electrons; "noiseless" is the search without decision
+noise.
+
+| corner | untrimmed mean / sigma | trimmed mean / sigma | noiseless trimmed sigma | codes | saturated | decision noise | LSB | power mean / sigma |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 883 / 120 | 1003 / 42 | 14 | 11 to 24 | 0 | 40 | 49 | 8.63 / 0.23 uW |
+| ss_hot | 1265 / 161 | 1006 / 67 | 51 | 2 to 18 | 0 | 48 | 65 | 12.59 / 0.36 uW |
+| ff_hot | 1436 / 298 | 1010 / 90 | 71 | 0 to 19 | 10 (3.9 %) | 59 | 71 | 27.76 / 0.73 uW |
+
+At ff_hot 10 of 256 samples saturate at trim 0 (the locked saturation row binds tt only): the
+threshold's corner spread (thr16_window) puts ff_hot's codes low, and a tail of samples reads far
+above the rest (untrimmed up to 3592 e-, where the trip at trim 16 lies far from the rest and the
+conversion through k, 0.29 at trim 0 against 0.48 at trim 16, stretches it). At ss_hot and ff_hot
+the noiseless trimmed sigma (51 and 71 e-) is well above an LSB over the square root of 12 (19 and
+20 e-); how much of it is the linear interpolation of k between trim 0 and 16 rather than the
+circuit has not been separated.
+
 ## Crossings (issue 6, section 4)
 
 `make crossings` ran the noise, loop, thresh and inject benches once at four crossings that the
