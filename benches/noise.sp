@@ -54,7 +54,7 @@ set vndn = "$&vn_dn"
 
 save v(xafe.sh_out) v(xafe.pa_out) v(xafe.pa_f) v(xafe.vref) v(xafe.tap_hi) v(xafe.tap_lo)
 + v(xafe.xdisc.a) v(xafe.ith) v(in) v(xafe.vpz) v(xafe.xcsa.vg) i(vdd) v(disc_out) v(vdd)
-tran 1n 4.5u
+tran 1n 4.45u
 * at rest, before the injection at 1 us
 meas tran idd avg i(vdd) from=0.8u to=0.95u
 meas tran sh_base find v(xafe.sh_out) at=0.98u

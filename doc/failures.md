@@ -409,3 +409,9 @@ fine window reaches a whole coarse step past the crossing.
 **The actual injected charge from the channel read 10 % off** on the first cut's drifting start.
 Cause: pa_out's drift between the edges. Fix: each step read 120 ns after its edge less the line
 through the 300 ns before it.
+
+**The noise bench's transient stopped at its last point at ff_hot** (clean-clone run of commit
+83cbe30: "Timestep too small" at t = 4.5 us, its stop time, after every figure had been measured;
+signoff voided the run, so enc, gain_ff_hot, enc_corners and peaking had no ff_hot value). Fix: the
+transient stops at 4.45 us (its last measurement reads to 4.4 us); rerun at ff_hot by hand: no error,
+the same figures (ENC 66.6 e-, gain 42.1 mV/ke-, peaking 68.5 ns). The whole CI was not rerun after it.
