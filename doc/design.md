@@ -125,8 +125,9 @@ the second and third stages lowers it to 0.63 to 0.81 (signoff/pending).
 The threshold at trim 16 goes with the total current in the vref-side load, 10 nA x code + 175 nA of
 trim at code 16 (7/8 of 200 nA), so the trim current dominates it. With code 12 the pulse threshold at
 trim 16 was 1557 e- at tt, 1289 at ss_cold, 1765 at ss_hot and 1897 at ff_hot (latency bench, drawn
-disc, trim_dac and injector, injector-nominal electrons). Code 1 puts the calibrated trim codes at 14,
-18, 12 and 10 (tt, ss_cold, ss_hot, ff_hot, no mismatch). Code 0 was tried: it moved the mismatch
+disc, trim_dac and injector, injector-nominal electrons). Code 1 puts the calibrated trim codes at 13,
+18, 11 and 9 (tt, ss_cold, ss_hot, ff_hot, no mismatch, release at 64 us; clean-clone run of commit
+83cbe30). Code 0 was tried: it moved the mismatch
 samples' codes up by one (ff_hot's two CI samples from 5 to 6, channel bench) but left the corners'
 codes without mismatch where they were, and it put the threshold at trim 0 at the baseline (1 e- at
 tt and ff_hot, latency bench), so the bottom of the trim range fires on noise and its k is undefined.

@@ -357,8 +357,8 @@ DAC's faster bias adds 0.13 uA. Offsets bench at tt, 16 samples, seed 777: mean 
 highest 15.78.
 
 **trim_margin at ff_hot: both of CI's samples of the new netlist order calibrate to code 5** (at
-least 6). Cause: the corners' calibrated codes without mismatch are 14, 18, 12 and 10 (tt, ss_cold,
-ss_hot, ff_hot) with the global code 1, so ff_hot sits 4 codes from the bound, about 1.6 sigma of the
+least 6). Cause: the corners' calibrated codes without mismatch are 13, 18, 11 and 9 (tt, ss_cold,
+ss_hot, ff_hot) with the global code 1 (clean-clone run of commit 83cbe30), so ff_hot sits 3 codes from the bound, about 1.6 sigma of the
 mismatch (about 2.5 codes); both samples happen to be about 1.5 sigma low. Tried: the global code 0
 (one threshold unit lower): the samples' codes went to 6, but the corners' codes without mismatch did
 not move, and the threshold at trim 0 fell to the baseline (1 e- at tt and ff_hot, latency bench), so
