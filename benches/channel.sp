@@ -5,7 +5,8 @@
 * at 44 us the drift between the search and the strobes still moved the threshold by ~35 e- at ss_cold),
 * the channel calibrates at the calibration code nearest 1000 e-;
 * then 4 strobes at the largest code at or below 1060 e-, 4 at the smallest code at or above 940 e-,
-* 4 detector pulses of 1600 e- and 4 of 500 e-. The bench clock runs to the end.
+* 4 detector pulses of 1600 e- and 4 of 500 e-. The bench clock runs from 2 us before the release to
+* the end (below).
 * Charges are referred to the injector's nominal capacitance: Q = C_inj,nom x dV / q, with dV the tap
 * step that this deck measures at its corner, after the ramp (the pre-run below).
 * The strobe copies the search's cadence: high for 10 clock periods, falling edges 18 periods apart;
@@ -48,8 +49,14 @@ Idet in 0 DC 0 AC 1 PWL(0 0
 + {t_d1+2*t_dp} 0 {t_d1+2*t_dp+2n} {ipk_small} {t_d1+2*t_dp+4n} 0
 + {t_d1+3*t_dp} 0 {t_d1+3*t_dp+2n} {ipk_small} {t_d1+3*t_dp+4n} 0)
 
-* ---- bench logic inputs: clock (from the end of the ramp to the end), reset, enable, strobe ----
-Vclk clk 0 PULSE(0 {vdd} {t_ramp+50n} 1n 1n 49n 100n)
+* ---- bench logic inputs: clock, reset, enable, strobe ----
+* The clock runs 10 cycles after the ramp (the logic takes its reset on them: rst_n is low from t = 0,
+* so no falling edge of it resets the model), pauses while the front end settles, and runs again from
+* 2 us before the release to the end, on the same 100 ns grid. In the pause every flop is held by
+* rst_n and the outputs stay at their reset values; the pause only spares the transient the clock's
+* time points (it halved the time of the first 20 us at tt, by hand at commit 348d6e0).
+Vclk clk clk_b PULSE(0 {vdd} {t_ramp+50n} 1n 1n 49n 100n 10)
+Vclk2 clk_b 0 PULSE(0 {vdd} {t_rel-2u+50n} 1n 1n 49n 100n)
 Vrst rst_n 0 PWL(0 0 {t_rel} 0 {t_rel+1n} {vdd})
 Ven en 0 PWL(0 0 {t_en} 0 {t_en+1n} {vdd})
 Vstb strobe 0 PWL(0 0

@@ -59,7 +59,7 @@ Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2
 * line through the 300 ns before it, with the tap step read before the fall
 alterparam inj_on = 1
 reset
-save v(xafe.pa_out) v(xafe.tap_hi) v(xafe.tap_lo)
+save v(xafe.pa_out) v(xafe.tap_hi) v(xafe.tap_lo) v(vdd)
 tran 1n 1.8u
 meas tran pa_d0 find v(xafe.pa_out) at=190n
 meas tran pa_d1 find v(xafe.pa_out) at=320n
@@ -77,6 +77,11 @@ echo "cinj_actual_ff = $&cact_ff"
 set cscale_s = "$&cscale"
 alterparam inj_on = 0
 save v(disc_out) v(xafe.sh_out) v(xafe.vref)
+* a run that fires stops at its first point past vdd/2 (the points up to it are the whole run's;
+* 'stop when' pauses it, and the next analysis starts anew)
+let vdh = v(vdd)[0] / 2
+set vdh_s = "$&vdh"
+stop when v(disc_out) > $vdh_s
 * threshold at three trim codes by bisection on q, 10 halvings of 0..3000 (2.9 e-): fired = disc above
 * vdd/2 within 1.2 us of the pulse
 foreach code 16 0 31

@@ -2,8 +2,9 @@
 * goatrim_afe as in the channel deck, no other kit device: a seed is the same chip in both.
 * V1: the disc's first-stage differential output (sh_out side minus vref side); the disc fires at V1*.
 
-.param trim_code=16 half_on=0 c_cal=0 msel=0 inj_on=0 idc=0
-* itl2: Newton follows the code steps of the DC sweeps without gmin stepping; rshunt (1e15 ohm, 1 fA
+* msel = 1 at load: the first analysis, the selector sweep, runs without a reset
+.param trim_code=16 half_on=0 c_cal=0 msel=1 inj_on=0 idc=0
+* itl2: Newton follows most steps of the DC sweeps without gmin stepping; rshunt (1e15 ohm, 1 fA
 * at 1 V) keeps the ladder's switched-off taps from making the first matrix singular. Same figures to
 * five digits as without, at a third of the time (tt sample 5, by hand).
 .option itl2=400 rshunt=1e15
@@ -11,39 +12,41 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref 0 iref 1u
-* the detector as in the channel; Idc is the DC knob that moves sh_out toward the threshold
+* the detector as in the channel; Idc (and Bsel, below) the DC knob that moves sh_out toward the
+* threshold
 Cdet in 0 200f
 Ileak in 0 DC 10p AC 1
 Idc in 0 {idc}
 
 .include $ROOT/benches/thr_code.inc
 .func bitof(c, j) {floor(c/2**j) - 2*floor(c/2**(j+1))}
-* Pins from one swept selector vsel, so that a set of codes is one DC sweep (msel = 1):
-*  vsel 0..15: both nibbles of the calibration code equal vsel (code 17 vsel), trim 16;
-*  vsel 16: trim 0; 17: trim 31; 18: half alone (the calibration code does not move V1 at rest).
-* With msel = 0: trim_code, half_on and c_cal as set.
+* Trim pins from one swept selector vsel, so that the rest states and the coarse trip are one DC sweep
+* (msel = 1): vsel 0: trim 16; 1: trim 0; 2: trim 31; 3: trim 0 and half; 4..33: trim 16 and a DC
+* current 10 pA x 1.25^(vsel - 4) drawn out of `in` (to 6.5 nA). With msel = 0: trim_code and half_on
+* as set, and Idc alone.
 Vsel vsel 0 0
+Bsel in 0 i = {msel} * (v(vsel) > 3.5 ? 10p * pow(1.25, v(vsel) - 4) : 0)
 .subckt trimbit out vsel k=0 code=16 msel=0 vh=1.2
-B1 out 0 v = {vh} * ({msel} == 1 ? (v(vsel) < 15.5 ? {bitof(16, k)} : (abs(v(vsel) - 17) < 0.5 ? 1 : 0)) : {bitof(code, k)})
+B1 out 0 v = {vh} * ({msel} == 1 ? (abs(v(vsel) - 1) < 0.5 || abs(v(vsel) - 3) < 0.5 ? 0 : (abs(v(vsel) - 2) < 0.5 ? 1 : {bitof(16, k)})) : {bitof(code, k)})
 .ends
 Xtrim4 trim4 vsel trimbit k=4 code={trim_code} msel={msel} vh={vdd}
 Xtrim3 trim3 vsel trimbit k=3 code={trim_code} msel={msel} vh={vdd}
 Xtrim2 trim2 vsel trimbit k=2 code={trim_code} msel={msel} vh={vdd}
 Xtrim1 trim1 vsel trimbit k=1 code={trim_code} msel={msel} vh={vdd}
 Xtrim0 trim0 vsel trimbit k=0 code={trim_code} msel={msel} vh={vdd}
-Bhalf half 0 v = {vdd} * ({msel} == 1 ? (abs(v(vsel) - 18) < 0.5 ? 1 : 0) : {half_on})
-.subckt calbit out vsel k=0 c=0 msel=0 vh=1.2
-.param j={k - 4*floor(k/4)}
-B1 out 0 v = {vh} * ({msel} == 1 ? (v(vsel) < 15.5 ? floor(v(vsel) / ({2**j}) + 0.01) - 2 * floor(v(vsel) / ({2**(j+1)}) + 0.01) : 0) : {bitof(c, k)})
+Bhalf half 0 v = {vdd} * ({msel} == 1 ? (abs(v(vsel) - 3) < 0.5 ? 1 : 0) : {half_on})
+* the calibration code: c_cal (0 in the selector sweep)
+.subckt calbit out k=0 c=0 vh=1.2
+V1 out 0 {vh * bitof(c, k)}
 .ends
-Xcal7 cal7 vsel calbit k=7 c={c_cal} msel={msel} vh={vdd}
-Xcal6 cal6 vsel calbit k=6 c={c_cal} msel={msel} vh={vdd}
-Xcal5 cal5 vsel calbit k=5 c={c_cal} msel={msel} vh={vdd}
-Xcal4 cal4 vsel calbit k=4 c={c_cal} msel={msel} vh={vdd}
-Xcal3 cal3 vsel calbit k=3 c={c_cal} msel={msel} vh={vdd}
-Xcal2 cal2 vsel calbit k=2 c={c_cal} msel={msel} vh={vdd}
-Xcal1 cal1 vsel calbit k=1 c={c_cal} msel={msel} vh={vdd}
-Xcal0 cal0 vsel calbit k=0 c={c_cal} msel={msel} vh={vdd}
+Xcal7 cal7 calbit k=7 c={c_cal} vh={vdd}
+Xcal6 cal6 calbit k=6 c={c_cal} vh={vdd}
+Xcal5 cal5 calbit k=5 c={c_cal} vh={vdd}
+Xcal4 cal4 calbit k=4 c={c_cal} vh={vdd}
+Xcal3 cal3 calbit k=3 c={c_cal} vh={vdd}
+Xcal2 cal2 calbit k=2 c={c_cal} vh={vdd}
+Xcal1 cal1 calbit k=1 c={c_cal} vh={vdd}
+Xcal0 cal0 calbit k=0 c={c_cal} vh={vdd}
 * inj: with inj_on = 1 the plate starts up (tap_hi) and falls at 20 ns. The hole pulse that precedes the
 * fall by 1 us in the channel is left out: its tail at the fall is 0.07 mV of a 42 mV pulse (0.17 %,
 * sh_out, tt, by hand on the front end of issue 6)
@@ -63,23 +66,59 @@ setplot const
 let vhi = vector(16)
 let vlo = vector(16)
 let v1r = vector(3)
-* ---- one DC sweep: both nibbles of the calibration code through 0..15, then trim 0, 31, half ----
-alterparam msel = 1
-reset
-save v(xafe.tap_hi) v(xafe.tap_lo) v($v1p) v($v1n)
-dc vsel 0 18 1
-let th = v(xafe.tap_hi)
-let tl = v(xafe.tap_lo)
-let v1s = v($v1p) - v($v1n)
+* ---- one DC sweep: trim 16, 0, 31, 0 with half, then the coarse trip sweep at trim 16 (10 pA to
+* 6.5 nA in steps of 25 %; without mismatch the disc fires at 0.77 to 2.1 nA over the corners, commit
+* 348d6e0, and at tt at 1.5 to 1.9 nA in CI's two samples: a sample whose disc does not fire fails).
+* Steps of equal ratio take Newton half the iterations of equal steps (0.25 nA: some 120 a point; the
+* reset device at `in` is in weak inversion). The taps from the ladder's own nodes at the first
+* point: the ladder carries no DC current into the taps, so tap_hi of upper nibble a is node 16 (a + 1)
+* (ilad for a = 15) and tap_lo of lower nibble b is node 16 - b, whatever the code ----
+save v(xafe.xladder.n[16]) v(xafe.xladder.n[32]) v(xafe.xladder.n[48]) v(xafe.xladder.n[64])
++ v(xafe.xladder.n[80]) v(xafe.xladder.n[96]) v(xafe.xladder.n[112]) v(xafe.xladder.n[128])
++ v(xafe.xladder.n[144]) v(xafe.xladder.n[160]) v(xafe.xladder.n[176]) v(xafe.xladder.n[192])
++ v(xafe.xladder.n[208]) v(xafe.xladder.n[224]) v(xafe.xladder.n[240]) v(xafe.ilad)
++ v(xafe.xladder.n[15]) v(xafe.xladder.n[14]) v(xafe.xladder.n[13]) v(xafe.xladder.n[12])
++ v(xafe.xladder.n[11]) v(xafe.xladder.n[10]) v(xafe.xladder.n[9]) v(xafe.xladder.n[8])
++ v(xafe.xladder.n[7]) v(xafe.xladder.n[6]) v(xafe.xladder.n[5]) v(xafe.xladder.n[4])
++ v(xafe.xladder.n[3]) v(xafe.xladder.n[2]) v(xafe.xladder.n[1])
++ v($v1p) v($v1n) v(disc_out) v(xafe.sh_out) i(vdd) v(vdd)
+dc vsel 0 33 1
 let n = 0
 while n < 16
-  let const.vhi[n] = th[n]
-  let const.vlo[n] = tl[n]
+  if n < 15
+    let j = 16 * (n + 1)
+    set js = "$&j"
+    let tmp = "xafe.xladder.n[$js]"
+  else
+    let tmp = v(xafe.ilad)
+  end
+  let const.vhi[n] = tmp[0]
+  let j = 16 - n
+  set js = "$&j"
+  let tmp = "xafe.xladder.n[$js]"
+  let const.vlo[n] = tmp[0]
   let n = n + 1
 end
-let const.v1r[0] = v1s[16]
-let const.v1r[1] = v1s[17]
-let const.v1r[2] = v1s[18]
+meas dc vsel_fire when v(disc_out)=0.6 rise=1 from=3.5
+* the first point at or past the crossing, and the one before it
+let i_fire = 10p * 1.25^(ceil(vsel_fire) - 4)
+let i_below = i_fire / 1.25
+set ifire_s = "$&i_fire"
+set ibelow_s = "$&i_below"
+* the supply power at rest, trim 16 (iref from its own source), and the rest of sh_out and V1
+let ivdd = i(vdd)
+let vvdd = v(vdd)
+let power_uw = 0 - ivdd[0] * vvdd[0] * 1e6
+echo "power_uw = $&power_uw"
+let shs = v(xafe.sh_out)
+let v1s = v($v1p) - v($v1n)
+let sh_rest_mv = shs[0] * 1000
+let v1_rest16_mv = v1s[0] * 1000
+echo "sh_rest_mv = $&sh_rest_mv"
+echo "v1_rest16_mv = $&v1_rest16_mv"
+let const.v1r[0] = v1s[1]
+let const.v1r[1] = v1s[2]
+let const.v1r[2] = v1s[3]
 setplot const
 let qn = 2.1497e-15 / 1.602177e-19
 let best = 1e9
@@ -113,9 +152,6 @@ alterparam msel = 0
 alterparam c_cal = $ccal_s
 alterparam trim_code = 16
 reset
-op
-let power_uw = 0 - i(vdd) * v(vdd) * 1e6
-echo "power_uw = $&power_uw"
 noise v($v1p, $v1n) Ileak dec 10 1k 1g
 let v1_noise_mv = onoise_total * 1000
 echo "v1_noise_mv = $&v1_noise_mv"
@@ -126,37 +162,30 @@ alterparam trim_code = 31
 alterparam inj_on = 1
 reset
 save v($v1p) v($v1n) v(xafe.sh_out)
-tran 5n 0.85u
+tran 5n 0.6u
 let v1t = v($v1p) - v($v1n)
 meas tran v1_rest31 find v1t at=15n
-meas tran v1_peak max v1t from=21n to=0.85u
+meas tran v1_peak max v1t from=21n to=0.6u
 let a_v1_mv = (v1_peak - v1_rest31) * 1000
 echo "a_v1_mv = $&a_v1_mv"
 meas tran sh_rest31 find v(xafe.sh_out) at=15n
-meas tran sh_low min v(xafe.sh_out) from=21n to=0.85u
+meas tran sh_low min v(xafe.sh_out) from=21n to=0.6u
 let a_sh_mv = (sh_rest31 - sh_low) * 1000
 echo "a_sh_mv = $&a_sh_mv"
 alterparam inj_on = 0
 
-* ---- V1*: a DC current drawn out of `in` moves sh_out down until the disc fires (trim 16): a coarse
-* sweep, then a fine one (8 pA, ~3 e-) from 0.6 nA before the coarse crossing (outside the
-* hysteresis) ----
+* ---- V1*: the fine trip sweep at trim 16 and the calibration code (16 pA, ~6 e-), from 0.35 nA below
+* the last coarse point before the crossing, outside the hysteresis (0.10 nA at tt: the disc falls
+* back at 1.425 nA after firing at 1.525 nA, by hand on tt sample 1 of commit 348d6e0), so that it
+* starts on the lower branch, to the first coarse point past the crossing ----
 alterparam trim_code = 16
 reset
 save v($v1p) v($v1n) v(disc_out) v(xafe.sh_out)
-dc idc 0 20n 0.2n
-let shs = v(xafe.sh_out)
-let v1c = v($v1p) - v($v1n)
-let sh_rest_mv = shs[0] * 1000
-let v1_rest16_mv = v1c[0] * 1000
-echo "sh_rest_mv = $&sh_rest_mv"
-echo "v1_rest16_mv = $&v1_rest16_mv"
-meas dc i_fire when v(disc_out)=0.6 rise=1
-let i_lo = max(i_fire - 0.6n, 0)
-let i_hi = i_fire + 0.2n
+let i_lo = max($ibelow_s - 0.35n, 0)
+let i_hi = $ifire_s + 0.01n
 set ilo_s = "$&i_lo"
 set ihi_s = "$&i_hi"
-dc idc $ilo_s $ihi_s 8p
+dc idc $ilo_s $ihi_s 16p
 let v1d = v($v1p) - v($v1n)
 meas dc i_fire2 when v(disc_out)=0.6 rise=1
 meas dc v1_star find v1d at=i_fire2

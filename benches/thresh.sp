@@ -75,6 +75,9 @@ echo "ith_na = $&tmp"
 setplot const
 alter vrmp dc = 0.1
 * steps of at most 5 ns where the disc flips fast (ff_hot stopped with 'timestep too small' at 20 ns)
+* each trip's transient stops at the first point past the flip (the points up to it are the whole
+* run's; 'stop when' pauses it, and the next analysis starts anew)
+stop when v(dguard) > $vh
 tran 20n 24u 0 5n
 meas tran tc when v(dguard)=$vh rise=1
 let tmp = 0.1*(tc-3u)/20u
@@ -109,6 +112,7 @@ while code < 32
   let trips[code] = $prev*1000
   let code = code + 1
 end
+delete all
 let k = 0
 while k < 31
   let lsbs[k] = trips[k+1] - trips[k]
@@ -165,8 +169,10 @@ alter vhalf dc = $vddv
 let vst = $t16/1000 - 0.004
 alter vpre dc = $&vst
 alter vrmp dc = 0.008
+stop when v(dguard) > $vh
 tran 20n 24u
 meas tran th when v(dguard)=$vh rise=1
+delete all
 let tmp = ($t16 - 4 + 8*(th-3u)/20u) - $t16
 echo "half_step_mv = $&tmp"
 alter vhalf dc = 0
@@ -190,6 +196,7 @@ foreach code 8 16 24
   let tmp = 1.6*trips[$code]/1000
   set hi = "$&tmp"
   set n = 0
+  stop when v(disc) > $vh
   while $n < 10
     let mid = ($lo + $hi)/2
     set am = "$&mid"
@@ -209,6 +216,7 @@ foreach code 8 16 24
   let tmp = $kc + 1
   set kc = "$&tmp"
 end
+delete all
 let tmp = ptr[0]
 echo "ptrip8_mv = $&tmp"
 let tmp = ptr[1]

@@ -36,7 +36,10 @@ schematics and in the benches' output.
   the 1060 e- code against its 1600 e- pulses, scaled to the calibration code (qinj_actual). This
   counts the charge that the plate couples into `in` through wiring, which the channel really gets.
 - **Start-up.** The channel bench ramps vdd, iref and the detector's leakage from 0 in 2 us, so no
-  operating point is solved; en rises at 2.2 us and reset is released at 64 us. The logic's outputs
+  operating point is solved; en rises at 2.2 us and reset is released at 64 us. The bench clock runs
+  10 cycles after the ramp (the logic takes its reset on them), pauses, and runs from 62 us to the
+  end on the same 100 ns grid: in the pause every flop is held by rst_n, and the pause halves the
+  time of the settling stretch (the clock's edges are time points of the transient). The logic's outputs
   are scaled by the ramping supply (they never stand above vdd). sh_settle_us is the last time before
   release at which sh_out is more than 1 mV (about 25 e-) from its rest in the quiet window after
   calibration, so a channel still drifting through calibration reads unsettled.
@@ -47,22 +50,28 @@ schematics and in the benches' output.
   the charge is monotonic in the code. The deck picks the code nearest 1000 e-, the largest at or
   below 1060 e- and the smallest at or above 940 e-.
 - **The offsets bench.** goatrim_afe as in the channel deck, no other kit device, so a seed is the
-  same chip in both. V1 is the discriminator's first-stage differential output. One DC sweep gives the
-  calibration code (as the channel picks it) and V1 at rest at trim 0, trim 31 and half; .noise at V1
-  gives the decision noise; a 0.85 us transient at trim 31 (the disc then doesn't switch; the trim
-  current enters the loads only) gives the drops of sh_out and of V1 for the sample's own calibration
-  charge, with the plate starting up and falling at 20 ns (the hole pulse that precedes it in the
-  channel leaves 0.07 mV of a 42 mV pulse 1 us later, at tt); a DC current drawn out of `in`, which the
-  pole-zero device carries across C1, moves sh_out until the disc fires (a 0.2 nA sweep, then an 8 pA
-  one from 0.6 nA before the crossing to a whole step past it, outside the hysteresis), giving the DC trip at trim 16 at
-  sh_out and V1*. A code's DC trip is trim 16's scaled by its V1 distance to V1*, and its threshold is
-  q_cal x DC trip / (k x sh_out's drop), with k from the thresh bench at that corner
-  (benches/offsets_k.csv, made by `make offsets-k`, interpolated between trim 8 and 24), as the plan
-  says (design review G4). A code's V1 step is its binary share of trim 31's: the DAC's units are
-  separate instances of 20 um2 (0.65 % each), so a bit differs from its share by about 1 e- rms
-  against some 50 e- of decision noise. benches/offsets_post.py runs the search as goatrim_ctrl does,
-  each decision with a Gaussian error of q_cal x (V1's noise) / (V1's drop), from a generator seeded
-  with the sample's seed.
+  same chip in both. V1 is the discriminator's first-stage differential output. One DC sweep of a
+  selector gives V1 at rest at trim 16, trim 0, trim 31 and trim 0 with half, then the coarse trip: a
+  DC current drawn out of `in`, which the pole-zero device carries across C1, moves sh_out down in
+  steps of 25 % (10 pA to 6.5 nA) until the disc fires. The taps are read from the ladder's own nodes at the
+  sweep's first point (tap_hi of upper nibble a is node 16 (a + 1), tap_lo of lower nibble b is node
+  16 - b; the ladder carries no DC current into the taps), which gives every code's charge and the
+  calibration code as the channel picks it. .noise at V1 gives the decision noise; a 0.6 us transient
+  at trim 31 (the disc then doesn't switch; the trim current enters the loads only) gives the drops of
+  sh_out and of V1 for the sample's own calibration charge, with the plate starting up and falling at
+  20 ns (the hole pulse that precedes it in the channel leaves 0.07 mV of a 42 mV pulse 1 us later, at
+  tt); a fine sweep in 16 pA steps (about 6 e-) from 0.35 nA below the last coarse point before the
+  crossing (outside the hysteresis) to the first one past it gives the DC trip at trim 16 at sh_out and V1*. The
+  supply power is read at the sweep's first point. A code's DC trip is trim 16's scaled by its V1
+  distance to V1*, and its threshold is q_cal x DC trip / (k x sh_out's drop), with k at that corner
+  from benches/offsets_k.csv (the latency bench's pulse thresholds at trim 0, 16 and 31 over this
+  bench's DC trips, made by `make offsets-k`, linear in the code between them), as the plan says
+  (design review G4). A code's V1 step is its binary share of trim 31's: the DAC's units are separate
+  instances of 20 um2 (0.65 % each), so a bit differs from its share by about 1 e- rms against some
+  50 e- of decision noise. benches/offsets_post.py runs the search as goatrim_ctrl does, each decision
+  with a Gaussian error of q_cal x (V1's noise) / (V1's drop), from a generator seeded with the
+  sample's seed. A sample takes about 49 s on one core of this machine (four operating points, each
+  a few hundred Newton iterations to a thousand: the reset device at `in` is in weak inversion).
 
 ## Departures from the plan
 

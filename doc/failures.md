@@ -390,6 +390,24 @@ step (the same figures at tt to 0.03 %, 1.9 times faster); the latency bench's w
 within 0.5 %, latency within 0.3 ns, 1.7 times faster) and 10 halvings of 0 to 3000 e- (2.9 e-)
 instead of 12.
 
+**The CI run of commit 348d6e0 took 47 minutes** (2821 s; the issue asks under 30). Causes, timed on
+one core of this machine by hand (`rusage` and time stamps in copies of the run decks): an offsets
+sample took 76 to 88 s, of which each of its six operating points took about 5 s (a thousand Newton
+iterations: gmin stepping, the reset device at `in` in weak inversion), each DC step of 0.25 nA out of
+`in` some 120 iterations, and each reset 1.5 s; a channel run took 15 minutes, half of its first 20 us
+spent on the bench clock's edges while reset held the logic. Fixes: the offsets bench reads the taps
+from the ladder's own nodes (no sweep of the calibration code), puts the trim states and the coarse
+trip in one selector sweep with current steps of equal ratio (25 %), takes the power from that
+sweep's first point instead of an operating point of its own, and finds V1* with one fine sweep of
+16 pA steps instead of 8 pA (tt samples 1 and 2: the same figures to 0.01 % but V1* and sh_out at it,
+which move within the fine grid's step, 0.6 mV of V1, so the thresholds within 7 e-; 49 s a sample); the channel's clock runs 10 cycles after the ramp and again from
+2 us before the release (every flop is held by rst_n in the pause; the same figures at tt to four
+digits, 10.9 instead of 15.1 minutes); the thresh bench's trip transients stop at the first point past
+the flip (`stop when`; the points before it are the whole run's). Tried and reverted: ramps twice as
+fast in the thresh bench (the trips moved 0.2 mV and the hysteresis 0.7 mV with the ramp's rate, which
+would have moved the k rows), KLU (ngspice has no .noise with it, and a deck can't switch back),
+quarter steps between the trim states (no fewer iterations), nodesets and other gmin options (no fewer).
+
 ## Issue 6: benches
 
 **signoff renamed probes inside the drawn disc** (`xafe.xdisc.a` became `xafe.xdisc_a` and the run
