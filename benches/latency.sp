@@ -10,34 +10,41 @@
 * The charge here comes from the detector source, so the injector plate's own settling (a few ns,
 * inject bench) is not in the delay. The global threshold code is benches/thr_code.inc.
 
-.param trim_code=16
-.param q=1000 pol=1
-* a 4 ns triangle carrying q electrons, starting at 200 ns; pol = 1 electrons, -1 holes
-.param ipk={pol*q*1.602177e-19/2n}
-
+* The charge, the trim code and the plate are set by sources that the control section alters (no
+* reset, so the netlist is read once): v(dq), the pulse's signed charge (electrons positive, holes
+* negative); v(tc4)..v(tc0), the trim code's bits; v(injon), the plate. The unit waveforms are PWL
+* sources, which set the transient's break points.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref 0 iref 1u
 Cdet in 0 200f
 Ileak in 0 10p
-Idet in 0 PWL(0 0 200n 0 202n {ipk} 204n 0)
+* a 4 ns triangle carrying v(dq) electrons, starting at 200 ns, drawn out of `in`
+Vdq dq 0 1000
+Vdshape dshape 0 PWL(0 0 200n 0 202n 1 204n 0)
+Bdet in 0 i = v(dq) * 1.602177e-19 / 2n * v(dshape)
 
 .include $ROOT/benches/thr_code.inc
-.param m4={floor(trim_code/16)-2*floor(trim_code/32)} m3={floor(trim_code/8)-2*floor(trim_code/16)}
-.param m2={floor(trim_code/4)-2*floor(trim_code/8)} m1={floor(trim_code/2)-2*floor(trim_code/4)}
-.param m0={trim_code-2*floor(trim_code/2)}
 * the operating point is solved at trim 31, where the disc can only rest low, and the pins step to the
 * code at 2 ns: at a low code the disc's rest can lie inside its hysteresis (trim 0 at ff_hot), and
 * an operating point solved there may start it latched high
-Vtrim4 trim4 0 PWL(0 {vdd} 2n {vdd} 3n {vdd*m4})
-Vtrim3 trim3 0 PWL(0 {vdd} 2n {vdd} 3n {vdd*m3})
-Vtrim2 trim2 0 PWL(0 {vdd} 2n {vdd} 3n {vdd*m2})
-Vtrim1 trim1 0 PWL(0 {vdd} 2n {vdd} 3n {vdd*m1})
-Vtrim0 trim0 0 PWL(0 {vdd} 2n {vdd} 3n {vdd*m0})
+Vtstep tstep 0 PWL(0 0 2n 0 3n 1)
+Vtc4 tc4 0 1
+Vtc3 tc3 0 0
+Vtc2 tc2 0 0
+Vtc1 tc1 0 0
+Vtc0 tc0 0 0
+Btrim4 trim4 0 v = {vdd} * (1 - v(tstep) + v(tstep) * v(tc4))
+Btrim3 trim3 0 v = {vdd} * (1 - v(tstep) + v(tstep) * v(tc3))
+Btrim2 trim2 0 v = {vdd} * (1 - v(tstep) + v(tstep) * v(tc2))
+Btrim1 trim1 0 v = {vdd} * (1 - v(tstep) + v(tstep) * v(tc1))
+Btrim0 trim0 0 v = {vdd} * (1 - v(tstep) + v(tstep) * v(tc0))
 Vhalf half 0 0
-* injector: calibration code 96 on the pins; with inj_on = 1 the plate goes up at 0.6 us and down at 1.6 us
-.param inj_on=0
-Vinj inj 0 PWL(0 0 0.6u 0 0.601u {vdd*inj_on} 1.6u {vdd*inj_on} 1.601u 0)
+* injector: calibration code 96 on the pins; with v(injon) = 1 the plate goes up at 0.6 us and down
+* at 1.6 us
+Vinjon injon 0 0
+Vinjw injw 0 PWL(0 0 0.6u 0 0.601u 1 1.6u 1 1.601u 0)
+Binj inj 0 v = {vdd} * v(injon) * v(injw)
 Vc7 cal7 0 0
 Vc6 cal6 0 {vdd}
 Vc5 cal5 0 {vdd}
@@ -57,8 +64,7 @@ Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2
 * C_inj as built at this corner (wiring to `in` included): pa_out's step for the injection at code 96
 * against its step for a 1000 e- detector pulse at 200 ns, each read 120 ns after its edge less the
 * line through the 300 ns before it, with the tap step read before the fall
-alterparam inj_on = 1
-reset
+alter vinjon dc = 1
 save v(xafe.pa_out) v(xafe.tap_hi) v(xafe.tap_lo) v(vdd)
 tran 1n 1.8u
 meas tran pa_d0 find v(xafe.pa_out) at=190n
@@ -75,7 +81,7 @@ let cscale = 2.1497e-15 / cact
 let cact_ff = cact * 1e15
 echo "cinj_actual_ff = $&cact_ff"
 set cscale_s = "$&cscale"
-alterparam inj_on = 0
+alter vinjon dc = 0
 save v(disc_out) v(xafe.sh_out) v(xafe.vref)
 * a run that fires stops at its first point past vdd/2 (the points up to it are the whole run's;
 * 'stop when' pauses it, and the next analysis starts anew)
@@ -85,16 +91,23 @@ stop when v(disc_out) > $vdh_s
 * threshold at three trim codes by bisection on q, 10 halvings of 0..3000 (2.9 e-): fired = disc above
 * vdd/2 within 1.2 us of the pulse
 foreach code 16 0 31
-  alterparam trim_code = $code
+  let b4 = floor($code/16) - 2*floor($code/32)
+  let b3 = floor($code/8) - 2*floor($code/16)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b0 = $code - 2*floor($code/2)
+  alter vtc4 dc = $&b4
+  alter vtc3 dc = $&b3
+  alter vtc2 dc = $&b2
+  alter vtc1 dc = $&b1
+  alter vtc0 dc = $&b0
   set lo = 0
   set hi = 3000
   set n = 0
   while $n < 10
     let mid = ($lo + $hi) / 2
     set qm = "$&mid"
-    alterparam q = $qm
-    alterparam pol = 1
-    reset
+    alter vdq dc = $qm
     tran 1n 1.4u 0 5n
     let vmax = vecmax(v(disc_out))
     let vd = v(vdd)[0]
@@ -126,12 +139,14 @@ echo "lsb_up_e = $&lsbu"
 echo "lsb_down_e = $&lsbd"
 set lsb_s = "$&lsb"
 * the delay at 1/2 LSB over the trim-16 threshold
-alterparam trim_code = 16
+alter vtc4 dc = 1
+alter vtc3 dc = 0
+alter vtc2 dc = 0
+alter vtc1 dc = 0
+alter vtc0 dc = 0
 let qd = ($thr_16 + $lsb_s / 2) / $cscale_s
 set qd_s = "$&qd"
-alterparam q = $qd_s
-alterparam pol = 1
-reset
+alter vdq dc = $qd_s
 tran 1n 1.4u 0 5n
 meas tran t_fire when v(disc_out)=0.5*v(vdd)[0] rise=1
 let lat = (t_fire - 200n) * 1e9
@@ -139,9 +154,8 @@ echo "latency_ns = $&lat"
 * a hole pulse of twice the threshold must not fire
 let qh = 2 * $thr_16 / $cscale_s
 set qh_s = "$&qh"
-alterparam q = $qh_s
-alterparam pol = -1
-reset
+let qhn = 0 - $qh_s
+alter vdq dc = $&qhn
 tran 1n 1.4u 0 5n
 let vmax = vecmax(v(disc_out))
 let fired = vmax gt (v(vdd)[0] / 2)

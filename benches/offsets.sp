@@ -2,8 +2,6 @@
 * goatrim_afe as in the channel deck, no other kit device: a seed is the same chip in both.
 * V1: the disc's first-stage differential output (sh_out side minus vref side); the disc fires at V1*.
 
-* msel = 1 at load: the first analysis, the selector sweep, runs without a reset
-.param trim_code=16 half_on=0 c_cal=0 msel=1 inj_on=0 idc=0
 * itl2: Newton follows most steps of the DC sweeps without gmin stepping; rshunt (1e15 ohm, 1 fA
 * at 1 V) keeps the ladder's switched-off taps from making the first matrix singular. Same figures to
 * five digits as without, at a third of the time (tt sample 5, by hand).
@@ -16,41 +14,46 @@ Iref 0 iref 1u
 * threshold
 Cdet in 0 200f
 Ileak in 0 DC 10p AC 1
-Idc in 0 {idc}
+Idc in 0 0
 
 .include $ROOT/benches/thr_code.inc
 .func bitof(c, j) {floor(c/2**j) - 2*floor(c/2**(j+1))}
-* Trim pins from one swept selector vsel, so that the rest states and the coarse trip are one DC sweep
+* Pins from sources that the control section alters (no reset, so the netlist is read once). Trim
+* pins from one swept selector vsel, so that the rest states and the coarse trip are one DC sweep
 * (msel = 1): vsel 0: trim 16; 1: trim 0; 2: trim 31; 3: trim 0 and half; 4..33: trim 16 and a DC
-* current 10 pA x 1.25^(vsel - 4) drawn out of `in` (to 6.5 nA). With msel = 0: trim_code and half_on
-* as set, and Idc alone.
+* current 10 pA x 1.25^(vsel - 4) drawn out of `in` (to 6.5 nA). With msel = 0: the trim code
+* v(trimc), half v(halfon), and Idc alone.
 Vsel vsel 0 0
-Bsel in 0 i = {msel} * (v(vsel) > 3.5 ? 10p * pow(1.25, v(vsel) - 4) : 0)
-.subckt trimbit out vsel k=0 code=16 msel=0 vh=1.2
-B1 out 0 v = {vh} * ({msel} == 1 ? (abs(v(vsel) - 1) < 0.5 || abs(v(vsel) - 3) < 0.5 ? 0 : (abs(v(vsel) - 2) < 0.5 ? 1 : {bitof(16, k)})) : {bitof(code, k)})
+Vmsel msel 0 1
+Vtrimc trimc 0 16
+Vhalfon halfon 0 0
+Bsel in 0 i = v(msel) * (v(vsel) > 3.5 ? 10p * pow(1.25, v(vsel) - 4) : 0)
+.subckt trimbit out vsel msel trimc k=0 vh=1.2
+B1 out 0 v = {vh} * (v(msel) > 0.5 ? (abs(v(vsel) - 1) < 0.5 || abs(v(vsel) - 3) < 0.5 ? 0 :
++ (abs(v(vsel) - 2) < 0.5 ? 1 : {bitof(16, k)})) : floor(v(trimc) / {2**k} + 0.01) - 2 * floor(v(trimc) / {2**(k+1)} + 0.01))
 .ends
-Xtrim4 trim4 vsel trimbit k=4 code={trim_code} msel={msel} vh={vdd}
-Xtrim3 trim3 vsel trimbit k=3 code={trim_code} msel={msel} vh={vdd}
-Xtrim2 trim2 vsel trimbit k=2 code={trim_code} msel={msel} vh={vdd}
-Xtrim1 trim1 vsel trimbit k=1 code={trim_code} msel={msel} vh={vdd}
-Xtrim0 trim0 vsel trimbit k=0 code={trim_code} msel={msel} vh={vdd}
-Bhalf half 0 v = {vdd} * ({msel} == 1 ? (abs(v(vsel) - 3) < 0.5 ? 1 : 0) : {half_on})
-* the calibration code: c_cal (0 in the selector sweep)
-.subckt calbit out k=0 c=0 vh=1.2
-V1 out 0 {vh * bitof(c, k)}
-.ends
-Xcal7 cal7 calbit k=7 c={c_cal} vh={vdd}
-Xcal6 cal6 calbit k=6 c={c_cal} vh={vdd}
-Xcal5 cal5 calbit k=5 c={c_cal} vh={vdd}
-Xcal4 cal4 calbit k=4 c={c_cal} vh={vdd}
-Xcal3 cal3 calbit k=3 c={c_cal} vh={vdd}
-Xcal2 cal2 calbit k=2 c={c_cal} vh={vdd}
-Xcal1 cal1 calbit k=1 c={c_cal} vh={vdd}
-Xcal0 cal0 calbit k=0 c={c_cal} vh={vdd}
-* inj: with inj_on = 1 the plate starts up (tap_hi) and falls at 20 ns. The hole pulse that precedes the
-* fall by 1 us in the channel is left out: its tail at the fall is 0.07 mV of a 42 mV pulse (0.17 %,
-* sh_out, tt, by hand on the front end of issue 6)
-Vinj inj 0 PWL(0 {vdd*inj_on} 20n {vdd*inj_on} 21n 0)
+Xtrim4 trim4 vsel msel trimc trimbit k=4 vh={vdd}
+Xtrim3 trim3 vsel msel trimc trimbit k=3 vh={vdd}
+Xtrim2 trim2 vsel msel trimc trimbit k=2 vh={vdd}
+Xtrim1 trim1 vsel msel trimc trimbit k=1 vh={vdd}
+Xtrim0 trim0 vsel msel trimc trimbit k=0 vh={vdd}
+Bhalf half 0 v = {vdd} * (v(msel) > 0.5 ? (abs(v(vsel) - 3) < 0.5 ? 1 : 0) : v(halfon))
+* the calibration code (0 in the selector sweep)
+Vcal7 cal7 0 0
+Vcal6 cal6 0 0
+Vcal5 cal5 0 0
+Vcal4 cal4 0 0
+Vcal3 cal3 0 0
+Vcal2 cal2 0 0
+Vcal1 cal1 0 0
+Vcal0 cal0 0 0
+* inj: with v(injon) = 1 the plate starts up (tap_hi) and falls at 20 ns (the PWL source sets the
+* transient's break points). The hole pulse that precedes the fall by 1 us in the channel is left
+* out: its tail at the fall is 0.07 mV of a 42 mV pulse (0.17 %, sh_out, tt, by hand on the front end
+* of issue 6)
+Vinjon injon 0 0
+Vinjw injw 0 PWL(0 {vdd} 20n {vdd} 21n 0)
+Binj inj 0 v = v(injon) * v(injw)
 
 .include $ROOT/spice/goatrim_afe.spice
 Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2 cal1 cal0
@@ -109,6 +112,8 @@ set ibelow_s = "$&i_below"
 let ivdd = i(vdd)
 let vvdd = v(vdd)
 let power_uw = 0 - ivdd[0] * vvdd[0] * 1e6
+let vdv = vvdd[0]
+set vdv_s = "$&vdv"
 echo "power_uw = $&power_uw"
 let shs = v(xafe.sh_out)
 let v1s = v($v1p) - v($v1n)
@@ -147,20 +152,28 @@ echo "v1_rest0_mv = $&r0"
 echo "v1_step31_mv = $&s31"
 echo "v1_stephalf_mv = $&sh"
 
-* ---- decision noise at V1, trim 16, at rest ----
-alterparam msel = 0
-alterparam c_cal = $ccal_s
-alterparam trim_code = 16
-reset
+* ---- decision noise at V1, trim 16, at rest, at the calibration code ----
+alter vmsel dc = 0
+alter vtrimc dc = 16
+let k = 0
+while k < 8
+  let bit = floor(ccal / 2^k) - 2 * floor(ccal / 2^(k + 1))
+  let vb = bit * $vdv_s
+  set ks = "$&k"
+  alter vcal$ks dc = $&vb
+  let k = k + 1
+end
+* (the sweep's save list would leave the noise analysis nothing to save)
+delete all
 noise v($v1p, $v1n) Ileak dec 10 1k 1g
 let v1_noise_mv = onoise_total * 1000
 echo "v1_noise_mv = $&v1_noise_mv"
 
 * ---- A: V1's rise for the calibration charge over its rest, at trim 31 so that the disc does not
 * switch (the trim current enters the loads only, so A does not depend on the code) ----
-alterparam trim_code = 31
-alterparam inj_on = 1
-reset
+alter vtrimc dc = 31
+alter vinjon dc = 1
+delete all
 save v($v1p) v($v1n) v(xafe.sh_out)
 tran 5n 0.6u
 let v1t = v($v1p) - v($v1n)
@@ -172,14 +185,14 @@ meas tran sh_rest31 find v(xafe.sh_out) at=15n
 meas tran sh_low min v(xafe.sh_out) from=21n to=0.6u
 let a_sh_mv = (sh_rest31 - sh_low) * 1000
 echo "a_sh_mv = $&a_sh_mv"
-alterparam inj_on = 0
+alter vinjon dc = 0
 
 * ---- V1*: the fine trip sweep at trim 16 and the calibration code (16 pA, ~6 e-), from 0.35 nA below
 * the last coarse point before the crossing, outside the hysteresis (0.10 nA at tt: the disc falls
 * back at 1.425 nA after firing at 1.525 nA, by hand on tt sample 1 of commit 348d6e0), so that it
 * starts on the lower branch, to the first coarse point past the crossing ----
-alterparam trim_code = 16
-reset
+alter vtrimc dc = 16
+delete all
 save v($v1p) v($v1n) v(disc_out) v(xafe.sh_out)
 let i_lo = max($ibelow_s - 0.35n, 0)
 let i_hi = $ifire_s + 0.01n

@@ -49,6 +49,13 @@ schematics and in the benches' output.
   readings give all 256 codes' steps; the step grows by one ladder unit from each code to the next, so
   the charge is monotonic in the code. The deck picks the code nearest 1000 e-, the largest at or
   below 1060 e- and the smallest at or above 940 e-.
+- **Thresholds by pulses.** The latency bench finds the threshold at trim 0, 16 and 31 by bisection on
+  a detector pulse's charge (10 halvings of 0 to 3000 e-, 2.9 e-), each step one transient from an
+  operating point at trim 31 with the pins stepping to the code at 2 ns; the charge, the code and
+  the plate are set by altering sources, so the deck is read once. A run that fires stops at its
+  first point past vdd/2 (ngspice's `stop when`: the points up to it are the whole run's). The
+  thresh bench's DC trips are slow ramps (8 mV over 20 us) whose transients stop the same way at the
+  flip.
 - **The offsets bench.** goatrim_afe as in the channel deck, no other kit device, so a seed is the
   same chip in both. V1 is the discriminator's first-stage differential output. One DC sweep of a
   selector gives V1 at rest at trim 16, trim 0, trim 31 and trim 0 with half, then the coarse trip: a
@@ -62,7 +69,8 @@ schematics and in the benches' output.
   20 ns (the hole pulse that precedes it in the channel leaves 0.07 mV of a 42 mV pulse 1 us later, at
   tt); a fine sweep in 16 pA steps (about 6 e-) from 0.35 nA below the last coarse point before the
   crossing (outside the hysteresis) to the first one past it gives the DC trip at trim 16 at sh_out and V1*. The
-  supply power is read at the sweep's first point. A code's DC trip is trim 16's scaled by its V1
+  supply power is read at the sweep's first point. The pins are sources that the control section
+  alters between analyses, so the deck is read once. A code's DC trip is trim 16's scaled by its V1
   distance to V1*, and its threshold is q_cal x DC trip / (k x sh_out's drop), with k at that corner
   from benches/offsets_k.csv (the latency bench's pulse thresholds at trim 0, 16 and 31 over this
   bench's DC trips, made by `make offsets-k`, linear in the code between them), as the plan says
@@ -70,7 +78,7 @@ schematics and in the benches' output.
   instances of 20 um2 (0.65 % each), so a bit differs from its share by about 1 e- rms against some
   50 e- of decision noise. benches/offsets_post.py runs the search as goatrim_ctrl does, each decision
   with a Gaussian error of q_cal x (V1's noise) / (V1's drop), from a generator seeded with the
-  sample's seed. A sample takes about 49 s on one core of this machine (four operating points, each
+  sample's seed. A sample takes about 40 s on one core of this machine (four operating points, each
   a few hundred Newton iterations to a thousand: the reset device at `in` is in weak inversion).
 
 ## Departures from the plan

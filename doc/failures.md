@@ -365,6 +365,13 @@ not move, and the threshold at trim 0 fell to the baseline (1 e- at tt and ff_ho
 the bottom of the trim range fires on noise and the offsets bench's k at trim 0 is undefined.
 Reverted to code 1. The row stays open (signoff/pending): the corner spread of the threshold
 (thr16_window, open) and the mismatch together nearly fill the trim range.
+Third attempt: a trim LSB 5/4 as large, to spread the corners' codes less (the bias block's MNM at 5
+units, 219 nA into ib_trim, in a scratch copy of commit 702dce6; latency bench at ss_cold, no
+mismatch). The LSB came out 58 e- (down) and 70 e- (up) at ss_cold, but the threshold at trim 16
+rose with it, from 890 (commit 83a00e2, make offsets-k) to 1076 e- (trim 0: 153 e-, trim 31:
+2119 e-): at trim 16 the DAC's own 16 units
+are most of the threshold, so its unit current scales the threshold with the LSB. At ff_hot, 1413 e-
+at trim 16 before, the codes would fall further. Reverted; not run at the other corners.
 
 **The latency bench read the threshold at trim 0, ff_hot, as 1 e-** (after the threshold DAC lost its
 dump path; k at trim 0 then came out as 58). Cause: at ff_hot the disc's rest at trim 0 lies inside
@@ -407,6 +414,14 @@ the flip (`stop when`; the points before it are the whole run's). Tried and reve
 fast in the thresh bench (the trips moved 0.2 mV and the hysteresis 0.7 mV with the ramp's rate, which
 would have moved the k rows), KLU (ngspice has no .noise with it, and a deck can't switch back),
 quarter steps between the trim states (no fewer iterations), nodesets and other gmin options (no fewer).
+The clean-clone run of commit 702dce6 on this machine (8 cores, about 2 times slower than CI's going
+by the offsets bench's samples) then took 3938 s, of which the offsets bench's 256 samples about 33
+minutes and the benches that run after them (latency, thresh, walk, inject) 17; the planted fault's
+reruns 5. Then the offsets and latency benches set their pins by altering sources instead of
+parameters, so each deck is read once (a reset re-reads it, 1.5 s): an offsets sample from 47 to 40 s,
+the latency bench at tt from 479 to 384 s (the same figures but thr31, within one bisection step,
+2.6 e-). Tried and reverted: reltol 1e-3 in the offsets bench (the DC figures the same, the
+transient's drop moved 0.06 %).
 
 ## Issue 6: benches
 
