@@ -56,7 +56,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - budget
      - ENC binds at ff_hot; input-branch current is the knob
      - noise.enc_e at every corner
-     - open: ENC at every corner within 75 e- (61 to 67 e-); tt's 50 e- budget unmet (signoff/pending, enc_tt)
+     - open: ENC at every corner within 75 e- (55 to 67 e-, clean-clone run of commit 702dce6); tt's 50 e- budget unmet, 60.7 e- (signoff/pending, enc_tt)
    * - B2
      - budget
      - power re-added with replica bias and disc
@@ -65,8 +65,8 @@ results), **open** (the test exists and does not show it, or has not run everywh
    * - B3
      - budget
      - the 256 offsets samples are DC runs
-     - the offsets bench (DC sweeps, .noise, one 2 us transient a sample)
-     - shown: about 20 to 30 s a sample on a loaded machine (DC sweeps with itl2 = 400 and rshunt, .noise, one 0.85 us transient)
+     - the offsets bench (DC sweeps, .noise, one short transient a sample)
+     - shown: about 40 s a sample on one core of this machine (one selector DC sweep, .noise, one 0.6 us transient, one fine DC sweep; Goatrim: design notes)
    * - S1
      - serious
      - the offsets bench draws each decision with a Gaussian error of the sample's decision noise
@@ -86,7 +86,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - serious
      - passive time constants dominant (front end)
      - gain rows per corner; threshold at trim 16 within 1000 +- 150 e-; channel.trim_margin at least 6; offsets saturation at most 1 %
-     - shown for gain (-6.0 to +1.7 % of tt); open for the trim margin (ff_hot: CI's two samples calibrate to code 5, no mismatch 10) and for the threshold window at ss_cold, ss_hot and ff_hot (signoff/pending)
+     - shown for gain (-5.8 to +2.1 % of tt, clean-clone run of commit 702dce6); open for the trim margin (ff_hot: CI's two samples calibrate to code 5, without mismatch 9) and for the threshold window at ss_hot and ff_hot (1266 and 1413 e-; signoff/pending)
    * - F2
      - serious
      - pole-zero cancellation tracking the reset
@@ -151,7 +151,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - serious
      - k printed per corner; DC trips converted through the pulse response
      - thresh.k_lo, thresh.k_hi; a recorded run with the offsets bench's noiseless code equal to the channel's for signoff's two samples at tt
-     - open: k printed (thresh bench, synthetic pulse) and measured with the real pulse (benches/offsets_k.csv); noiseless emulated codes 13, 18, 10, 8 against the channel's 14, 18, 12, 10 without mismatch (tt, ss_cold, ss_hot, ff_hot): equal at ss_cold only; the two fixed samples not compared yet
+     - open: k printed (thresh bench, synthetic pulse) and measured with the real pulse (benches/offsets_k.csv); noiseless emulated codes 13, 18, 10, 8 against the channel's 14, 18, 12, 10 without mismatch (tt, ss_cold, ss_hot, ff_hot; an earlier commit): equal at ss_cold only; CI's two samples at tt (clean-clone run of commit 702dce6): noiseless emulated codes 9 and 7 against the channel's 11 and 10, not equal (the same chips: the supply power of each differs between the two benches by 0.06 uW only); a likely cause, found by rerunning benches/offsets_post.py's search on that run's two logs with a changed threshold: k is interpolated linearly in the code, while the pulse thresholds are linear in it (latency bench) and k, their ratio to the DC trips, is not; interpolating the thresholds at trim 0, 16 and 31 instead gives codes 10 and 9, one below the channel's each. Not changed in the bench yet
    * - G5
      - serious
      - channel, offsets and model benches instantiate goatrim_afe alike

@@ -1,7 +1,7 @@
 # Goatrim
 
 Goatrim is a binary readout channel for a thin-sensor pixel or strip tracker, on IHP SG13G2 (sg13_lv
-devices), 1.2 V, about 13 uW. A charge-sensitive preamplifier, a CR-RC shaper and a continuous-time
+devices), 1.2 V, about 15 uW. A charge-sensitive preamplifier, a CR-RC shaper and a continuous-time
 discriminator turn a detector pulse into a hit. After reset the channel calibrates its own threshold:
 an on-chip injector fires a calibration charge of about 1000 e- once per bit, and start-up logic in
 SystemVerilog searches a 5-bit trim DAC by successive approximation, then freezes the code and stops
@@ -37,42 +37,51 @@ is `rtl/goatrim_ctrl.sv`, co-simulated in ngspice through d_cosim and Verilator.
 
 ## Results
 
-Run: `.ci/run` from a clean clone with an empty HOME, commit c4b922f (the circuits of the final commit;
-later commits change the offsets bench's trip sweep, the pending list and documents), drawn disc,
-trim_dac and inj_switch extracted in the channel, two fixed-seed mismatch samples per corner for
-the channel rows. Figures read from the run's folders; the run's own verdict for the channel's
-configuration is not quoted here, see "Open items". Worst value over corners and samples.
+Run: `.ci/run` (the README's `make test`) from a clean clone with an empty HOME, commit 4b94a83, on
+this machine (8 cores): wall time 3310 s, every configuration green: disc, trim_dac and inj_switch
+SIGNOFF PASS, the channel's SIGNOFF OPEN (all that failed is in signoff/pending, see "Open items").
+Drawn disc, trim_dac and inj_switch extracted in the channel; two fixed-seed mismatch samples per
+corner for the channel rows, 256 at tt for the offsets bench. Figures read from the run's report and
+folders (build/signoff/goatrim/). Worst value over corners and samples.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| enc | at most 120 e- (project: 75 everywhere, 50 at tt) | 67.2 e- (61.2 at tt: unmet) | ff_hot |
-| hits_1060 | 4 of 4 | 2 (unmet) | ss_cold, sample 1; 4 in the seven others |
-| hits_940 | 0 of 4 | 0 | every corner and sample |
+| enc | at most 120 e- (project: 75 everywhere, 50 at tt) | 66.6 e- (60.7 at tt: unmet) | ff_hot |
+| hits_1060 / hits_940 | 4 of 4 / 0 of 4 | 4 / 0 | every corner and sample |
 | hits_1600 / hits_500 | 4 / 0 | 4 / 0 | every corner and sample |
-| power | at most 16 uW | 16.32 uW (unmet) | tt, sample 2 (15.39 sample 1) |
-| calibrated trim codes | project: 6 to 25 | 9 to 20 | every corner and sample |
-| sh_out settled (release at 44 us) | project: by 43.5 us | 40.1 us | ss_cold |
-| qinj_actual | reported | 1062 to 1274 e- | ff_hot to ss_cold (1164 at tt; the drawn C_inj is ~10 % over its nominal) |
-| gain per injector-nominal electron | project: +-10 % of tt | 40.0 to 43.3 mV/ke- (42.5 at tt) | ss_hot to ff_hot |
-| decision noise | printed | 40.4 to 58.5 e- | ss_cold to ff_hot |
-| peaking | project: at most 100 ns at tt, 160 everywhere | 99.5 ns at tt, 144.5 ns | ss_cold |
-| walk (stretch) | at most 30 ns | 56.8 to 111.5 ns (unmet) | ss_hot worst |
-| recovery 2 us after 16000 e- | project: 30 e- | 11.7 e- | ss_hot |
-| threshold at trim 16 | project: 850 to 1150 e- | 874 to 1391 e- (unmet) | ff_hot high (latency bench, hand run) |
-| trim LSB | plan: about 45 e- at tt | 58 e- at tt | latency bench |
+| power | at most 16 uW | 15.70 uW | tt, sample 1 (15.57 sample 2, 15.14 without mismatch) |
+| cal_time | at most 12 us | 10.15 us | every run |
+| calibrated trim codes (trim_margin) | project: 6 to 25 | 5 to 17 (unmet) | ff_hot samples 1 and 2 at 5; 13 at tt without mismatch |
+| sh_out settled (release at 64 us) | project: by 63.5 us | 42.4 us | ss_cold, sample 1 |
+| qinj_actual | reported | 1060 to 1278 e- | ff_hot to ss_cold (1161 at tt; the drawn C_inj is ~10 % over its nominal) |
+| gain per injector-nominal electron | project: +-10 % of tt | 38.8 to 42.1 mV/ke- (41.2 at tt) | ss_hot to ff_hot |
+| decision noise | printed | 40.1 to 58.2 e- | ss_cold to ff_hot |
+| peaking | project: at most 100 ns at tt, 160 everywhere | 98.5 ns at tt, 143.3 ns | ss_cold |
+| loop phase margin, preamplifier / shaper | at least 60 deg | 64.3 / 71.4 deg | ss_cold / ff_hot |
+| walk (stretch) | at most 30 ns | 59.7 to 117.1 ns (unmet) | ss_hot worst |
+| recovery 2 us after 16000 e- | project: 30 e- | 15.6 e- | ss_hot |
+| threshold at trim 16 (thr16_window) | project: 850 to 1150 e- | 890 to 1413 e- (unmet at ss_hot, 1266, and ff_hot) | latency bench |
+| trim LSB | plan: about 45 e- at tt | 57 (down) and 60 (up) e- at tt | latency bench |
+| trim range up / down from 16 | at least 390 / 350 e- | 792 / 738 e- | ss_cold |
+| latency at 1/2 LSB | at most 550 ns | 284 ns | ss_cold |
+| disc k at trim 8 / 24 | project: 0.8 to 1 | 0.634 / 0.706 (unmet) | ff_hot (extracted disc) |
+| thr_sigma_untrimmed / thr_sigma_trimmed | reported, 256 samples | 147.7 / 44.0 e- | tt |
+| offsets_saturated | project: at most 1 % | 0 of 256 | tt |
+| ladder_dnl / inject_settle | at most 0.5 LSB / 50 ns | 0.129 LSB / 17.2 ns | ff_hot / ss_cold |
 
-The offsets bench's 256 samples at tt (thr_sigma_untrimmed, thr_sigma_trimmed) did not all run in
-that CI run: 47 samples stopped when the trip sweep's fine window started inside the drawn disc's
-hysteresis; the final commit widens the window (tested by hand on two of the failed samples), so the
-two sigmas are not quoted yet. Without mismatch the offsets bench gives, at tt, 1100 e- untrimmed,
-994 e- after the noisy search, a decision noise of 47 e- and a trim LSB of 57 e-.
+The offsets bench's trimmed sigma (44 e-) includes the search's decision noise (47 e- at tt, one
+injection per bit); without it the emulated search leaves the threshold within half an LSB. For CI's
+two samples at tt the offsets bench's noiseless codes are 9 and 7 and the channel's 11 and 10: the
+two benches do not agree yet (Goatrim: review table, G4). The other corners, 256 samples each
+(`make offsets-corners`, outside CI): Goatrim: design notes, "The offsets bench at the other corners".
 
 ![The channel at tt](doc/channel_tt.png)
 
-The channel at tt (channel bench, no mismatch, drawn core, circuits of commit c4b922f; drawn by
-`scripts/plot_channel.py`, which needs matplotlib): the supply ramps, reset is released at 44 us, the
-search moves the trim code from 16 to 14 in five injections, then the strobes at 1053 e- hit and those
-at 949 e- don't, and the detector pulses of 1600 e- hit and those of 500 e- don't.
+The channel at tt (channel bench, no mismatch, drawn core, circuits of commit 83cbe30, the final
+circuits; drawn by `scripts/plot_channel.py`, which needs matplotlib): the supply ramps, reset is
+released at 64 us, the search moves the trim code from 16 to 13 in five injections, then the strobes
+at 1056 e- hit and those at 946 e- don't, and the detector pulses of 1600 e- hit and those of 500 e-
+don't.
 
 Layouts (`make layout-png`, scripts/plot_layout.py): doc/layout_disc.png, doc/layout_trim_dac.png,
 doc/layout_inj_switch.png.
@@ -111,24 +120,26 @@ Outside CI: `make offsets-corners` (the offsets bench's 256 samples at the other
 benches), `make crossings` (each block's shortest bench at the supply, temperature and passive
 crossings beyond the four corners).
 
-Times on this machine (8 cores): the channel bench takes about 7 to 8 min a corner (85 us of channel
-time); the clean-clone `.ci/run` of commit c4b922f ran its three drawn blocks' configurations in
-about a minute and the channel's configuration in over 30 minutes (the offsets bench's 256 samples,
-about 20 s each, and the latency bench, about 5 to 8 min a corner).
+Times on this machine (8 cores): the clean-clone `.ci/run` above took 3310 s: about a minute
+for the three drawn blocks' configurations, then the channel's, where the offsets bench's 256
+samples take about 40 s each on one core, a channel run about 11 minutes, the latency bench about
+6.5 minutes a corner and the planted fault's reruns of the inject bench about 5 minutes at the end.
+CI's own run of commit 348d6e0, before the benches were made faster, took 2821 s (Goatrim: design
+failures, "The CI run of commit 348d6e0 took 47 minutes").
 
 ## Open items
 
 `signoff/pending`, printed by `make test`, lists every unmet row with its figure and the parts that
-are not built: hits_1060 at ss_cold, mismatch sample 1 (2 of 4); power at tt, mismatch sample 2
-(16.32 uW against 16); ENC at tt 61 e- against the plan's 50 (out of reach within 16 uW, three attempts);
-the threshold at trim 16 outside 850 to 1150 e- at ss_hot and ff_hot with one global code; k on the
-drawn disc under 0.8 (its wiring slows the second and third stages); walk 62 ns at tt (stretch);
-the model, the logic's bench, reset test and flow, and the datasheet (the next issue). Also open and
-not a row: the front end takes about 35 to 40 us to settle from its supply ramp, so the channel bench
-releases reset at 44 us (Goatrim: design notes, "Start-up"); the trim LSB is 57 e- at tt against the
-plan's 45 e-; the offsets bench's noiseless codes differ from the channel's by up to 2 codes without
-mismatch (Goatrim: review table, G4); the crossings of issue 6, section 4 (`make crossings`) have not
-been run on this cut.
+are not built: ENC at tt 60.7 e- against the plan's 50 (out of reach within 16 uW, three attempts);
+the threshold at trim 16 outside 850 to 1150 e- at ss_hot and ff_hot with one global code; the trim
+margin at ff_hot (CI's two samples calibrate to code 5 against at least 6); k on the drawn disc under
+0.8 (its wiring slows the second and third stages); the crossings of issue 6, section 4, where the
+gain moves +33 % at ff, 1.32 V, -30 C; the model, the logic's bench, reset test and flow, and the
+datasheet (the next issue). Each unmet row has three recorded attempts (Goatrim: design failures).
+Also open and not a row: walk 60 to 117 ns (stretch); the trim LSB is 57 to 60 e- at tt against the
+plan's 45 e-; the offsets bench's noiseless codes differ from the channel's (Goatrim: review table,
+G4); at ff_hot a channel at trim 0 that has fired once may stay high at rest (Goatrim: design
+failures).
 
 ## Layout of the repository
 

@@ -414,13 +414,13 @@ the flip (`stop when`; the points before it are the whole run's). Tried and reve
 fast in the thresh bench (the trips moved 0.2 mV and the hysteresis 0.7 mV with the ramp's rate, which
 would have moved the k rows), KLU (ngspice has no .noise with it, and a deck can't switch back),
 quarter steps between the trim states (no fewer iterations), nodesets and other gmin options (no fewer).
-The clean-clone run of commit 702dce6 on this machine (8 cores, about 2 times slower than CI's going
-by the offsets bench's samples) then took 3938 s, of which the offsets bench's 256 samples about 33
+The clean-clone run of commit 702dce6 on this machine (8 cores; its benches run about 3 times slower
+here than in earlier sessions) then took 3938 s, of which the offsets bench's 256 samples about 33
 minutes and the benches that run after them (latency, thresh, walk, inject) 17; the planted fault's
 reruns 5. Then the offsets and latency benches set their pins by altering sources instead of
 parameters, so each deck is read once (a reset re-reads it, 1.5 s): an offsets sample from 47 to 40 s,
 the latency bench at tt from 479 to 384 s (the same figures but thr31, within one bisection step,
-2.6 e-). Tried and reverted: reltol 1e-3 in the offsets bench (the DC figures the same, the
+2.6 e-); the clean-clone run of commit 4b94a83 here then took 3310 s. Tried and reverted: reltol 1e-3 in the offsets bench (the DC figures the same, the
 transient's drop moved 0.06 %).
 
 ## Issue 6: benches
