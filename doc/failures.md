@@ -369,8 +369,8 @@ Third attempt: a trim LSB 5/4 as large, to spread the corners' codes less (the b
 units, 219 nA into ib_trim, in a scratch copy of commit 702dce6; latency bench at ss_cold, no
 mismatch). The LSB came out 58 e- (down) and 70 e- (up) at ss_cold, but the threshold at trim 16
 rose with it, from 890 (commit 83a00e2, make offsets-k) to 1076 e- (trim 0: 153 e-, trim 31:
-2119 e-): at trim 16 the DAC's own 16 units
-are most of the threshold, so its unit current scales the threshold with the LSB. At ff_hot, 1413 e-
+2119 e-): at trim 16 the DAC's own 16 units are most of the threshold, so its unit current
+scales the threshold with the LSB. At ff_hot, 1413 e-
 at trim 16 before, the codes would fall further. Reverted; not run at the other corners.
 
 **The latency bench read the threshold at trim 0, ff_hot, as 1 e-** (after the threshold DAC lost its
@@ -407,8 +407,8 @@ from the ladder's own nodes (no sweep of the calibration code), puts the trim st
 trip in one selector sweep with current steps of equal ratio (25 %), takes the power from that
 sweep's first point instead of an operating point of its own, and finds V1* with one fine sweep of
 16 pA steps instead of 8 pA (tt samples 1 and 2: the same figures to 0.01 % but V1* and sh_out at it,
-which move within the fine grid's step, 0.6 mV of V1, so the thresholds within 7 e-; 49 s a sample); the channel's clock runs 10 cycles after the ramp and again from
-2 us before the release (every flop is held by rst_n in the pause; the same figures at tt to four
+which move within the fine grid's step, 0.6 mV of V1, so the thresholds within 7 e-; 49 s a
+sample); the channel's clock runs 10 cycles after the ramp and again from 2 us before the release (every flop is held by rst_n in the pause; the same figures at tt to four
 digits, 10.9 instead of 15.1 minutes); the thresh bench's trip transients stop at the first point past
 the flip (`stop when`; the points before it are the whole run's). Tried and reverted: ramps twice as
 fast in the thresh bench (the trips moved 0.2 mV and the hysteresis 0.7 mV with the ramp's rate, which
@@ -420,8 +420,20 @@ minutes and the benches that run after them (latency, thresh, walk, inject) 17; 
 reruns 5. Then the offsets and latency benches set their pins by altering sources instead of
 parameters, so each deck is read once (a reset re-reads it, 1.5 s): an offsets sample from 47 to 40 s,
 the latency bench at tt from 479 to 384 s (the same figures but thr31, within one bisection step,
-2.6 e-); the clean-clone run of commit 4b94a83 here then took 3310 s. Tried and reverted: reltol 1e-3 in the offsets bench (the DC figures the same, the
-transient's drop moved 0.06 %).
+2.6 e-); the clean-clone run of commit 4b94a83 here then took 3310 s. Tried and reverted: reltol
+1e-3 in the offsets bench (the DC figures the same, the transient's drop moved 0.06 %).
+
+**The offsets bench's .noise saved nothing once the pins were altered instead of reset** ("no data
+saved for Noise analysis"). Cause: the selector sweep's `save` list stays in force without a reset.
+Fix: `delete all` before each analysis that follows it.
+
+**The offsets bench's noiseless codes for CI's two tt samples are 9 and 7, the channel's 11 and 10**
+(clean-clone runs of commits 702dce6 and 4b94a83; the same chips, their supply powers differing by
+0.06 uW between the benches). Likely cause: benches/offsets_post.py interpolates k linearly in the
+code, while the pulse thresholds are linear in it (latency bench) and k, their ratio to the DC
+trips, is not: at code 8 the linear k is about 11 % low. The search rerun on that run's two logs
+with the thresholds at trim 0, 16 and 31 interpolated instead gives 10 and 9. Not fixed yet: the post
+and its tests are the next change (Goatrim: review table, G4).
 
 ## Issue 6: benches
 
