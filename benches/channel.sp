@@ -52,11 +52,21 @@ Idet in 0 DC 0 AC 1 PWL(0 0
 * ---- bench logic inputs: clock, reset, enable, strobe ----
 * The clock runs 10 cycles after the ramp (the logic takes its reset on them: rst_n is low from t = 0,
 * so no falling edge of it resets the model), pauses while the front end settles, and runs again from
-* 2 us before the release to the end, on the same 100 ns grid. In the pause every flop is held by
-* rst_n and the outputs stay at their reset values; the pause only spares the transient the clock's
-* time points (it halved the time of the first 20 us at tt, by hand at commit 348d6e0).
-Vclk clk clk_b PULSE(0 {vdd} {t_ramp+50n} 1n 1n 49n 100n 10)
-Vclk2 clk_b 0 PULSE(0 {vdd} {t_rel-2u+50n} 1n 1n 49n 100n)
+* 2 us before the release to the end, on the same 100 ns grid (rising edges at 50 ns past each 100 ns).
+* In the pause every flop is held by rst_n and the outputs stay at their reset values; the pause only
+* spares the transient the clock's time points (it halved the time of the first 20 us at tt, by hand
+* at commit 348d6e0). The clock is digital (an oscillator gated by a window), so that its edges are
+* events, not the corners of an analog source that the transient would step around: 16 000 time
+* points against 23 000 at tt, same trim code and hits (by hand, commit 2d97b88).
+Vclkon clkon 0 PWL(0 0 {t_ramp+20n} 0 {t_ramp+21n} {vdd} {t_ramp+1.02u} {vdd} {t_ramp+1.021u} 0
++ {t_rel-2u+20n} 0 {t_rel-2u+21n} {vdd})
+Vosc vosc 0 0
+aosc vosc d_osc osc
+.model osc d_osc(cntl_array=[-1 1] freq_array=[1e7 1e7] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12)
+aclkon [clkon] [d_on] adcb
+aclk [d_osc d_on] d_clk and2
+.model and2 d_and(rise_delay=1e-12 fall_delay=1e-12)
 Vrst rst_n 0 PWL(0 0 {t_rel} 0 {t_rel+1n} {vdd})
 Ven en 0 PWL(0 0 {t_en} 0 {t_en+1n} {vdd})
 Vstb strobe 0 PWL(0 0
@@ -108,7 +118,7 @@ Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2
 
 * ---- the start-up logic, co-simulated: bridges at vdd/2 in; out 0/1 with 1 ns edges, scaled by the
 * ramping supply, so that the logic's outputs never stand above vdd ----
-aadc [clk rst_n en disc_out strobe] [d_clk d_rst d_en d_disc d_stb] adcb
+aadc [rst_n en disc_out strobe] [d_rst d_en d_disc d_stb] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 actrl [d_clk d_rst d_en d_disc d_stb] [d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/goatrim_cosim.so"

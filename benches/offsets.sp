@@ -2,10 +2,12 @@
 * goatrim_afe as in the channel deck, no other kit device: a seed is the same chip in both.
 * V1: the disc's first-stage differential output (sh_out side minus vref side); the disc fires at V1*.
 
-* itl2: Newton follows most steps of the DC sweeps without gmin stepping; rshunt (1e15 ohm, 1 fA
-* at 1 V) keeps the ladder's switched-off taps from making the first matrix singular. Same figures to
-* five digits as without, at a third of the time (tt sample 5, by hand).
-.option itl2=400 rshunt=1e15
+* itl2 = 20: a DC step that Newton does not follow in 20 iterations goes to gmin stepping at once
+* (with 400, a step of the trim code took some 700 iterations, with 20 about 30); srcsteps = 10: the
+* operating points by source stepping (some 300 iterations against 1000). Same figures to five
+* digits, at a third of the time (tt, seed 7, sample 1, by hand); rshunt (1e15 ohm, 1 fA at 1 V) keeps
+* the ladder's switched-off taps from making the first matrix singular.
+.option itl2=20 srcsteps=10 rshunt=1e15
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
