@@ -6,7 +6,8 @@
 #   make test      the whole check: netlists, library, layouts, unit tests, pending list, then signoff
 #                  on every configuration in signoff/ (the channel's last)
 #   make offsets-corners   the offsets bench's 256 samples at ss_cold, ss_hot and ff_hot (outside CI)
-#   make offsets-k         benches/offsets_k.csv, k per corner from the latency and offsets benches (outside CI)
+#   make offsets-overdrive benches/offsets_overdrive.csv, the pulse overdrive per corner from the
+#                          latency and offsets benches (outside CI)
 #   make crossings         each block's shortest bench at the supply, temperature and passive
 #                          crossings that the specification's ranges allow (outside CI)
 PDK_ROOT ?= /opt/pdk
@@ -73,7 +74,7 @@ rtl-bench:
 	@sh tests/rtl/run.sh
 
 # ---- Entry points of the README ----
-.PHONY: sim test pending pytest offsets-corners offsets-k crossings
+.PHONY: sim test pending pytest offsets-corners offsets-overdrive crossings
 # The channel at the typical corner, schematic netlists: calibration, injections and detector pulses.
 sim: netlist cosim
 	signoff sim signoff/goatrim.toml channel --corner tt --samples 0
@@ -99,17 +100,17 @@ offsets-corners: netlist cosim
 	  signoff sim signoff/goatrim.toml offsets --corner $$c --samples 256 -j $(shell nproc) \
 	    --out build/offsets/$$c | tail -5; done
 
-# benches/offsets_k.csv (generated, committed): k, a pulse trip over its DC trip, at trim 0, 16 and 31
-# at each corner, from the latency bench's pulse thresholds and the offsets bench's DC trips (no
-# mismatch); the offsets bench's post turns DC trips into pulse trips with it. Rerun after a change
-# to the front end, the disc or their layout.
+# benches/offsets_overdrive.csv (generated, committed): the overdrive d (mV of V1) over the DC trip
+# that a pulse needs at trim 0, 16 and 31 at each corner, from the latency bench's pulse thresholds and
+# the offsets bench's V1 values (no mismatch); the offsets bench's post turns DC trips into pulse
+# thresholds with it. Rerun after a change to the front end, the disc or their layout.
 KCORNERS := tt ss_cold ss_hot ff_hot
-offsets-k: netlist cosim layout
-	@mkdir -p build/offsets_k; set -e; for c in $(KCORNERS); do \
-	  signoff sim signoff/goatrim.toml latency --corner $$c -j 1 --out build/offsets_k/lat_$$c > build/offsets_k/lat_$$c.log 2>&1 & \
-	  signoff sim signoff/goatrim.toml offsets --corner $$c --samples 0 -j 1 --out build/offsets_k/off_$$c > build/offsets_k/off_$$c.log 2>&1 & \
+offsets-overdrive: netlist cosim layout
+	@mkdir -p build/offsets_overdrive; set -e; for c in $(KCORNERS); do \
+	  signoff sim signoff/goatrim.toml latency --corner $$c -j 1 --out build/offsets_overdrive/lat_$$c > build/offsets_overdrive/lat_$$c.log 2>&1 & \
+	  signoff sim signoff/goatrim.toml offsets --corner $$c --samples 0 -j 1 --out build/offsets_overdrive/off_$$c > build/offsets_overdrive/off_$$c.log 2>&1 & \
 	  done; wait
-	python3 scripts/offsets_k.py benches/offsets_k.csv $(foreach c,$(KCORNERS),$(c)=build/offsets_k/lat_$(c),build/offsets_k/off_$(c))
+	python3 scripts/offsets_overdrive.py benches/offsets_overdrive.csv $(foreach c,$(KCORNERS),$(c)=build/offsets_overdrive/lat_$(c),build/offsets_overdrive/off_$(c))
 
 # Crossings of the specification's ranges beyond its four corners, in a scratch configuration that
 # includes the channel's (build/crossings.toml, written here): each block's shortest bench once.

@@ -1,9 +1,9 @@
 Goatrim inject bench: cal_ladder + inj_switch, ideal 100 nA into ilad, in held at 0.35 V
-* Figures: the tap step V(tap_hi) - V(tap_lo) at all 256 codes (one DC point each): lsb_mv from codes
-* 0 and 255, dnl_max and inl_max in LSB; and for codes 0 1 15 16 94 100 127 128 255 a transient: inj
-* high from 200 to 1200 ns (hole), then low; the charge that the falling edge injects into in is read
-* from an ideal charge amplifier on the virtual ground that holds in (qe_cN, q94_e, q0_e), with the
-* plate's settling to 1 % of its step after the fall (settle_ns at code 94) and after the rise.
+* For codes 0 1 15 16 94 100 127 128 255 a transient: inj high from 200 to 1200 ns (hole), then low;
+* the charge that the falling edge injects into in is read from an ideal charge amplifier on the
+* virtual ground that holds in (qe_cN, q94_e, q0_e), with the plate's settling to 1 % of its step after
+* the fall (settle_ns at code 94) and after the rise. (The tap steps of all 256 codes and the DNL are
+* the ladder bench's.)
 * Electrons are counted positive (in would step down). C_inj,nom = 2.1497 fF is the cap unit's
 * typical-corner value (1.14u x 1.15u, measured by a small-signal analysis, cap_typ).
 
@@ -38,58 +38,6 @@ Rq qn 0 1e12
 
 .control
 save v(tap_hi) v(tap_lo) v(xinj.plate) v(qn) i(vdd) v(ilad)
-* --- DC: all 256 codes. Each code's point is reached by stepping I_lad from 0 to 100 nA (a lone op
-* or a .dc sweep of the code lands, after gmin stepping, on points up to 0.2 mV off at some codes),
-* with reltol 1e-5 so that a point is good to ~3 uV (0.005 LSB at ss_cold).
-option reltol=1e-5
-setplot const
-let dv = vector(256)
-let vtop = 0
-let idd = 0
-let k = 0
-while k < 256
-  alter vcode dc = $&k
-  dc ilad 0 100n 20n
-  let const.dv[k] = v(tap_hi)[5] - v(tap_lo)[5]
-  let const.vtop = v(ilad)[5]
-  let const.idd = -i(vdd)[5]
-  destroy
-  let k = k + 1
-end
-option reltol=1e-4
-setplot const
-let lsb = (dv[255] - dv[0]) / 255
-let st = dv[1,255] - dv[0,254]
-let dnl = st / lsb - 1
-let dnlmax = vecmax(abs(dnl))
-let idx = vector(256)
-let inl = (dv - dv[0]) / lsb - idx
-let inlmax = vecmax(abs(inl))
-let lsbmv = lsb * 1e3
-let dv0mv = dv[0] * 1e3
-let vtopmv = vtop * 1e3
-let iddna = idd * 1e9
-let dv1mv = dv[1] * 1e3
-let dv15mv = dv[15] * 1e3
-let dv16mv = dv[16] * 1e3
-let dv94mv = dv[94] * 1e3
-let dv100mv = dv[100] * 1e3
-let dv255mv = dv[255] * 1e3
-let qnom94 = 2.1497e-15 * dv[94] / 1.602177e-19
-echo "lsb_mv = $&lsbmv"
-echo "dnl_max = $&dnlmax"
-echo "inl_max = $&inlmax"
-echo "tap0_mv = $&dv0mv"
-echo "tap1_mv = $&dv1mv"
-echo "tap15_mv = $&dv15mv"
-echo "tap16_mv = $&dv16mv"
-echo "tap94_mv = $&dv94mv"
-echo "tap100_mv = $&dv100mv"
-echo "tap255_mv = $&dv255mv"
-echo "qnom94_e = $&qnom94"
-echo "vtop_mv = $&vtopmv"
-echo "idd_static_na = $&iddna"
-
 * --- Transients: charge and settling per code ---
 setplot const
 let srmax = 0

@@ -1,15 +1,19 @@
 """Threshold of one mismatch sample before and after trim, from the offsets bench's run.log.
 
-A code's DC trip at sh_out is the trim-16 trip (sh_out's rest less its value where the disc fires)
-scaled by that code's V1 distance to V1* over trim 16's (the DAC currents add into the loads: a code's
-V1 at rest is trim 0's plus its binary share of trim 31's step). It becomes a pulse trip with k at this
-corner (benches/offsets_k.csv, from the latency bench's pulse thresholds; linear in the code between
-trim 0, 16 and 31), and
-electrons with the sample's own sh_out drop for its calibration charge: thr = q_cal x trip / (k x A_sh).
+V1 is the disc's first-stage differential output; the disc fires at V1* at DC. A pulse of q electrons
+lifts V1 by A x q / q_cal at its peak (A: the sample's own rise for its calibration charge), and fires
+the disc when that peak reaches V1* plus an overdrive d, the V1 that the later stages need in the time
+the pulse gives them. So a code's threshold is q_cal x (V1* + d - V1_rest(code)) / A, with V1_rest(code)
+= trim 0's rest plus the code's binary share of trim 31's step (the DAC currents add into the loads),
+and `half` its own step. d is the corner's, without mismatch, at trim 0, 16 and 31 (benches/
+offsets_overdrive.csv, from the latency bench's pulse thresholds), linear in the code between them
+(half counts as the fraction of a code that its step is). An overdrive added in mV, not a factor on
+the DC trip: a sample whose DC trip is larger needs no larger overdrive (with a factor, the emulated
+codes of CI's two tt samples were one below the channel's; with d they are the channel's, 11 and 10).
 The search runs as goatrim_ctrl runs it: from code 16, bit 4 down to bit 0, set the bit, inject q_cal,
 keep the bit if the disc fired; then half adds its step. Each decision carries a Gaussian error of the
-sample's decision noise, q_cal x (V1's noise) / (V1's rise for q_cal), from a generator seeded with the
-sample's seed (SIGNOFF_SEED). The supply power at rest (trim 16, iref from its own source) passes through.
+sample's decision noise, q_cal x (V1's noise) / A, from a generator seeded with the sample's seed
+(SIGNOFF_SEED). The supply power at rest (trim 16, iref from its own source) passes through.
 """
 import os
 import re
@@ -18,8 +22,8 @@ import sys
 import numpy as np
 
 NEEDED = ["code_cal", "q_cal_e", "v1_rest0_mv", "v1_step31_mv", "v1_stephalf_mv", "v1_noise_mv",
-          "a_v1_mv", "a_sh_mv", "v1_star_mv", "v1_rest16_mv", "sh_rest_mv", "sh_star_mv", "power_uw"]
-K_TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "offsets_k.csv")
+          "a_v1_mv", "v1_star_mv", "v1_rest16_mv", "power_uw"]
+D_TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "offsets_overdrive.csv")
 
 
 class PostError(Exception):
@@ -41,62 +45,71 @@ def parse(text):
     missing = [name for name in NEEDED if name not in values]
     if missing:
         raise PostError(f"run.log has no {', '.join(missing)}")
-    for name in ("a_v1_mv", "a_sh_mv"):
-        if values[name] <= 0:
-            raise PostError(f"the calibration charge gave no swing ({name} = {values[name]})")
-    if values["v1_star_mv"] <= values["v1_rest16_mv"] or values["sh_rest_mv"] <= values["sh_star_mv"]:
+    if values["a_v1_mv"] <= 0:
+        raise PostError(f"the calibration charge gave no swing (a_v1_mv = {values['a_v1_mv']})")
+    if values["v1_star_mv"] <= values["v1_rest16_mv"]:
         raise PostError("the DC trip at trim 16 is not beyond the rest")
+    if values["v1_step31_mv"] >= 0 or values["v1_stephalf_mv"] >= 0:
+        raise PostError("the trim steps do not lower V1")
     return values
 
 
-def k_of(table_text, corner):
-    """(k0, k16, k31), k at trim 0, 16 and 31, of a corner from the k table; a missing corner fails."""
+def overdrive_of(table_text, corner):
+    """(d0, d16, d31), the overdrive in mV at trim 0, 16 and 31 of a corner; a missing corner fails."""
     for line in table_text.splitlines():
         if line.startswith("#") or line.startswith("corner,") or not line.strip():
             continue
-        name, k0, k16, k31 = line.split(",")
+        name, d0, d16, d31 = line.split(",")
         if name == corner:
-            return float(k0), float(k16), float(k31)
-    raise PostError(f"the k table has no corner {corner}")
+            return float(d0), float(d16), float(d31)
+    raise PostError(f"the overdrive table has no corner {corner}")
 
 
-def k_at(k, code):
-    """k at a (fractional) trim code, linear between trim 0, 16 and 31."""
-    return float(np.interp(code, [0, 16, 31], k))
+ANCHORS = (0, 16, 31)
 
 
-def threshold(v, code, half, k):
-    """Threshold (injector-nominal electrons) at a trim code and half; k = (k0, k16, k31)."""
-    v1 = v["v1_rest0_mv"] + half * v["v1_stephalf_mv"] + v["v1_step31_mv"] * code / 31
-    trip_sh = (v["sh_rest_mv"] - v["sh_star_mv"]) * (v["v1_star_mv"] - v1) / (v["v1_star_mv"] - v["v1_rest16_mv"])
-    return v["q_cal_e"] * trip_sh / (k_at(k, code + 0.5 * half) * v["a_sh_mv"])
+def v1_rest(v, code, half=0):
+    return v["v1_rest0_mv"] + half * v["v1_stephalf_mv"] + v["v1_step31_mv"] * code / 31
 
 
-def search(v, k, sigma_e, rng):
+def overdrive(d, v, code, half):
+    """d at a trim code and half, linear between trim 0, 16 and 31 (extended past 31 for half)."""
+    c = code + half * 31 * v["v1_stephalf_mv"] / v["v1_step31_mv"]
+    i = 0 if c < ANCHORS[1] else 1
+    c0, c1 = ANCHORS[i], ANCHORS[i + 1]
+    return d[i] + (d[i + 1] - d[i]) * (c - c0) / (c1 - c0)
+
+
+def threshold(v, code, half, d):
+    """Pulse threshold (injector-nominal electrons) at a trim code and half; d = (d0, d16, d31) in mV."""
+    return v["q_cal_e"] * (v["v1_star_mv"] + overdrive(d, v, code, half) - v1_rest(v, code, half)) / v["a_v1_mv"]
+
+
+def search(v, d, sigma_e, rng):
     """The final trim code of goatrim_ctrl's search; sigma_e = 0 (or rng None) is noiseless."""
     code = 16
     for b in range(4, -1, -1):
         code |= 1 << b
         noise = rng.normal(0.0, sigma_e) if (rng is not None and sigma_e > 0) else 0.0
-        fired = v["q_cal_e"] + noise > threshold(v, code, 0, k)
+        fired = v["q_cal_e"] + noise > threshold(v, code, 0, d)
         if not fired:
             code &= ~(1 << b)
     return code
 
 
-def figures(v, k, seed):
+def figures(v, d, seed):
     sigma = v["q_cal_e"] * v["v1_noise_mv"] / v["a_v1_mv"]
-    code = search(v, k, sigma, np.random.default_rng(seed))
-    quiet = search(v, k, 0.0, None)
+    code = search(v, d, sigma, np.random.default_rng(seed))
+    quiet = search(v, d, 0.0, None)
     return [
-        ("thr_untrimmed_e", threshold(v, 16, 0, k)),
-        ("thr_trimmed_e", threshold(v, code, 1, k)),
-        ("thr_trimmed_noiseless_e", threshold(v, quiet, 1, k)),
+        ("thr_untrimmed_e", threshold(v, 16, 0, d)),
+        ("thr_trimmed_e", threshold(v, code, 1, d)),
+        ("thr_trimmed_noiseless_e", threshold(v, quiet, 1, d)),
         ("decision_noise_e", sigma),
         ("trim_code", code),
         ("trim_code_noiseless", quiet),
         ("saturated", int(code in (0, 31))),
-        ("lsb_e", (threshold(v, 31, 0, k) - threshold(v, 0, 0, k)) / 31),
+        ("lsb_e", (threshold(v, 31, 0, d) - threshold(v, 0, 0, d)) / 31),
         ("power_uw", v["power_uw"]),
     ]
 
@@ -107,12 +120,12 @@ def main():
     try:
         with open(os.path.join(run, "run.log")) as log:
             values = parse(log.read())
-        with open(K_TABLE) as table:
-            k = k_of(table.read(), os.environ.get("SIGNOFF_CORNER", ""))
+        with open(D_TABLE) as table:
+            d = overdrive_of(table.read(), os.environ.get("SIGNOFF_CORNER", ""))
     except (PostError, OSError, ValueError) as error:
         print(f"offsets_post: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(values, k, seed):
+    for name, value in figures(values, d, seed):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
