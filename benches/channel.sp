@@ -8,7 +8,7 @@
 * 4 detector pulses of 1600 e- and 4 of 500 e-. The bench clock runs from 2 us before the release to
 * the end (below).
 * Charges are referred to the injector's nominal capacitance: Q = C_inj,nom x dV / q, with dV the tap
-* step that this deck measures at its corner, after the ramp (the pre-run below).
+* step that this deck measures at its corner, at the settled operating point (the code pick below).
 * The strobe copies the search's cadence: high for 10 clock periods, falling edges 18 periods apart;
 * the calibration code changes only while strobe is low.
 * The figures are computed by benches/channel_post.py from channel.dat and this deck's .param lines,
@@ -16,11 +16,10 @@
 * at a 1600 e- detector pulse, scaled to the calibration code.
 
 * ---- calibration codes, set in the control section from the measured tap steps ----
-.param c_cal=0 c_hi=0 c_lo=0 pre=1
+.param c_cal=0 c_hi=0 c_lo=0 op_on=1
 
 * ---- times (plain numbers: benches/channel_post.py reads them from this deck) ----
 .param t_ramp=2u t_en=2.2u t_rel=64u t_stop=105u
-.param t_pre0=3u t_prestep=0.2u t_prestop=6.4u
 .param t_code1=75.05u t_code2=81.9u
 .param t_s0=75.3u t_sp=1.8u t_sh=1.0u
 .param t_d0=89.7u t_d1=97.7u t_dp=2u
@@ -30,15 +29,19 @@
 .param ipk_big={q_big*1.602177e-19/2n} ipk_small={q_small*1.602177e-19/2n}
 
 * ---- supplies and bench sources: vdd and iref ramp together from 0 ----
-Vdd vdd 0 PWL(0 0 {t_ramp} {vdd})
+Vdd vdd vdd_op PWL(0 0 {t_ramp} {vdd})
+* with op_on = 1, the code pick's operating point has these at full value; the transient has them at 0
+Vdd_op vdd_op 0 {vdd*op_on}
 Vss vss 0 0
 * iref from its own source, not from vdd (the bench reference is excluded from the channel's power)
 Iref 0 iref PWL(0 0 {t_ramp} 1u)
+Iref_op 0 iref {1u*op_on}
 
 * the detector: 200 fF to ground, 10 pA leakage and the signal pulses, both drawn out of `in` (electrons);
 * the leakage ramps with the supply (the sensor's bias comes with the chip's)
 Cdet in 0 200f
 Ileak in 0 PWL(0 0 {t_ramp} 10p)
+Ileak_op in 0 {10p*op_on}
 Idet in 0 DC 0 AC 1 PWL(0 0
 + {t_d0} 0 {t_d0+2n} {ipk_big} {t_d0+4n} 0
 + {t_d0+t_dp} 0 {t_d0+t_dp+2n} {ipk_big} {t_d0+t_dp+4n} 0
@@ -83,31 +86,19 @@ Vstb strobe 0 PWL(0 0
 .include $ROOT/benches/thr_code.inc
 * bit j of a code
 .func bitof(c, j) {floor(c/2**j) - 2*floor(c/2**(j+1))}
-* One calibration-code bit, two sources in series: with pre = 1, both nibbles step together through
-* 0..15 from t_pre0 (code 17 n), so one pre-run gives every tap_hi and every tap_lo; with pre = 0, bit
-* k of c1 until t1, of c2 until t2, then of c3. vh is the high level.
-.subckt calbit out k=0 c1=0 c2=0 c3=0 t1=1 t2=2 vh=1.2 pre=0 ts=1 dt=1
-.param j={k - 4*floor(k/4)}
-.param a1={(1-pre)*bitof(c1,k)} a2={(1-pre)*bitof(c2,k)} a3={(1-pre)*bitof(c3,k)}
-V1 out mid PWL(0 {vh*a1} {t1} {vh*a1} {t1+1n} {vh*a2} {t2} {vh*a2} {t2+1n} {vh*a3})
-V2 mid 0 PWL(0 0
-+ {ts+1*dt} 0 {ts+1*dt+1n} {pre*vh*bitof(1,j)} {ts+2*dt} {pre*vh*bitof(1,j)} {ts+2*dt+1n} {pre*vh*bitof(2,j)}
-+ {ts+3*dt} {pre*vh*bitof(2,j)} {ts+3*dt+1n} {pre*vh*bitof(3,j)} {ts+4*dt} {pre*vh*bitof(3,j)} {ts+4*dt+1n} {pre*vh*bitof(4,j)}
-+ {ts+5*dt} {pre*vh*bitof(4,j)} {ts+5*dt+1n} {pre*vh*bitof(5,j)} {ts+6*dt} {pre*vh*bitof(5,j)} {ts+6*dt+1n} {pre*vh*bitof(6,j)}
-+ {ts+7*dt} {pre*vh*bitof(6,j)} {ts+7*dt+1n} {pre*vh*bitof(7,j)} {ts+8*dt} {pre*vh*bitof(7,j)} {ts+8*dt+1n} {pre*vh*bitof(8,j)}
-+ {ts+9*dt} {pre*vh*bitof(8,j)} {ts+9*dt+1n} {pre*vh*bitof(9,j)} {ts+10*dt} {pre*vh*bitof(9,j)} {ts+10*dt+1n} {pre*vh*bitof(10,j)}
-+ {ts+11*dt} {pre*vh*bitof(10,j)} {ts+11*dt+1n} {pre*vh*bitof(11,j)} {ts+12*dt} {pre*vh*bitof(11,j)} {ts+12*dt+1n} {pre*vh*bitof(12,j)}
-+ {ts+13*dt} {pre*vh*bitof(12,j)} {ts+13*dt+1n} {pre*vh*bitof(13,j)} {ts+14*dt} {pre*vh*bitof(13,j)} {ts+14*dt+1n} {pre*vh*bitof(14,j)}
-+ {ts+15*dt} {pre*vh*bitof(14,j)} {ts+15*dt+1n} {pre*vh*bitof(15,j)})
+* One calibration-code bit: bit k of c1 until t1, of c2 until t2, then of c3. vh is the high level.
+.subckt calbit out k=0 c1=0 c2=0 c3=0 t1=1 t2=2 vh=1.2
+.param a1={bitof(c1,k)} a2={bitof(c2,k)} a3={bitof(c3,k)}
+V1 out 0 PWL(0 {vh*a1} {t1} {vh*a1} {t1+1n} {vh*a2} {t2} {vh*a2} {t2+1n} {vh*a3})
 .ends
-Xcal7 cal7 calbit k=7 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd} pre={pre} ts={t_pre0} dt={t_prestep}
-Xcal6 cal6 calbit k=6 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd} pre={pre} ts={t_pre0} dt={t_prestep}
-Xcal5 cal5 calbit k=5 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd} pre={pre} ts={t_pre0} dt={t_prestep}
-Xcal4 cal4 calbit k=4 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd} pre={pre} ts={t_pre0} dt={t_prestep}
-Xcal3 cal3 calbit k=3 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd} pre={pre} ts={t_pre0} dt={t_prestep}
-Xcal2 cal2 calbit k=2 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd} pre={pre} ts={t_pre0} dt={t_prestep}
-Xcal1 cal1 calbit k=1 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd} pre={pre} ts={t_pre0} dt={t_prestep}
-Xcal0 cal0 calbit k=0 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd} pre={pre} ts={t_pre0} dt={t_prestep}
+Xcal7 cal7 calbit k=7 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd}
+Xcal6 cal6 calbit k=6 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd}
+Xcal5 cal5 calbit k=5 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd}
+Xcal4 cal4 calbit k=4 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd}
+Xcal3 cal3 calbit k=3 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd}
+Xcal2 cal2 calbit k=2 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd}
+Xcal1 cal1 calbit k=1 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd}
+Xcal0 cal0 calbit k=0 c1={c_cal} c2={c_hi} c3={c_lo} t1={t_code1} t2={t_code2} vh={vdd}
 
 * ---- the channel: the level above the leaves, included (the leaves come from the configuration) ----
 .include $ROOT/spice/goatrim_afe.spice
@@ -137,24 +128,40 @@ Bt1 trim1 0 v = v(l_t1)*v(vdd)
 Bt0 trim0 0 v = v(l_t0)*v(vdd)
 
 .control
-* ---- Pre-run: the ramp, then both nibbles of the calibration code step together through 0..15, one
-* step every t_prestep from t_pre0. tap_hi depends on the upper nibble alone (node 16(a+1)) and tap_lo
-* on the lower nibble alone (node 16-b), so the steps of all 256 codes follow from 16 + 16 readings,
-* each at the end of its step. The ladder carries no DC current into the taps.
-* Charge per code, referred to the nominal capacitance (2.1497 fF: one cap_cmim unit, w = 1.14 um, l = 1.15 um,
-* at the typical corner). Numbers pass from one analysis to the next in shell variables.
+* ---- Code pick: the operating point at full supply, iref and leakage (the settled bias), with the
+* taps read from the ladder's own nodes: the ladder carries no DC current into the taps, so tap_hi of
+* upper nibble a is node 16 (a + 1) (ilad for a = 15) and tap_lo of lower nibble b is node 16 - b.
+* (A transient of the ramp with the nibbles stepped through 0..15 gave the same taps in 36 s, against
+* 3 s; by hand, tt, commit 764b268.) Charge per code, referred to the nominal capacitance (2.1497 fF:
+* one cap_cmim unit, w = 1.14 um, l = 1.15 um, at the typical corner). Numbers pass from one analysis
+* to the next in shell variables.
 setplot const
 let vhi = vector(16)
 let vlo = vector(16)
-save v(xafe.tap_hi) v(xafe.tap_lo)
-tran 5n 6.4u
+option itl2=20 srcsteps=10
+save v(xafe.xladder.n[16]) v(xafe.xladder.n[32]) v(xafe.xladder.n[48]) v(xafe.xladder.n[64])
++ v(xafe.xladder.n[80]) v(xafe.xladder.n[96]) v(xafe.xladder.n[112]) v(xafe.xladder.n[128])
++ v(xafe.xladder.n[144]) v(xafe.xladder.n[160]) v(xafe.xladder.n[176]) v(xafe.xladder.n[192])
++ v(xafe.xladder.n[208]) v(xafe.xladder.n[224]) v(xafe.xladder.n[240]) v(xafe.ilad)
++ v(xafe.xladder.n[15]) v(xafe.xladder.n[14]) v(xafe.xladder.n[13]) v(xafe.xladder.n[12])
++ v(xafe.xladder.n[11]) v(xafe.xladder.n[10]) v(xafe.xladder.n[9]) v(xafe.xladder.n[8])
++ v(xafe.xladder.n[7]) v(xafe.xladder.n[6]) v(xafe.xladder.n[5]) v(xafe.xladder.n[4])
++ v(xafe.xladder.n[3]) v(xafe.xladder.n[2]) v(xafe.xladder.n[1])
+op
 let n = 0
 while n < 16
-  let tr = 3u + (n + 1) * 0.2u - 10n
-  meas tran th find v(xafe.tap_hi) at=$&tr
-  meas tran tl find v(xafe.tap_lo) at=$&tr
-  let const.vhi[n] = th
-  let const.vlo[n] = tl
+  if n < 15
+    let j = 16 * (n + 1)
+    set js = "$&j"
+    let tmp = "xafe.xladder.n[$js]"
+  else
+    let tmp = v(xafe.ilad)
+  end
+  let const.vhi[n] = tmp
+  let j = 16 - n
+  set js = "$&j"
+  let tmp = "xafe.xladder.n[$js]"
+  let const.vlo[n] = tmp
   let n = n + 1
 end
 setplot const
@@ -200,7 +207,7 @@ set chi_s = "$&chi"
 set clo_s = "$&clo"
 
 * ---- The transient: ramp, reset release, calibration, strobes and detector pulses ----
-alterparam pre = 0
+alterparam op_on = 0
 alterparam c_cal = $ccal_s
 alterparam c_hi = $chi_s
 alterparam c_lo = $clo_s
