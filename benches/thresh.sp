@@ -2,7 +2,7 @@
 * DC trip: sh_out below vref (mV) where disc rises on a slow ramp; a DC sweep through the flip converged only by the
 * transient fallback (Goatrim: design review, F7). Pulse: CR-RC, tau = 100 ns x this corner's rhigh x cmim over tt's.
 * k = DC trip / pulse trip (design review G4). Delays: pulse peak 1/2, 1, 2 LSB beyond the trim-16 pulse trip.
-.param t0=1u tramp=20u
+.param t0=0.2u tramp=20u
 vdd vdd 0 {vdd}
 vref vref 0 {vdd/4}
 * sh_out = shd - pre - ramp - pulse: pre in 2 us from 0.5 us, then the slow ramp from 3 us; the pulse at t0.
@@ -178,8 +178,9 @@ echo "half_step_mv = $&tmp"
 alter vhalf dc = 0
 alter vrmp dc = 0
 alter vpre dc = 0
-alter vtg dc = 2.9u
-* pulse trips at trim 8, 16, 24: bisection on the pulse peak between the DC trip and 1.6 x it, 10 steps
+alter vtg dc = 2.1u
+* pulse trips at trim 8, 16, 24: bisection on the pulse peak between the DC trip and 1.6 x it, 10 steps;
+* each pulse 0.2 us after the operating point (the disc at rest: one state), so that the run is short
 set kc = 0
 foreach code 8 16 24
   let b4 = floor($code/16) - 2*floor($code/32)
@@ -201,7 +202,7 @@ foreach code 8 16 24
     let mid = ($lo + $hi)/2
     set am = "$&mid"
     alter vamp dc = $am
-    tran 1n 2u
+    tran 1n 1.2u
     let vmax = vecmax(v(disc))
     if vmax > $vh
       set hi = "$am"
@@ -236,31 +237,31 @@ alter vtr3 dc = 0
 setplot const
 let amp = ($pt16 + 0.5*$lavgs)/1000
 alter vamp dc = $&amp
-tran 1n 3u
+tran 1n 2.2u
 meas tran tdis when v(dguard)=$vh rise=1
-let dly = (tdis - 1u)*1e9
+let dly = (tdis - 0.2u)*1e9
 echo "delay_ns = $&dly"
 setplot const
 let amp = ($pt16 + 1*$lavgs)/1000
 alter vamp dc = $&amp
-tran 1n 3u
+tran 1n 2.2u
 meas tran tdis when v(dguard)=$vh rise=1
-let dly = (tdis - 1u)*1e9
+let dly = (tdis - 0.2u)*1e9
 echo "delay_1lsb_ns = $&dly"
 setplot const
 let amp = ($pt16 + 2*$lavgs)/1000
 alter vamp dc = $&amp
-tran 1n 3u
+tran 1n 2.2u
 meas tran tdis when v(dguard)=$vh rise=1
 meas tran trel2 when v(dguardf)=$vh fall=last
-let dly = (tdis - 1u)*1e9
+let dly = (tdis - 0.2u)*1e9
 echo "delay_2lsb_ns = $&dly"
-let rel = (trel2 - 1u)*1e9
+let rel = (trel2 - 0.2u)*1e9
 echo "release_2lsb_ns = $&rel"
 * a hole pulse (sh_out up by 60 mV) must not fire
 alter vamp dc = -0.06
-tran 1n 3u
-meas tran dmax max v(disc) from=0.5u to=2.8u
+tran 1n 2.2u
+meas tran dmax max v(disc) from=0.1u to=2.0u
 let hf = dmax gt $vh
 echo "hole_fire = $&hf"
 .endc
