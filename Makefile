@@ -68,10 +68,18 @@ build/cosim/goatrim_cosim.so: $(RTL)
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
 
-# The rtl bench: the logic against a behavioural comparator (prints failures = N).
-.PHONY: rtl-bench
-rtl-bench:
-	@sh tests/rtl/run.sh
+# Start-up logic: its bench, reset test and stock OpenROAD flow (build/logic, build/reset, build/flow)
+.PHONY: logic-bench reset-test flow flow-png
+logic-bench:
+	@sh tests/logic/run.sh
+reset-test:
+	@sh tests/reset/run.sh
+flow:
+	@NUM_CORES=2 sh flow/run.sh
+# doc/flow_goatrim_ctrl.png from the routed block (after `make flow`)
+flow-png: flow
+	$${PYTHON_EXE:?PYTHON_EXE must name a python with the klayout module} scripts/plot_layout.py \
+	  build/flow/results/ihp-sg13g2/goatrim_ctrl/base/6_final.gds doc/flow_goatrim_ctrl.png --width 600
 
 # ---- Entry points of the README ----
 .PHONY: sim test pending pytest offsets-corners offsets-overdrive crossings
