@@ -55,6 +55,8 @@ set vndn = "$&vn_dn"
 save v(xafe.sh_out) v(xafe.pa_out) v(xafe.pa_f) v(xafe.vref) v(xafe.tap_hi) v(xafe.tap_lo)
 + v(xafe.xdisc.a) v(xafe.ith) v(in) v(xafe.vpz) v(xafe.xcsa.vg) i(vdd) v(disc_out) v(vdd)
 tran 1n 4.45u
+* sh_out for the datasheet's plot (the detector's 1000 e- pulse at 3 us), in the run's own folder
+wrdata sh_out.dat v(xafe.sh_out)
 * at rest, before the injection at 1 us
 meas tran idd avg i(vdd) from=0.8u to=0.95u
 meas tran sh_base find v(xafe.sh_out) at=0.98u
