@@ -25,8 +25,8 @@ results), **open** (the test exists and does not show it, or has not run everywh
    * - R2
      - serious
      - half = 0 during the search, +1/2 LSB from cal_done on
-     - rtl bench offset sweep; hits_940 at every corner
-     - shown: rtl bench failures = 0; hits_940 = 0 at every corner (channel, no mismatch)
+     - logic bench offset sweep; hits_940 at every corner
+     - shown: logic bench failures = 0; hits_940 = 0 at every corner (channel, no mismatch)
    * - R3
      - serious
      - peaking near 100 ns at tt; the bench strobe copies the search's cadence
@@ -45,8 +45,8 @@ results), **open** (the test exists and does not show it, or has not run everywh
    * - R6
      - serious
      - gate enabled by the registered !cal_done; bit 0 decided one cycle before done
-     - rtl bench; clock_edges and trim_moves
-     - shown: rtl bench; clock_edges = trim_moves = 0 at every corner (channel, no mismatch)
+     - logic bench; clock_edges and trim_moves
+     - shown: logic bench; clock_edges = trim_moves = 0 at every corner (channel, no mismatch)
    * - R7
      - serious
      - 8 cycles from the plate's fall to the decision
@@ -151,7 +151,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - serious
      - k printed per corner; DC trips converted through the pulse response
      - thresh.k_lo, thresh.k_hi; a recorded run with the offsets bench's noiseless code equal to the channel's for signoff's two samples at tt
-     - open: k printed (thresh bench, synthetic pulse) and measured with the real pulse (benches/offsets_k.csv); noiseless emulated codes 13, 18, 10, 8 against the channel's 14, 18, 12, 10 without mismatch (tt, ss_cold, ss_hot, ff_hot; an earlier commit): equal at ss_cold only; CI's two samples at tt (clean-clone run of commit 702dce6): noiseless emulated codes 9 and 7 against the channel's 11 and 10, not equal (the same chips: the supply power of each differs between the two benches by 0.06 uW only); a likely cause, found by rerunning benches/offsets_post.py's search on that run's two logs with a changed threshold: k is interpolated linearly in the code, while the pulse thresholds are linear in it (latency bench) and k, their ratio to the DC trips, is not; interpolating the thresholds at trim 0, 16 and 31 instead gives codes 10 and 9, one below the channel's each. Not changed in the bench yet
+     - shown: k printed (thresh bench, synthetic pulse); the offsets bench converts DC trips to pulse thresholds with the overdrive that the latency bench's real pulses need at trim 0, 16 and 31 (benches/offsets_overdrive.csv), added in mV of V1 rather than a factor on the DC trip; CI's two samples at tt then emulate to noiseless codes 11 and 10, the channel's 11 and 10 (offsets: signoff sim at tt, two samples, commit 002e368; channel: clean-clone run of commit 4b94a83); with a factor k they were 9 and 7, and 10 and 9 with k interpolated by threshold (Goatrim: design failures, issue 6, second pass)
    * - G5
      - serious
      - channel, offsets and model benches instantiate goatrim_afe alike

@@ -35,20 +35,23 @@ schematics and in the benches' output.
   an operating point at code 96 against a 1000 e- pulse; the channel bench from its own strobes at
   the 1060 e- code against its 1600 e- pulses, scaled to the calibration code (qinj_actual). This
   counts the charge that the plate couples into `in` through wiring, which the channel really gets.
-- **Start-up.** The channel bench ramps vdd, iref and the detector's leakage from 0 in 2 us, so no
-  operating point is solved; en rises at 2.2 us and reset is released at 64 us. The bench clock runs
-  10 cycles after the ramp (the logic takes its reset on them), pauses, and runs from 62 us to the
-  end on the same 100 ns grid: in the pause every flop is held by rst_n, and the pause halves the
-  time of the settling stretch (the clock's edges are time points of the transient). The logic's outputs
-  are scaled by the ramping supply (they never stand above vdd). sh_settle_us is the last time before
-  release at which sh_out is more than 1 mV (about 25 e-) from its rest in the quiet window after
-  calibration, so a channel still drifting through calibration reads unsettled.
-- **Calibration codes.** A pre-run of the channel deck ramps the supply, then steps both nibbles of
-  the calibration code together through 0..15 (one step every 200 ns from 3 us). tap_hi depends on
-  the upper nibble alone and tap_lo on the lower, and the taps carry no DC current, so the 32
-  readings give all 256 codes' steps; the step grows by one ladder unit from each code to the next, so
-  the charge is monotonic in the code. The deck picks the code nearest 1000 e-, the largest at or
-  below 1060 e- and the smallest at or above 940 e-.
+- **Start-up.** The channel bench ramps vdd, iref and the detector's leakage from 0 in 2 us; en rises
+  at 2.2 us and reset is released at 64 us. The bench clock runs 10 cycles after the ramp (the logic
+  takes its reset on them), pauses, and runs from 62 us to the end on the same 100 ns grid: in the
+  pause every flop is held by rst_n. The clock is digital (an XSPICE oscillator gated by a window), so
+  its edges are events, not the corners of an analog source that the transient steps around: at tt
+  16 000 time points against 23 000, the same trim code and hits (by hand, commit 2d97b88). The
+  logic's outputs are scaled by the ramping supply (they never stand above vdd). sh_settle_us is the
+  last time before release at which sh_out is more than 1 mV (about 25 e-) from its rest in the quiet
+  window after calibration, so a channel still drifting through calibration reads unsettled.
+- **Calibration codes.** Before the transient the channel deck solves the operating point at full
+  supply, iref and leakage (the settled bias; sources that only this operating point turns on) and
+  reads the taps from the ladder's own nodes: tap_hi of upper nibble a is node 16 (a + 1) (ilad for
+  a = 15) and tap_lo of lower nibble b is node 16 - b, since the taps carry no DC current. That gives
+  all 256 codes' steps; the step grows by one ladder unit from each code to the next, so the charge is
+  monotonic in the code. The deck picks the code nearest 1000 e-, the largest at or below 1060 e- and
+  the smallest at or above 940 e-. (A pre-run transient of the ramp with the nibbles stepped gave the
+  same codes in 36 s against 3 s, with charges 0.16 % lower: its bias had not quite settled.)
 - **Thresholds by pulses.** The latency bench finds the threshold at trim 0, 16 and 31 by bisection on
   a detector pulse's charge (10 halvings of 0 to 3000 e-, 2.9 e-), each step one transient from an
   operating point at trim 31 with the pins stepping to the code at 2 ns; the charge, the code and
@@ -60,26 +63,34 @@ schematics and in the benches' output.
   same chip in both. V1 is the discriminator's first-stage differential output. One DC sweep of a
   selector gives V1 at rest at trim 16, trim 0, trim 31 and trim 0 with half, then the coarse trip: a
   DC current drawn out of `in`, which the pole-zero device carries across C1, moves sh_out down in
-  steps of 25 % (10 pA to 6.5 nA) until the disc fires. The taps are read from the ladder's own nodes at the
-  sweep's first point (tap_hi of upper nibble a is node 16 (a + 1), tap_lo of lower nibble b is node
-  16 - b; the ladder carries no DC current into the taps), which gives every code's charge and the
-  calibration code as the channel picks it. .noise at V1 gives the decision noise; a 0.6 us transient
-  at trim 31 (the disc then doesn't switch; the trim current enters the loads only) gives the drops of
-  sh_out and of V1 for the sample's own calibration charge, with the plate starting up and falling at
-  20 ns (the hole pulse that precedes it in the channel leaves 0.07 mV of a 42 mV pulse 1 us later, at
-  tt); a fine sweep in 16 pA steps (about 6 e-) from 0.35 nA below the last coarse point before the
-  crossing (outside the hysteresis) to the first one past it gives the DC trip at trim 16 at sh_out and V1*. The
-  supply power is read at the sweep's first point. The pins are sources that the control section
-  alters between analyses, so the deck is read once. A code's DC trip is trim 16's scaled by its V1
-  distance to V1*, and its threshold is q_cal x DC trip / (k x sh_out's drop), with k at that corner
-  from benches/offsets_k.csv (the latency bench's pulse thresholds at trim 0, 16 and 31 over this
-  bench's DC trips, made by `make offsets-k`, linear in the code between them), as the plan says
-  (design review G4). A code's V1 step is its binary share of trim 31's: the DAC's units are separate
+  steps of 25 % (10 pA to 6.5 nA) until the disc fires. The taps are read from the ladder's own nodes
+  at the sweep's first point, which gives every code's charge and the calibration code as the channel
+  picks it. .noise at V1 gives the decision noise; a 0.6 us transient at trim 31 (the disc then does
+  not switch; the trim current enters the loads only) gives V1's rise A for the sample's own
+  calibration charge, with the plate starting up and falling at 20 ns (the hole pulse that precedes
+  it in the channel leaves 0.07 mV of a 42 mV pulse 1 us later, at tt); a fine sweep in 16 pA steps
+  from 0.35 nA below the last coarse point before the crossing (outside the hysteresis) to the first
+  one past it gives V1*, where the disc fires at DC. The supply power is read at the sweep's first
+  point. The pins are sources that the control section alters between analyses, so the deck is read
+  once. A pulse of q electrons lifts V1 by A x q / q_cal at its peak and fires the disc when that peak
+  reaches V1* plus an overdrive d, the V1 that the later stages need in the time the pulse gives them:
+  a code's threshold is q_cal x (V1* + d - V1_rest(code)) / A. d is the corner's, without mismatch,
+  at trim 0, 16 and 31 (benches/offsets_overdrive.csv, made by `make offsets-overdrive` from the
+  latency bench's pulse thresholds and this bench's V1 values: 7.6, 16.6 and 28.6 mV at tt), linear
+  in the code between them (design review G4: the discriminator's filter from a pulse run, not from
+  DC trips alone). An earlier form, a factor k on the DC trip (the pulse threshold over the DC trip,
+  interpolated in the code), emulated CI's two tt samples one code below the channel's: a factor
+  scales the overdrive with the sample's DC trip, which a sample with a larger offset does not need;
+  the additive overdrive gives the channel's codes, 11 and 10 (`signoff sim signoff/goatrim.toml
+  offsets --corner tt --samples 2`, commit 002e368, against the channel in the clean-clone run of
+  commit 4b94a83). A code's V1 step is its binary share of trim 31's: the DAC's units are separate
   instances of 20 um2 (0.65 % each), so a bit differs from its share by about 1 e- rms against some
   50 e- of decision noise. benches/offsets_post.py runs the search as goatrim_ctrl does, each decision
-  with a Gaussian error of q_cal x (V1's noise) / (V1's drop), from a generator seeded with the
-  sample's seed. A sample takes about 40 s on one core of this machine (four operating points, each
-  a few hundred Newton iterations to a thousand: the reset device at `in` is in weak inversion).
+  with a Gaussian error of q_cal x (V1's noise) / A, from a generator seeded with the sample's seed.
+  With `.option itl2=20 srcsteps=10` a step of the trim code that Newton does not follow in 20
+  iterations goes to gmin stepping at once (about 30 iterations against some 700 with itl2 = 400) and
+  the operating points go by source stepping; a sample takes 14 s on one core of this machine (42 s
+  before), with the same figures to four or five digits (tt, seed 7, by hand).
 
 ## Departures from the plan
 

@@ -460,3 +460,35 @@ through the 300 ns before it.
 signoff voided the run, so enc, gain_ff_hot, enc_corners and peaking had no ff_hot value). Fix: the
 transient stops at 4.45 us (its last measurement reads to 4.4 us); rerun at ff_hot by hand: no error,
 the same figures (ENC 66.6 e-, gain 42.1 mV/ke-, peaking 68.5 ns). The whole CI was not rerun after it.
+
+## Issue 6: CI time and the offsets emulation (second pass)
+
+**CI's run of commit 2d97b88 took 3298 s**, over the 30 minutes. Cause, by profiles at tt: every
+analysis that starts with an operating point spent some 1000 Newton iterations in gmin stepping (4 to
+8 s each), and a jump of the trim code in the offsets bench's DC sweep some 700; the channel's analog
+clock put about 27 time points into each 100 ns cycle (its PULSE corners are break points); the
+channel's code pick was a 36 s transient; the ladder fault reran the whole inject bench (256 DC
+sweeps and 9 transients) at four corners one after another (309 s). Fixes, each with the same figures
+at tt unless said: the offsets bench with `.option itl2=20 srcsteps=10` (42 s to 14 s a sample, the
+same figures to four or five digits); the channel's clock an XSPICE oscillator gated by a window
+(16 000 time points against 23 000, the same code and hits); its code pick from the settled operating
+point's ladder nodes (3 s; charges 0.16 % higher than the pre-run's, which had not quite settled; the
+same codes); the thresh bench's pulse runs starting 0.2 us after the operating point instead of 1 us
+(286 s to 208 s); the ladder's DC steps as a bench of their own (ladder), so that its fault reruns
+that part alone. Tried and not kept: tmax 20 ns in the channel (tt's code went from 13 to 14); tmax
+5 ns in the noise and walk benches (the detector pulse's gain moved by 1 to 2 %, against 0.02 %
+between 1 ns and 0.5 ns; 2 ns moved it 0.5 %); a differential current at the disc's first-stage loads
+as the offsets bench's trip knob (cheap sweep points, but no faster overall: the operating points
+dominate); nodesets of every node from one sample (35 iterations at tt but none fewer at ss_cold, and
+each nodeset iteration costs more); itl2 and source stepping in the latency and thresh benches (no
+faster: their transients, not their operating points, dominate).
+
+**The offsets bench emulated CI's two tt samples one code below the channel** (10 and 9 against 11 and
+10, after k was interpolated by threshold instead of by code). Cause: the pulse threshold was the DC
+trip divided by k, the nominal chip's pulse over DC trip, so a sample with a larger DC trip got a
+proportionally larger overdrive; the two samples' untrimmed thresholds are 140 and 230 e- above the
+nominal chip's. The disc needs about the same overdrive of V1 whatever its offset. Fix: the pulse
+threshold is q_cal x (V1* + d - V1_rest(code)) / A, with d, the overdrive in mV, the nominal chip's at
+trim 0, 16 and 31 at each corner (benches/offsets_overdrive.csv, `make offsets-overdrive`), linear
+in the code between them. The emulated codes are then 11 and 10 (signoff sim of the offsets bench at
+tt, two samples, commit 002e368).
