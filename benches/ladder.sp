@@ -34,24 +34,19 @@ Rq qn 0 1e12
 
 .control
 save v(tap_hi) v(tap_lo) v(xinj.plate) v(qn) i(vdd) v(ilad)
-* --- DC: all 256 codes. Each code's point is reached by stepping I_lad from 0 to 100 nA (a lone op
-* or a .dc sweep of the code lands, after gmin stepping, on points up to 0.2 mV off at some codes),
-* with reltol 1e-5 so that a point is good to ~3 uV (0.005 LSB at ss_cold).
-option reltol=1e-5
+* --- DC: all 256 codes in one sweep of the code, reltol 1e-5; itl2 = 20 sends a step that Newton
+* does not follow in 20 iterations to gmin stepping at once, and the operating point goes by source
+* stepping. At ss_cold it agrees with the same sweep at reltol 1e-6 to 2.2 uV (0.002 LSB), where a
+* ramp of I_lad from 0 to 100 nA at each code ended up to 0.22 mV off (by hand, commit 1982ad9).
+option reltol=1e-5 itl2=20 srcsteps=10
 setplot const
 let dv = vector(256)
 let vtop = 0
 let idd = 0
-let k = 0
-while k < 256
-  alter vcode dc = $&k
-  dc ilad 0 100n 20n
-  let const.dv[k] = v(tap_hi)[5] - v(tap_lo)[5]
-  let const.vtop = v(ilad)[5]
-  let const.idd = -i(vdd)[5]
-  destroy
-  let k = k + 1
-end
+dc vcode 0 255 1
+let const.dv = v(tap_hi) - v(tap_lo)
+let const.vtop = v(ilad)[255]
+let const.idd = -i(vdd)[255]
 option reltol=1e-4
 setplot const
 let lsb = (dv[255] - dv[0]) / 255
