@@ -492,3 +492,8 @@ threshold is q_cal x (V1* + d - V1_rest(code)) / A, with d, the overdrive in mV,
 trim 0, 16 and 31 at each corner (benches/offsets_overdrive.csv, `make offsets-overdrive`), linear
 in the code between them. The emulated codes are then 11 and 10 (signoff sim of the offsets bench at
 tt, two samples, commit 002e368).
+
+**The ladder's per-code I_lad ramps were up to 0.22 mV off at ss_cold** (at the top codes; DNL 0.030
+at code 26 against 0.002). They had replaced a sweep of the code that gmin stepping had left up to
+0.2 mV off. Fix: one sweep of the code with itl2 = 20 and source stepping, which agrees with the same
+sweep at reltol 1e-6 to 2.2 uV (by hand, ss_cold, commit 1982ad9) and takes 4 s against 14 s.
