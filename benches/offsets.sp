@@ -23,13 +23,13 @@ Idc in 0 0
 * Pins from sources that the control section alters (no reset, so the netlist is read once). Trim
 * pins from one swept selector vsel, so that the rest states and the coarse trip are one DC sweep
 * (msel = 1): vsel 0: trim 16; 1: trim 0; 2: trim 31; 3: trim 0 and half; 4..33: trim 16 and a DC
-* current 10 pA x 1.25^(vsel - 4) drawn out of `in` (to 6.5 nA). With msel = 0: the trim code
+* current 0.25 nA x 1.25^(vsel - 4) drawn out of `in` (to 7.1 nA). With msel = 0: the trim code
 * v(trimc), half v(halfon), and Idc alone.
 Vsel vsel 0 0
 Vmsel msel 0 1
 Vtrimc trimc 0 16
 Vhalfon halfon 0 0
-Bsel in 0 i = v(msel) * (v(vsel) > 3.5 ? 10p * pow(1.25, v(vsel) - 4) : 0)
+Bsel in 0 i = v(msel) * (v(vsel) > 3.5 ? 0.25n * pow(1.25, v(vsel) - 4) : 0)
 .subckt trimbit out vsel msel trimc k=0 vh=1.2
 B1 out 0 v = {vh} * (v(msel) > 0.5 ? (abs(v(vsel) - 1) < 0.5 || abs(v(vsel) - 3) < 0.5 ? 0 :
 + (abs(v(vsel) - 2) < 0.5 ? 1 : {bitof(16, k)})) : floor(v(trimc) / {2**k} + 0.01) - 2 * floor(v(trimc) / {2**(k+1)} + 0.01))
@@ -71,9 +71,10 @@ setplot const
 let vhi = vector(16)
 let vlo = vector(16)
 let v1r = vector(3)
-* ---- one DC sweep: trim 16, 0, 31, 0 with half, then the coarse trip sweep at trim 16 (10 pA to
-* 6.5 nA in steps of 25 %; without mismatch the disc fires at 0.77 to 2.1 nA over the corners, commit
-* 348d6e0, and at tt at 1.5 to 1.9 nA in CI's two samples: a sample whose disc does not fire fails).
+* ---- one DC sweep: trim 16, 0, 31, 0 with half, then the coarse trip sweep at trim 16 (0.25 nA to
+* 7.1 nA in steps of 25 %; without mismatch the disc fires at 0.77 to 2.1 nA over the corners, commit
+* 348d6e0, and at tt at 1.1 to 1.9 nA in CI's two samples and seed 7's; 0.25 nA is a threshold some
+* five sigma below the mismatch's at tt: a sample whose disc does not fire in the sweep fails).
 * Steps of equal ratio take Newton half the iterations of equal steps (0.25 nA: some 120 a point; the
 * reset device at `in` is in weak inversion). The taps from the ladder's own nodes at the first
 * point: the ladder carries no DC current into the taps, so tap_hi of upper nibble a is node 16 (a + 1)
@@ -87,7 +88,7 @@ save v(xafe.xladder.n[16]) v(xafe.xladder.n[32]) v(xafe.xladder.n[48]) v(xafe.xl
 + v(xafe.xladder.n[7]) v(xafe.xladder.n[6]) v(xafe.xladder.n[5]) v(xafe.xladder.n[4])
 + v(xafe.xladder.n[3]) v(xafe.xladder.n[2]) v(xafe.xladder.n[1])
 + v($v1p) v($v1n) v(disc_out) v(xafe.sh_out) i(vdd) v(vdd)
-dc vsel 0 33 1
+dc vsel 0 19 1
 let n = 0
 while n < 16
   if n < 15
@@ -106,7 +107,7 @@ while n < 16
 end
 meas dc vsel_fire when v(disc_out)=0.6 rise=1 from=3.5
 * the first point at or past the crossing, and the one before it
-let i_fire = 10p * 1.25^(ceil(vsel_fire) - 4)
+let i_fire = 0.25n * 1.25^(ceil(vsel_fire) - 4)
 let i_below = i_fire / 1.25
 set ifire_s = "$&i_fire"
 set ibelow_s = "$&i_below"
@@ -177,14 +178,14 @@ alter vtrimc dc = 31
 alter vinjon dc = 1
 delete all
 save v($v1p) v($v1n) v(xafe.sh_out)
-tran 5n 0.6u
+tran 5n 0.45u
 let v1t = v($v1p) - v($v1n)
 meas tran v1_rest31 find v1t at=15n
-meas tran v1_peak max v1t from=21n to=0.6u
+meas tran v1_peak max v1t from=21n to=0.45u
 let a_v1_mv = (v1_peak - v1_rest31) * 1000
 echo "a_v1_mv = $&a_v1_mv"
 meas tran sh_rest31 find v(xafe.sh_out) at=15n
-meas tran sh_low min v(xafe.sh_out) from=21n to=0.6u
+meas tran sh_low min v(xafe.sh_out) from=21n to=0.45u
 let a_sh_mv = (sh_rest31 - sh_low) * 1000
 echo "a_sh_mv = $&a_sh_mv"
 alter vinjon dc = 0

@@ -63,9 +63,9 @@ schematics and in the benches' output.
   same chip in both. V1 is the discriminator's first-stage differential output. One DC sweep of a
   selector gives V1 at rest at trim 16, trim 0, trim 31 and trim 0 with half, then the coarse trip: a
   DC current drawn out of `in`, which the pole-zero device carries across C1, moves sh_out down in
-  steps of 25 % (10 pA to 6.5 nA) until the disc fires. The taps are read from the ladder's own nodes
+  steps of 25 % (0.25 nA to 7.1 nA) until the disc fires. The taps are read from the ladder's own nodes
   at the sweep's first point, which gives every code's charge and the calibration code as the channel
-  picks it. .noise at V1 gives the decision noise; a 0.6 us transient at trim 31 (the disc then does
+  picks it. .noise at V1 gives the decision noise; a 0.45 us transient at trim 31 (V1 peaks 160 ns after the charge at tt, 230 ns at ss_cold) (the disc then does
   not switch; the trim current enters the loads only) gives V1's rise A for the sample's own
   calibration charge, with the plate starting up and falling at 20 ns (the hole pulse that precedes
   it in the channel leaves 0.07 mV of a 42 mV pulse 1 us later, at tt); a fine sweep in 16 pA steps
