@@ -2,8 +2,8 @@ Goatrim noise bench: gain, peaking, ENC and decision noise of goatrim_afe as in 
 
 .param cal_code=94
 * detector pulse: a 4 ns triangle of q_det electrons drawn out of `in`
-* fixed at 1000 e- from 3 us (the measures below repeat both)
-.param q_det=1000 t_det=3u
+* fixed at 1000 e- from 2.3 us (the measures below repeat both)
+.param q_det=1000 t_det=2.3u
 .param ipk={q_det*1.602177e-19/2n}
 
 Vdd vdd 0 {vdd}
@@ -16,7 +16,8 @@ Idet in 0 DC 0 AC 1 PWL(0 0 {t_det} 0 {t_det+2n} {ipk} {t_det+4n} 0)
 Rshot in nshot {2*1.380649e-23*(273.15+temper)/(1.602177e-19*10p)}
 Cshot nshot 0 10n
 
-* pins: global threshold code, trim 16, half 0, a fixed calibration code, inj high until 1 us
+* pins: global threshold code, trim 16, half 0, a fixed calibration code, inj high until 0.3 us (the
+* transient starts at the operating point, at rest)
 .include $ROOT/benches/thr_code.inc
 Vt4 trim4 0 {vdd}
 Vt3 trim3 0 0
@@ -24,7 +25,7 @@ Vt2 trim2 0 0
 Vt1 trim1 0 0
 Vt0 trim0 0 0
 Vhalf half 0 0
-Vinj inj 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
+Vinj inj 0 PWL(0 {vdd} 0.3u {vdd} 0.302u 0)
 Vc7 cal7 0 {vdd*(floor(cal_code/128)-2*floor(cal_code/256))}
 Vc6 cal6 0 {vdd*(floor(cal_code/64)-2*floor(cal_code/128))}
 Vc5 cal5 0 {vdd*(floor(cal_code/32)-2*floor(cal_code/64))}
@@ -54,39 +55,39 @@ set vndn = "$&vn_dn"
 
 save v(xafe.sh_out) v(xafe.pa_out) v(xafe.pa_f) v(xafe.vref) v(xafe.tap_hi) v(xafe.tap_lo)
 + v(xafe.xdisc.a) v(xafe.ith) v(in) v(xafe.vpz) v(xafe.xcsa.vg) i(vdd) v(disc_out) v(vdd)
-tran 1n 4.45u
-* sh_out for the datasheet's plot (the detector's 1000 e- pulse at 3 us), in the run's own folder
+tran 1n 3.75u
+* sh_out for the datasheet's plot (the detector's 1000 e- pulse at 2.3 us), in the run's own folder
 wrdata sh_out.dat v(xafe.sh_out)
-* at rest, before the injection at 1 us
-meas tran idd avg i(vdd) from=0.8u to=0.95u
-meas tran sh_base find v(xafe.sh_out) at=0.98u
-meas tran vref_v find v(xafe.vref) at=0.98u
-meas tran pa_base_v find v(xafe.pa_out) at=0.98u
-meas tran paf_base_v find v(xafe.pa_f) at=0.98u
-meas tran vpz_v find v(xafe.vpz) at=0.98u
-meas tran vg_v find v(xafe.xcsa.vg) at=0.98u
-meas tran in_v find v(in) at=0.98u
-meas tran tap_hi_v find v(xafe.tap_hi) at=0.98u
-meas tran tap_lo_v find v(xafe.tap_lo) at=0.98u
+* at rest, before the injection at 0.3 us
+meas tran idd avg i(vdd) from=0.1u to=0.25u
+meas tran sh_base find v(xafe.sh_out) at=0.28u
+meas tran vref_v find v(xafe.vref) at=0.28u
+meas tran pa_base_v find v(xafe.pa_out) at=0.28u
+meas tran paf_base_v find v(xafe.pa_f) at=0.28u
+meas tran vpz_v find v(xafe.vpz) at=0.28u
+meas tran vg_v find v(xafe.xcsa.vg) at=0.28u
+meas tran in_v find v(in) at=0.28u
+meas tran tap_hi_v find v(xafe.tap_hi) at=0.28u
+meas tran tap_lo_v find v(xafe.tap_lo) at=0.28u
 let dn = v(xafe.xdisc.a) - v(xafe.ith)
-meas tran dn_base find dn at=0.98u
-* injector step at 1 us (electrons): sh_out falls, the decision node rises
-meas tran sh_min min v(xafe.sh_out) from=1u to=2.5u
-meas tran dn_max max dn from=1u to=2.5u
-meas tran sh_2us find v(xafe.sh_out) at=2.95u
-* detector pulse at 3 us
-meas tran sh_b2 find v(xafe.sh_out) at=3u
-meas tran sh_min2 min v(xafe.sh_out) from=3u to=4.4u
-meas tran t_min2 when v(xafe.sh_out)='sh_min2+1e-7' fall=1 from=3u to=4.4u
-meas tran pa_b2 find v(xafe.pa_out) at=3u
-meas tran pa_max2 max v(xafe.pa_out) from=3u to=4.4u
+meas tran dn_base find dn at=0.28u
+* injector step at 0.3 us (electrons): sh_out falls, the decision node rises
+meas tran sh_min min v(xafe.sh_out) from=0.3u to=1.8u
+meas tran dn_max max dn from=0.3u to=1.8u
+meas tran sh_2us find v(xafe.sh_out) at=2.25u
+* detector pulse at 2.3 us
+meas tran sh_b2 find v(xafe.sh_out) at=2.3u
+meas tran sh_min2 min v(xafe.sh_out) from=2.3u to=3.7u
+meas tran t_min2 when v(xafe.sh_out)='sh_min2+1e-7' fall=1 from=2.3u to=3.7u
+meas tran pa_b2 find v(xafe.pa_out) at=2.3u
+meas tran pa_max2 max v(xafe.pa_out) from=2.3u to=3.7u
 let q_inj_nom = 2.1497e-15 * (tap_hi_v - tap_lo_v) / 1.602177e-19
 let gain_mv_ke = (sh_base - sh_min) / q_inj_nom * 1e6
 let gain_det_mv_ke = (sh_b2 - sh_min2) / 1000 * 1e6
 let pa_mv_ke = (pa_max2 - pa_b2) / 1000 * 1e6
 let dn_mv_ke = (dn_max - dn_base) / q_inj_nom * 1e6
-let peak_ns = (t_min2 - 3u) * 1e9
-meas tran vdd_v find v(vdd) at=0.9u
+let peak_ns = (t_min2 - 2.3u) * 1e9
+meas tran vdd_v find v(vdd) at=0.2u
 let power_uw = -idd * vdd_v * 1e6
 let sh_offset_mv = (sh_base - vref_v) * 1000
 let tail_2us_e = (sh_2us - sh_base) / (sh_base - sh_min) * q_inj_nom
