@@ -8,6 +8,11 @@
 #   make offsets-corners   the offsets bench's 256 samples at ss_cold, ss_hot and ff_hot (outside CI)
 #   make offsets-overdrive benches/offsets_overdrive.csv, the pulse overdrive per corner from the
 #                          latency and offsets benches (outside CI)
+#   make histograms        threshold histograms of 256 channels at the four corners, untrimmed and
+#                          trimmed (doc/threshold_histograms.png and .csv; outside CI, needs matplotlib)
+#   make datasheet-plots   the datasheet's curves from the last `make test` (doc/sh_out_corners.png,
+#                          doc/threshold_vs_trim.png, doc/noise_vs_corner.png; outside CI, needs matplotlib)
+#   make datasheet         the datasheet's table of rows from the last `make test` (doc/datasheet.md)
 #   make crossings         each block's shortest bench at the supply, temperature and passive
 #                          crossings that the specification's ranges allow (outside CI)
 PDK_ROOT ?= /opt/pdk
@@ -133,3 +138,34 @@ crossings: netlist cosim
 	@set -e; for c in ff_lowv_hot ff_highv_cold ss_bcs_cold ff_wcs_hot; do \
 	  signoff sim build/crossings.toml $(CROSS_BENCHES) --corner $$c -j $(shell nproc) \
 	    --out build/crossings/$$c | grep -E '^(row|[a-z_]+ [a-z_]+:)'; done
+
+# ---- Threshold histograms and the datasheet's curves (outside CI; the plots need matplotlib) ----
+.PHONY: histograms datasheet-plots datasheet
+# doc/threshold_histograms.png and .csv: 256 channels a corner, untrimmed and trimmed (the emulated
+# search with each channel's decision noise). ss_cold, ss_hot, ff_hot: the offsets bench's 32 samples,
+# fitted with a multivariate normal and drawn to 256; tt: the 256 samples of the last `make test`, or
+# 32 fitted when it has none. signoff's exit status is not read here (it is 1 when a row misses, e.g.
+# saturation in 32 samples); scripts/histograms.py fails on a missing sample or an unparsed log.
+HIST_CORNERS := ss_cold ss_hot ff_hot
+HIST_SAMPLES := 32
+histograms: netlist cosim layout
+	@mkdir -p build/histograms; for c in $(HIST_CORNERS); do \
+	  echo "== offsets $$c, $(HIST_SAMPLES) samples"; \
+	  signoff sim signoff/goatrim.toml offsets --corner $$c --samples $(HIST_SAMPLES) -j $(shell nproc) \
+	    --out build/histograms/$$c > build/histograms/$$c.log 2>&1; grep '^row' build/histograms/$$c.log || true; done
+	@tt=build/signoff/goatrim; if [ ! -f $$tt/spec/offsets/tt_sample_256/run.log ]; then tt=build/histograms/tt; \
+	  echo "== offsets tt, $(HIST_SAMPLES) samples (the last make test left no 256)"; \
+	  signoff sim signoff/goatrim.toml offsets --corner tt --samples $(HIST_SAMPLES) -j $(shell nproc) \
+	    --out $$tt > build/histograms/tt.log 2>&1; grep '^row' build/histograms/tt.log || true; fi; \
+	python3 scripts/histograms.py --expect $(HIST_SAMPLES) --csv doc/threshold_histograms.csv \
+	  --png doc/threshold_histograms.png tt=$$tt $(foreach c,$(HIST_CORNERS),$(c)=build/histograms/$(c))
+
+# doc/sh_out_corners.png, doc/threshold_vs_trim.png, doc/noise_vs_corner.png from the last `make test`
+# (its noise and thresh runs at the four corners).
+datasheet-plots:
+	python3 scripts/plot_datasheet.py build/signoff/goatrim doc
+
+# doc/datasheet.md's table of the specification's rows from the last `make test` (RUN names it)
+RUN ?= the last make test
+datasheet:
+	python3 scripts/datasheet_rows.py build/signoff/goatrim/spec/table.md signoff/goatrim.limits.toml doc/datasheet.md "$(RUN)"
