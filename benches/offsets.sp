@@ -22,7 +22,7 @@ Idc in 0 0
 .func bitof(c, j) {floor(c/2**j) - 2*floor(c/2**(j+1))}
 * Pins from sources that the control section alters (no reset, so the netlist is read once). Trim
 * pins from one swept selector vsel, so that the rest states and the coarse trip are one DC sweep
-* (msel = 1): vsel 0: trim 16; 1: trim 0; 2: trim 31; 3: trim 0 and half; 4..33: trim 16 and a DC
+* (msel = 1): vsel 0: trim 16; 1: trim 0; 2: trim 0 and half; 3: trim 31; 4..19: trim 16 and a DC
 * current 0.25 nA x 1.25^(vsel - 4) drawn out of `in` (to 7.1 nA). With msel = 0: the trim code
 * v(trimc), half v(halfon), and Idc alone.
 Vsel vsel 0 0
@@ -31,15 +31,15 @@ Vtrimc trimc 0 16
 Vhalfon halfon 0 0
 Bsel in 0 i = v(msel) * (v(vsel) > 3.5 ? 0.25n * pow(1.25, v(vsel) - 4) : 0)
 .subckt trimbit out vsel msel trimc k=0 vh=1.2
-B1 out 0 v = {vh} * (v(msel) > 0.5 ? (abs(v(vsel) - 1) < 0.5 || abs(v(vsel) - 3) < 0.5 ? 0 :
-+ (abs(v(vsel) - 2) < 0.5 ? 1 : {bitof(16, k)})) : floor(v(trimc) / {2**k} + 0.01) - 2 * floor(v(trimc) / {2**(k+1)} + 0.01))
+B1 out 0 v = {vh} * (v(msel) > 0.5 ? (abs(v(vsel) - 1) < 0.5 || abs(v(vsel) - 2) < 0.5 ? 0 :
++ (abs(v(vsel) - 3) < 0.5 ? 1 : {bitof(16, k)})) : floor(v(trimc) / {2**k} + 0.01) - 2 * floor(v(trimc) / {2**(k+1)} + 0.01))
 .ends
 Xtrim4 trim4 vsel msel trimc trimbit k=4 vh={vdd}
 Xtrim3 trim3 vsel msel trimc trimbit k=3 vh={vdd}
 Xtrim2 trim2 vsel msel trimc trimbit k=2 vh={vdd}
 Xtrim1 trim1 vsel msel trimc trimbit k=1 vh={vdd}
 Xtrim0 trim0 vsel msel trimc trimbit k=0 vh={vdd}
-Bhalf half 0 v = {vdd} * (v(msel) > 0.5 ? (abs(v(vsel) - 3) < 0.5 ? 1 : 0) : v(halfon))
+Bhalf half 0 v = {vdd} * (v(msel) > 0.5 ? (abs(v(vsel) - 2) < 0.5 ? 1 : 0) : v(halfon))
 * the calibration code (0 in the selector sweep)
 Vcal7 cal7 0 0
 Vcal6 cal6 0 0
@@ -71,7 +71,8 @@ setplot const
 let vhi = vector(16)
 let vlo = vector(16)
 let v1r = vector(3)
-* ---- one DC sweep: trim 16, 0, 31, 0 with half, then the coarse trip sweep at trim 16 (0.25 nA to
+* ---- one DC sweep: trim 16, 0, 0 with half, 31 (half flips alone: at trim 0 some samples rest next
+* to their trip, where a jump from trim 31 did not converge, tt sample 104 of commit 4e3b0cf), then the coarse trip sweep at trim 16 (0.25 nA to
 * 7.1 nA in steps of 25 %; without mismatch the disc fires at 0.77 to 2.1 nA over the corners, commit
 * 348d6e0, and at tt at 1.1 to 1.9 nA in CI's two samples and seed 7's; 0.25 nA is a threshold some
 * five sigma below the mismatch's at tt: a sample whose disc does not fire in the sweep fails).
@@ -125,8 +126,8 @@ let v1_rest16_mv = v1s[0] * 1000
 echo "sh_rest_mv = $&sh_rest_mv"
 echo "v1_rest16_mv = $&v1_rest16_mv"
 let const.v1r[0] = v1s[1]
-let const.v1r[1] = v1s[2]
-let const.v1r[2] = v1s[3]
+let const.v1r[1] = v1s[3]
+let const.v1r[2] = v1s[2]
 setplot const
 let qn = 2.1497e-15 / 1.602177e-19
 let best = 1e9
