@@ -497,3 +497,9 @@ tt, two samples, commit 002e368).
 at code 26 against 0.002). They had replaced a sweep of the code that gmin stepping had left up to
 0.2 mV off. Fix: one sweep of the code with itl2 = 20 and source stepping, which agrees with the same
 sweep at reltol 1e-6 to 2.2 uV (by hand, ss_cold, commit 1982ad9) and takes 4 s against 14 s.
+
+**A servo on V1 as the offsets bench's trip sweep did not converge.** Tried: equal currents into the
+disc's first-stage load and out of ith, 1 mS times V1's distance from a swept target, so that one DC
+sweep with cheap points would replace the coarse and the fine sweep at `in` (each with its own
+operating point). Result on tt sample 104: 277 s instead of 15 s, and the disc never fired (by hand,
+commit 0d84db2's deck). Not kept; not debugged further.
