@@ -503,3 +503,8 @@ disc's first-stage load and out of ith, 1 mS times V1's distance from a swept ta
 sweep with cheap points would replace the coarse and the fine sweep at `in` (each with its own
 operating point). Result on tt sample 104: 277 s instead of 15 s, and the disc never fired (by hand,
 commit 0d84db2's deck). Not kept; not debugged further.
+
+**itl2 = 20 left two of CI's 256 offsets samples without an operating point at trim 0** (tt samples
+104 and 27: "Timestep too small, trouble with node iref"; the trim-0 rest of both lies next to the
+disc's trip). Moving trim 0 with half next to trim 0 mended 104 but not 27. Fix: itl2 = 100 (both
+converge, with the same V1* to 0.3 uV as with 400, by hand).
