@@ -508,3 +508,38 @@ commit 0d84db2's deck). Not kept; not debugged further.
 104 and 27: "Timestep too small, trouble with node iref"; the trim-0 rest of both lies next to the
 disc's trip). Moving trim 0 with half next to trim 0 mended 104 but not 27. Fix: itl2 = 100 (both
 converge, with the same V1* to 0.3 uV as with 400, by hand).
+
+## Issue 7: the model and the start-up logic's flow
+
+**The flow's buffer on the gclk output hid the gated clock's net from the clock-tree builder**
+(CTS-0105): one AND2 drove 23 flops against Liberty's fanout limit of 8. Fix: `BUFFER_PORTS_ARGS =
+-inputs` (flow/config.mk).
+
+**Detailed routing spent one to three minutes on spacing violations at pins two tracks apart.** Fix:
+`PLACE_PINS_ARGS = -min_distance 6 -min_distance_in_tracks`.
+
+**Verilator 5.046 dropped the updates of a module variable made inside a function called from an
+always block**: the logic bench's noise state did not advance, so every decision of a case drew the
+same error. Fix: the noise is stepped inline; a Python replay of the same draws gives the same trim
+codes. Also: a `$sformatf` format written as a concatenation printed garbage; the bench concatenates
+the results of separate calls instead.
+
+**An abrupt five-bit trim step made by `alter` stopped the model's extraction transient** ("timestep
+too small"). Fix: the trim pins get a 1 ns RC edge.
+
+**Trials of electron pulses alone piled up the pole-zero residue** and moved the extracted pulse
+threshold by 55 e-. Fix: the trials copy the search's cadence, a hole then the electrons 1 us later.
+
+**The injector's charge fitted from a plate fall straight after the operating point was 2.5 % off.**
+Fix: it comes from an up-then-down plate edge pair, as in the search.
+
+**The model's decision stage alone could not meet the pulse thresholds at trim 4 and 16 together**
+(12 to 31 e- apart). Fix: the fit also scales the first stage's pulse gain by a factor (printed as
+a1_gain, 1.06 to 1.18), which stands in for dynamics the model lacks; at ff_hot the fitted thresholds
+are still 17 to 21 e- (about 0.3 LSB) off the transistors'.
+
+**The model bench costs 112 to 218 s a run on one core of this machine** (under load), against the
+two minutes budgeted: a jump of the trim code in its DC sweep of all 32 codes costs 200 to 450 Newton
+iterations of gmin stepping (Gray order, fractional pin steps, other itl2 values, gminfactor,
+gminsteps and KLU did not help), and the transistors' calibration 41 to 70 s (the clock's events).
+Not fixed.
