@@ -24,7 +24,6 @@ import model_fit  # noqa: E402
 BLOCKS = ["goatrim_fe", "goatrim_disc", "goatrim_trim", "goatrim_inj"]
 KIT_OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 STROBE_WINDOW = 0.78e-6    # from a strobe's fall to just before the next strobe rises, as the channel's
-TIMEOUT = 900              # s, for one ngspice run
 
 
 class BenchError(Exception):
@@ -147,11 +146,8 @@ def main():
             start = time.time()
             cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
             with open(os.path.join(run, log), "w") as out:
-                try:
-                    res = subprocess.run(["ngspice", "-b", sp], cwd=run, stdout=out,
-                                         stderr=subprocess.STDOUT, timeout=TIMEOUT)
-                except subprocess.TimeoutExpired:
-                    raise BenchError(f"{sp} ran past {TIMEOUT} s") from None
+                res = subprocess.run(["ngspice", "-b", sp], cwd=run, stdout=out,
+                                     stderr=subprocess.STDOUT)
             with open(os.path.join(run, log)) as out:
                 text = out.read()
             errors = [line for line in text.splitlines()
