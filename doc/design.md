@@ -199,6 +199,27 @@ decision and the strobes, and 2 of 4 strobes at 1053 e- hit. The release moved t
 same drift over the 20 us from the first decision to the last strobe is about 10 e-. It costs every
 channel run 20 us of quiet simulation.
 
+## The model (issue 7)
+
+The Verilog-A front end (model/, compiled by OpenVAF, continuous-time only) is four models joined in
+model/goatrim_model.spice: goatrim_fe, charge drawn out of `in` to sh_out (a gain, the preamplifier's
+rise, the CR differentiator with its undershoot term, two integrator poles, the baseline with the
+leakage's own shift taken out, and the pole-zero residue with its time constant); goatrim_disc, V1 as
+a tanh gain with two poles (the first stage's band limit), then a smooth decision stage (tanh with
+its own pole) with the trip offset and hysteresis, disc out at 0..vdd; goatrim_trim, V1's measured
+rest at each of the 32 codes and `half` as its own step; goatrim_inj, C_inj times the plate's step
+between the taps. The model bench (benches/model_bench.py, one run a corner and sample) extracts the
+parameters on goatrim_afe instantiated as in the channel deck (benches/model_extract.sp: one DC sweep
+of all 32 codes, half, and the disc's trip and fall at trim 0; one transient with a detector pulse,
+an injector hole and electron pair, and bisection trials of the pulse threshold at trim 4 and 16 in
+the search's own cadence), fits them (benches/model_fit.py), calibrates the transistors of the same
+sample from their operating point (benches/model_cal.sp, the same RTL through d_cosim, stopping at
+cal_done) and the model with the same RTL (benches/model_deck.sp, then 4 strobes at the 1060 e- code
+and 4 at the 940 e- code), and prints both trim codes and their difference (model_trim). The same
+chip: at tt the extraction's V1 rests agree with the offsets bench's to 0.3 uV. The fit scales the
+first stage's pulse gain by a factor (1.06 to 1.18) so that the pulse thresholds at trim 4 and 16 are
+met together; at ff_hot they are still 17 to 21 e- off.
+
 ## The offsets bench at the other corners
 
 `make offsets-corners` at commit 8c89e2a (256 samples each, drawn core; the tt figures come from CI's run
