@@ -2,13 +2,11 @@
 * goatrim_afe as in the channel deck, no other kit device: a seed is the same chip in both.
 * V1: the disc's first-stage differential output (sh_out side minus vref side); the disc fires at V1*.
 
-* itl2 = 100: a DC step that Newton does not follow in 100 iterations goes to gmin stepping (with
-* 400, a step of the trim code took some 700 iterations; with 20, tt samples 27 and 104 of CI's seeds
-* failed to converge where the trim-0 state rests next to the disc's trip); srcsteps = 10: the
-* operating points by source stepping. Same figures to four or five digits as with 400, at a third of
-* the time (tt, by hand); rshunt (1e15 ohm, 1 fA at 1 V) keeps the ladder's switched-off taps from
-* making the first matrix singular.
-.option itl2=100 srcsteps=10 rshunt=1e15
+* itl2 = 400: Newton gets 400 iterations a DC step before gmin stepping (with 100, and with 20, CI's
+* tt samples 27, 34, 104 and 230 found no solution at trim 0, whose rest lies next to the disc's trip;
+* with 400 all four converge); srcsteps = 10: the operating points by source stepping; rshunt (1e15
+* ohm, 1 fA at 1 V) keeps the ladder's switched-off taps from making the first matrix singular.
+.option itl2=400 srcsteps=10 rshunt=1e15
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

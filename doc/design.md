@@ -87,11 +87,9 @@ schematics and in the benches' output.
   instances of 20 um2 (0.65 % each), so a bit differs from its share by about 1 e- rms against some
   50 e- of decision noise. benches/offsets_post.py runs the search as goatrim_ctrl does, each decision
   with a Gaussian error of q_cal x (V1's noise) / A, from a generator seeded with the sample's seed.
-  With `.option itl2=100 srcsteps=10` a step of the trim code that Newton does not follow in 100
-  iterations goes to gmin stepping (some 700 iterations with itl2 = 400) and the operating points go
-  by source stepping; a sample takes 12 to 15 s on one core of this machine (42 s before), with the
-  same figures to four or five digits (tt, seed 7, by hand). itl2 = 20 was faster still but left CI's
-  tt samples 27 and 104 without a solution at trim 0, whose rest lies next to the disc's trip.
+  With `.option itl2=400 srcsteps=10` the operating points go by source stepping. itl2 = 20 or 100
+  was faster (a trim-code jump in some 30 iterations of gmin stepping against 700) but left CI's tt
+  samples 27, 34, 104 and 230 without a solution at trim 0, whose rest lies next to the disc's trip.
 
 ## Departures from the plan
 

@@ -543,3 +543,8 @@ two minutes budgeted: a jump of the trim code in its DC sweep of all 32 codes co
 iterations of gmin stepping (Gray order, fractional pin steps, other itl2 values, gminfactor,
 gminsteps and KLU did not help), and the transistors' calibration 41 to 70 s (the clock's events).
 Not fixed.
+
+**itl2 = 100 still left two of CI's 256 offsets samples unsolved** (tt samples 34 and 230, at trim 0
+and trim 0 with half; clean-clone run of commit 2a215fa). Fix: itl2 = 400 again, with source stepping
+for the operating points; samples 27, 34, 104 and 230 then converge (by hand). The faster offsets
+bench is given up with it.
