@@ -7,11 +7,13 @@ an on-chip injector fires a calibration charge of about 1000 e- once per bit, an
 SystemVerilog searches a 5-bit trim DAC by successive approximation, then freezes the code and stops
 its own clock.
 
-This is the second cut (issue 6): the front end's gain comes from passive ratios and holds within
--6 to +2 % over the corners, a pole-zero device cancels the reset's tail, the discriminator's first
-stage is band-limited, and the discriminator, the trim DAC and the injector are drawn in Magic and
-simulated extracted in the channel. Results and open items below; the datasheet, the Verilog-A model
-and the logic's flow are the next issue's.
+The front end's gain comes from passive ratios and holds within -6 to +2 % over the corners, a
+pole-zero device cancels the reset's tail, the discriminator's first stage is band-limited, and the
+discriminator, the trim DAC and the injector are drawn in Magic and simulated extracted in the
+channel. A Verilog-A model of the front end, fitted per corner and mismatch sample, calibrates to the
+transistors' trim code with the same RTL; the start-up logic has a self-checking bench, a reset test
+and a routed layout from the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md; results
+and open items below.
 
 ## Block diagram
 
@@ -37,12 +39,16 @@ is `rtl/goatrim_ctrl.sv`, co-simulated in ngspice through d_cosim and Verilator.
 
 ## Results
 
-Run: `.ci/run` (the README's `make test`) from a clean clone with an empty HOME, commit 4b94a83, on
-this machine (8 cores): wall time 3310 s, every configuration green: disc, trim_dac and inj_switch
-SIGNOFF PASS, the channel's SIGNOFF OPEN (all that failed is in signoff/pending, see "Open items").
-Drawn disc, trim_dac and inj_switch extracted in the channel; two fixed-seed mismatch samples per
-corner for the channel rows, 256 at tt for the offsets bench. Figures read from the run's report and
-folders (build/signoff/goatrim/). Worst value over corners and samples.
+Run: `.ci/run` (the README's `make test`) from a clean clone with an empty HOME, commit 2a215fa, on
+this machine (8 cores), nothing else running: disc, trim_dac and inj_switch SIGNOFF PASS; the
+channel's configuration took 2264 s and ended SIGNOFF FAIL only because 2 of the offsets bench's 256
+samples (tt samples 34 and 230) found no operating point, so its two sigma rows were not measured
+(fixed at commit 238ff75, itl2 back to 400; that run is below); every other failing row is on the
+pending list, and both planted faults of the configuration were caught (37 s). The whole `.ci/run`
+took about 41 minutes, over the 30 asked for (see "Open items"). Drawn disc, trim_dac and inj_switch
+extracted in the channel; two fixed-seed mismatch samples per corner for the channel and model rows.
+Figures read from the run's folders (build/signoff/goatrim/spec/values.csv and the logs). Worst value
+over corners and samples.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -51,29 +57,31 @@ folders (build/signoff/goatrim/). Worst value over corners and samples.
 | hits_1600 / hits_500 | 4 / 0 | 4 / 0 | every corner and sample |
 | power | at most 16 uW | 15.70 uW | tt, sample 1 (15.57 sample 2, 15.14 without mismatch) |
 | cal_time | at most 12 us | 10.15 us | every run |
+| model_trim | at most 1 LSB | 0 (model and transistors: 11/10, 17/14, 9/8, 5/5) | every corner and sample |
+| logic_bench / logic_reset | 0 / 0 | 0 failures of 181 cases / 0 unknown outputs | RTL |
+| flow_violations / setup / hold slack | 0 / at least 0 ns | 0; setup 49.09 (slow) and 49.62 ns (fast); hold 0.294 (slow) and 0.123 ns (fast) | routed start-up logic, 5 % derate |
 | calibrated trim codes (trim_margin) | project: 6 to 25 | 5 to 17 (unmet) | ff_hot samples 1 and 2 at 5; 13 at tt without mismatch |
-| sh_out settled (release at 64 us) | project: by 63.5 us | 42.4 us | ss_cold, sample 1 |
-| qinj_actual | reported | 1060 to 1278 e- | ff_hot to ss_cold (1161 at tt; the drawn C_inj is ~10 % over its nominal) |
+| sh_out settled (release at 64 us) | project: by 63.5 us | 42.3 us | ss_cold, sample 1 |
+| qinj_actual | reported | 1052 to 1276 e- | ff_hot to ss_cold (1160 at tt; the drawn C_inj is ~10 % over its nominal) |
 | gain per injector-nominal electron | project: +-10 % of tt | 38.8 to 42.1 mV/ke- (41.2 at tt) | ss_hot to ff_hot |
 | decision noise | printed | 40.1 to 58.2 e- | ss_cold to ff_hot |
 | peaking | project: at most 100 ns at tt, 160 everywhere | 98.5 ns at tt, 143.3 ns | ss_cold |
 | loop phase margin, preamplifier / shaper | at least 60 deg | 64.3 / 71.4 deg | ss_cold / ff_hot |
-| walk (stretch) | at most 30 ns | 59.7 to 117.1 ns (unmet) | ss_hot worst |
-| recovery 2 us after 16000 e- | project: 30 e- | 15.6 e- | ss_hot |
+| walk (stretch) | at most 30 ns | 59.6 to 117.0 ns (unmet) | ss_hot worst |
+| recovery 2 us after 16000 e- | project: 30 e- | 15.7 e- | ss_hot |
 | threshold at trim 16 (thr16_window) | project: 850 to 1150 e- | 890 to 1413 e- (unmet at ss_hot, 1266, and ff_hot) | latency bench |
-| trim LSB | plan: about 45 e- at tt | 57 (down) and 60 (up) e- at tt | latency bench |
+| trim LSB | plan: about 45 e- at tt | 57 (down) and 59 (up) e- at tt | latency bench |
 | trim range up / down from 16 | at least 390 / 350 e- | 792 / 738 e- | ss_cold |
 | latency at 1/2 LSB | at most 550 ns | 284 ns | ss_cold |
 | disc k at trim 8 / 24 | project: 0.8 to 1 | 0.634 / 0.706 (unmet) | ff_hot (extracted disc) |
-| thr_sigma_untrimmed / thr_sigma_trimmed | reported, 256 samples | 147.7 / 44.0 e- | tt |
-| offsets_saturated | project: at most 1 % | 0 of 256 | tt |
-| ladder_dnl / inject_settle | at most 0.5 LSB / 50 ns | 0.129 LSB / 17.2 ns | ff_hot / ss_cold |
+| ladder_dnl / inject_settle | at most 0.5 LSB / 50 ns | 0.129 LSB / 17.3 ns | ff_hot / ss_cold |
 
-The offsets bench's trimmed sigma (44 e-) includes the search's decision noise (47 e- at tt, one
-injection per bit); without it the emulated search leaves the threshold within half an LSB. For CI's
-two samples at tt the offsets bench's noiseless codes are 9 and 7 and the channel's 11 and 10: the
-two benches do not agree yet (Goatrim: review table, G4). The other corners, 256 samples each
-(`make offsets-corners`, outside CI): Goatrim: design notes, "The offsets bench at the other corners".
+The offsets bench alone, 256 samples at tt (`signoff sim signoff/goatrim.toml offsets --corner tt
+--samples 256`, commit 238ff75): OFFSETS_RESULT. The trimmed sigma includes the search's decision
+noise (about 47 e- at tt, one injection per bit); without it the emulated search leaves about 15 e-.
+For CI's two samples at tt the offsets bench's noiseless codes are 11 and 10, the channel's and the
+model bench's 11 and 10 (Goatrim: review table, G4). The other corners, from fits of 32 samples:
+the datasheet, "Threshold dispersion before and after trim".
 
 ![The channel at tt](doc/channel_tt.png)
 
@@ -84,7 +92,7 @@ at 1056 e- hit and those at 946 e- don't, and the detector pulses of 1600 e- hit
 don't.
 
 Layouts (`make layout-png`, scripts/plot_layout.py): doc/layout_disc.png, doc/layout_trim_dac.png,
-doc/layout_inj_switch.png.
+doc/layout_inj_switch.png; the routed start-up logic (`make flow-png`): doc/flow_goatrim_ctrl.png.
 
 Design notes, departures from the plan and the benches' methods: Goatrim: design notes. Failures met
 and their fixes: Goatrim: design failures. Every case of the design reviews with its status: Goatrim:
@@ -130,12 +138,21 @@ are not built: ENC at tt 60.7 e- against the plan's 50 (out of reach within 16 u
 the threshold at trim 16 outside 850 to 1150 e- at ss_hot and ff_hot with one global code; the trim
 margin at ff_hot (CI's two samples calibrate to code 5 against at least 6); k on the drawn disc under
 0.8 (its wiring slows the second and third stages); the crossings of issue 6, section 4, where the
-gain moves +33 % at ff, 1.32 V, -30 C; the model, the logic's bench, reset test and flow, and the
-datasheet (the next issue). Each unmet row has three recorded attempts (Goatrim: design failures).
-Also open and not a row: walk 60 to 117 ns (stretch); the trim LSB is 57 to 60 e- at tt against the
-plan's 45 e-; the offsets bench's noiseless codes differ from the channel's (Goatrim: review table,
-G4); at ff_hot a channel at trim 0 that has fired once may stay high at rest (Goatrim: design
-failures).
+gain moves +33 % at ff, 1.32 V, -30 C; the model's planted fault, caught by hand but not wired, since
+it would rerun the model bench eight times. Each unmet row has three recorded attempts (Goatrim:
+design failures). Also open and not a row: walk 60 to 117 ns (stretch); the trim LSB is 57 to 59 e-
+at tt against the plan's 45 e-; at ff_hot a channel at trim 0 that has fired once may stay high at
+rest (Goatrim: design failures).
+
+**CI time.** The clean-clone run above took about 41 minutes on this machine, against 30. The
+benches were made two to three times faster this issue (the channel's digital clock and its code
+pick from the operating point, the thresh, walk and noise benches' pulses soon after their operating
+point, the ladder's one DC sweep and its own bench for its fault), but the model bench (8 runs of
+about 2.5 minutes) and the logic's flow came in, and 8 ngspice runs side by side on this machine each
+run about 2.5 times slower than one alone (an offsets sample: 12 to 15 s alone, about 32 s in the
+run), so the 8 cores give the throughput of about three. The offsets bench's 256 samples are about
+half of the work: its faster Newton settings (itl2 20 or 100) were given up because they left 2 to 4
+of the 256 samples without an operating point. Not closed.
 
 ## Layout of the repository
 
