@@ -155,8 +155,8 @@ results), **open** (the test exists and does not show it, or has not run everywh
    * - G5
      - serious
      - channel, offsets and model benches instantiate goatrim_afe alike
-     - model_trim (the next issue's); offsets against channel codes
-     - open: offsets and channel instantiate goatrim_afe alike; model_trim is the next issue's
+     - model_trim; offsets against channel codes
+     - shown: the model bench's extraction gives V1 rests equal to the offsets bench's to 0.3 uV (tt, two samples, by hand); model_trim 0 at every corner and sample, the transistors' codes 11/10, 17/14, 9/8, 5/5 equal to the channel's (clean-clone run of commit 2a215fa); the offsets bench's noiseless codes for CI's two tt samples equal the channel's (G4)
    * - G6
      - minor
      - the code pick reads the tap steps after the ramp
