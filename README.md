@@ -45,7 +45,7 @@ channel's configuration took 2264 s and ended SIGNOFF FAIL only because 2 of the
 samples (tt samples 34 and 230) found no operating point, so its two sigma rows were not measured
 (fixed at commit 238ff75, itl2 back to 400; that run is below); every other failing row is on the
 pending list, and both planted faults of the configuration were caught (37 s). The whole `.ci/run`
-took about 41 minutes, over the 30 asked for (see "Open items"). Drawn disc, trim_dac and inj_switch
+took 2355 s (39 minutes), over the 30 asked for (see "Open items"). Drawn disc, trim_dac and inj_switch
 extracted in the channel; two fixed-seed mismatch samples per corner for the channel and model rows.
 Figures read from the run's folders (build/signoff/goatrim/spec/values.csv and the logs). Worst value
 over corners and samples.
@@ -144,7 +144,7 @@ design failures). Also open and not a row: walk 60 to 117 ns (stretch); the trim
 at tt against the plan's 45 e-; at ff_hot a channel at trim 0 that has fired once may stay high at
 rest (Goatrim: design failures).
 
-**CI time.** The clean-clone run above took about 41 minutes on this machine, against 30. The
+**CI time.** The clean-clone run above took 2355 s (39 minutes) on this machine, against 30. The
 benches were made two to three times faster this issue (the channel's digital clock and its code
 pick from the operating point, the thresh, walk and noise benches' pulses soon after their operating
 point, the ladder's one DC sweep and its own bench for its fault), but the model bench (8 runs of
