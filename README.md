@@ -77,7 +77,9 @@ over corners and samples.
 | ladder_dnl / inject_settle | at most 0.5 LSB / 50 ns | 0.129 LSB / 17.3 ns | ff_hot / ss_cold |
 
 The offsets bench alone, 256 samples at tt (`signoff sim signoff/goatrim.toml offsets --corner tt
---samples 256`, commit 238ff75): OFFSETS_RESULT. The trimmed sigma includes the search's decision
+--samples 256 -j 8`, commit 238ff75, every sample measured): thr_sigma_untrimmed 123.5 e-,
+thr_sigma_trimmed 48.3 e-, offsets_saturated 0 of 256; 31 minutes on 8 cores (about 60 s a sample
+side by side). The trimmed sigma includes the search's decision
 noise (about 47 e- at tt, one injection per bit); without it the emulated search leaves about 15 e-.
 For CI's two samples at tt the offsets bench's noiseless codes are 11 and 10, the channel's and the
 model bench's 11 and 10 (Goatrim: review table, G4). The other corners, from fits of 32 samples:
@@ -149,10 +151,12 @@ benches were made two to three times faster this issue (the channel's digital cl
 pick from the operating point, the thresh, walk and noise benches' pulses soon after their operating
 point, the ladder's one DC sweep and its own bench for its fault), but the model bench (8 runs of
 about 2.5 minutes) and the logic's flow came in, and 8 ngspice runs side by side on this machine each
-run about 2.5 times slower than one alone (an offsets sample: 12 to 15 s alone, about 32 s in the
-run), so the 8 cores give the throughput of about three. The offsets bench's 256 samples are about
+run about 2.5 times slower than one alone (an offsets sample with itl2 100: 12 to 15 s alone, about
+32 s in the run), so the 8 cores give the throughput of about three. The offsets bench's 256 samples are about
 half of the work: its faster Newton settings (itl2 20 or 100) were given up because they left 2 to 4
-of the 256 samples without an operating point. Not closed.
+of the 256 samples without an operating point; with itl2 400 again its 256 samples took 31 minutes
+by themselves (commit 238ff75, above), so a whole `.ci/run` of that commit, not run, should take
+about 50 minutes. Not closed.
 
 ## Layout of the repository
 
