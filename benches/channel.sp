@@ -131,8 +131,8 @@ Bt0 trim0 0 v = v(l_t0)*v(vdd)
 * ---- Code pick: the operating point at full supply, iref and leakage (the settled bias), with the
 * taps read from the ladder's own nodes: the ladder carries no DC current into the taps, so tap_hi of
 * upper nibble a is node 16 (a + 1) (ilad for a = 15) and tap_lo of lower nibble b is node 16 - b.
-* (A transient of the ramp with the nibbles stepped through 0..15 gave the same taps in 36 s, against
-* 3 s; by hand, tt, commit 764b268.) Charge per code, referred to the nominal capacitance (2.1497 fF:
+* (A transient of the ramp with the nibbles stepped through 0..15 gave the same codes, with charges
+* 0.16 % lower, in 36 s against 3 s; by hand, tt, commit 764b268.) Charge per code, referred to the nominal capacitance (2.1497 fF:
 * one cap_cmim unit, w = 1.14 um, l = 1.15 um, at the typical corner). Numbers pass from one analysis
 * to the next in shell variables.
 setplot const

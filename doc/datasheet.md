@@ -124,6 +124,10 @@ end's noise at the decision, 39 to 58 e-), not by the trim step: without noise t
 
 ## Main curves
 
+sh_out for the detector's 1000 e- pulse, the DC trip against the trim code and the noise against
+corner: the noise and thresh benches of the clean-clone run of commit 2a215fa (`make datasheet-plots`
+on its run folder, scripts/plot_datasheet.py).
+
 ![sh_out for 1000 e- at the four corners](sh_out_corners.png)
 
 ![DC trip against trim code](threshold_vs_trim.png)
