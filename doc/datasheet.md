@@ -136,7 +136,8 @@ on its run folder, scripts/plot_datasheet.py).
 
 ![The channel at tt](channel_tt.png)
 
-The calibration sequence at tt (channel bench, no mismatch): the supply ramps, reset is released at
+The calibration sequence at tt (channel bench, no mismatch, circuits of commit 83cbe30, the same as
+now; scripts/plot_channel.py on that run): the supply ramps, reset is released at
 64 us, the search moves the trim code from 16 to 13 in five injections, then the strobes at the
 1060 e- code hit and those at the 940 e- code don't, and the detector pulses of 1600 e- hit and those
 of 500 e- don't (scripts/plot_channel.py).
