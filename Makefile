@@ -125,19 +125,18 @@ offsets-overdrive: netlist cosim layout
 	  done; wait
 	python3 scripts/offsets_overdrive.py benches/offsets_overdrive.csv $(foreach c,$(KCORNERS),$(c)=build/offsets_overdrive/lat_$(c),build/offsets_overdrive/off_$(c))
 
-# Crossings of the specification's ranges beyond its four corners, in a scratch configuration that
-# includes the channel's (build/crossings.toml, written here): each block's shortest bench once.
-CROSS_BENCHES := noise loop thresh inject
-crossings: netlist cosim
-	@printf '%s\n' 'include = "signoff/goatrim.toml"' \
-	  '[[corner]]' 'name = "ff_lowv_hot"' 'process = "ff"' 'vdd = 1.08' 'temp = 70' \
-	  '[[corner]]' 'name = "ff_highv_cold"' 'process = "ff"' 'vdd = 1.32' 'temp = -30' \
-	  '[[corner]]' 'name = "ss_bcs_cold"' 'process = "ss"' 'vdd = 1.08' 'temp = -30' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
-	  '[[corner]]' 'name = "ff_wcs_hot"' 'process = "ff"' 'vdd = 1.32' 'temp = 70' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
-	  > build/crossings.toml
-	@set -e; for c in ff_lowv_hot ff_highv_cold ss_bcs_cold ff_wcs_hot; do \
+# Crossings of the specification's ranges beyond its corners, in a scratch configuration that includes
+# the channel's (build/crossings.toml, written here): tt, ss and ff at -30 C with 1.2 and 1.32 V and
+# typical, bcs and wcs passives, and the crossings of the hot and low-supply sides. Each block's
+# shortest bench once a crossing; CROSSINGS and CROSS_BENCHES narrow it.
+CROSS_BENCHES := startup noise loop thresh inject
+CROSS_COLD := $(foreach p,tt ss ff,$(foreach v,120 132,$(foreach r,typ bcs wcs,$(p)_$(v)_cold_$(r))))
+CROSSINGS := $(CROSS_COLD) ff_108_hot_typ ff_132_hot_wcs tt_132_room_typ ss_108_cold_bcs
+crossings: netlist cosim layout
+	@python3 scripts/crossings_toml.py $(CROSSINGS) > build/crossings.toml
+	@set -e; for c in $(CROSSINGS); do \
 	  signoff sim build/crossings.toml $(CROSS_BENCHES) --corner $$c -j $(shell nproc) \
-	    --out build/crossings/$$c | grep -E '^(row|[a-z_]+ [a-z_]+:)'; done
+	    --out build/crossings/$$c | grep -E '^(row|[a-z_]+ [a-z0-9_]+:)'; done
 
 # ---- Threshold histograms and the datasheet's curves (outside CI; the plots need matplotlib) ----
 .PHONY: histograms datasheet-plots datasheet

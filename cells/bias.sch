@@ -101,18 +101,18 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l52 lab=pb1}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l53 lab=nb1}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l54 lab=vdd}
 T {into MB1} 430 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MSP l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MSP l=32u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l55 lab=vdd}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l56 lab=pg}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l57 lab=su}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l58 lab=vdd}
-T {start-up: weak pull-up on su, 12 to 30 nA over the corners} 830 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MSN[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up pull-up on su: a quarter of a pg unit (L 4x), ~10 nA from iref, so that MSN outruns it ~8x at every corner} 830 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MSN[3:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l59 lab=su}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l60 lab=nb1}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l62 lab=vss}
-T {pulls su low once the cell runs (2 units, 45 to 150 nA)} 1230 -210 0 0 0.2 0.2 {}
+T {pulls su low once the cell runs: 4 units, 2x the cell current, 90 to 320 nA} 1230 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MSU l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -230 0 1 {name=l63 lab=pb1}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l64 lab=su}
