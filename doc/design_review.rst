@@ -131,7 +131,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - minor
      - file headers a short line
      - the sources
-     - open: the benches and cells of this issue begin with a short line; older cells still carry long header notes
+     - open: the benches and cells written since the first cut begin with a short line; older cells still carry long header notes
    * - G1
      - serious
      - every gain, threshold and LSB per injector-nominal electron; gain within +-10 % of tt
@@ -151,7 +151,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - serious
      - k printed per corner; DC trips converted through the pulse response
      - thresh.k_lo, thresh.k_hi; a recorded run with the offsets bench's noiseless code equal to the channel's for signoff's two samples at tt
-     - shown: k printed (thresh bench, synthetic pulse); the offsets bench converts DC trips to pulse thresholds with the overdrive that the latency bench's real pulses need at trim 0, 16 and 31 (benches/offsets_overdrive.csv), added in mV of V1 rather than a factor on the DC trip; CI's two samples at tt then emulate to noiseless codes 11 and 10, the channel's 11 and 10 (offsets: signoff sim at tt, two samples, commit 002e368; channel: clean-clone run of commit 4b94a83); with a factor k they were 9 and 7, and 10 and 9 with k interpolated by threshold (Goatrim: design failures, issue 6, second pass)
+     - shown: k printed (thresh bench, synthetic pulse); the offsets bench converts DC trips to pulse thresholds with the overdrive that the latency bench's real pulses need at trim 0, 16 and 31 (benches/offsets_overdrive.csv), added in mV of V1 rather than a factor on the DC trip; CI's two samples at tt then emulate to noiseless codes 11 and 10, the channel's 11 and 10 (offsets: signoff sim at tt, two samples, commit 002e368; channel: clean-clone run of commit 4b94a83); with a factor k they were 9 and 7, and 10 and 9 with k interpolated by threshold (Goatrim: design failures, CI time and the offsets emulation, second pass)
    * - G5
      - serious
      - channel, offsets and model benches instantiate goatrim_afe alike

@@ -20,7 +20,7 @@ schematics and in the benches' output.
 - Signal polarity, as the plan: electrons leave `in`; `in` steps down, `pa_out` steps up, `sh_out`
   steps down from its baseline vref; `disc` is high while sh_out < vref - V_th.
 
-## How the benches measure (issue 6)
+## How the benches measure
 
 - **Injector-nominal electrons.** Every gain, threshold and trim step is given per injector-nominal
   electron, the unit of calibration and of the hit rows: Q = C_inj,nom x dV / q with C_inj,nom =
@@ -121,7 +121,7 @@ a half unit for `half`. The threshold DAC's clear bits have no drain path, so at
 its set units and its diode (it dumped all 63 units, 0.55 uA, into vss in the first cut); the trim DAC
 still steers, since its bits move during the search.
 
-### The front end's gain from passive ratios (issue 6)
+### The front end's gain from passive ratios
 The first cut's gain moved 2.13x per injector-nominal electron over the corners, because the pulse was
 shaped by two gm's. The front end now takes both of the plan's routes at once: a PMOS follower on
 pa_out drives the CR (C1 of 96 cmim units, R1 rhigh), and the preamplifier, the follower and the
@@ -197,7 +197,7 @@ decision and the strobes, and 2 of 4 strobes at 1053 e- hit. The release moved t
 same drift over the 20 us from the first decision to the last strobe is about 10 e-. It costs every
 channel run 20 us of quiet simulation.
 
-## The model (issue 7)
+## The model
 
 The Verilog-A front end (model/, compiled by OpenVAF, continuous-time only) is four models joined in
 model/goatrim_model.spice: goatrim_fe, charge drawn out of `in` to sh_out (a gain, the preamplifier's
@@ -238,7 +238,7 @@ the noiseless trimmed sigma (51 and 71 e-) is well above an LSB over the square 
 20 e-); how much of it is the linear interpolation of k between trim 0 and 16 rather than the
 circuit has not been separated.
 
-## Crossings (issue 6, section 4)
+## Crossings
 
 `make crossings` ran the noise, loop, thresh and inject benches once at four crossings that the
 specification's ranges allow, outside CI, at commit a42c0a3 (drawn disc, trim_dac and inj_switch
@@ -259,7 +259,7 @@ passives and -30 C the gain is 12 % below tt's. The peaking stays within 160 ns 
 figure is tt's), the ENC within 75 e-, and the disc's k is under 0.8 as at the four corners
 (disc_k_lo and disc_k_hi, open). The injector (ladder DNL at most 0.12 LSB, plate settled in at most
 14 ns) and the DACs (LSB ratio at most 1.15) work at every crossing. The gain and phase-margin misses
-are not mended in this issue: they are listed in signoff/pending (`crossings`). The ENC is the same to
+were not mended in that step: they were listed in signoff/pending (`crossings`). The ENC is the same to
 five digits at ff_highv_cold and ss_bcs_cold (56.40249 and 56.40251 e-) at gains of 51.3 and 36.4
 mV/ke- at the detector; that coincidence has not been looked into. The channel bench (the hit rows)
 was not run at the crossings.

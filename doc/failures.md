@@ -42,7 +42,7 @@ bench's thresholds at all four corners, and then balanced between the trim codes
 ff_hot: 12 (Goatrim: design notes, "The global threshold code is 12").
 
 **From a supply ramp the first cut's bias took tens of microseconds to settle.** What failed: with
-the supply and iref ramped from 0 in 2 us (the channel bench's start since issue 6), the channel's
+the supply and iref ramped from 0 in 2 us (the channel bench's start since the drawn core), the channel's
 supply current rose from 5.4 uA at 3 us to 8.1 uA at 12 us and 10.8 uA at 40 us, sh_out sat 17 mV
 below vref when reset was released at 6 us, the power after calibration read 10.4 uW and 3 of 4
 strobes at 950 e- hit (channel bench, tt, no mismatch, first-cut circuits, by hand in /tmp). An
@@ -203,7 +203,7 @@ nothing here: the plate has 1 us (10 clock periods) on tap_hi before the fall, >
 and q94_e agrees with C_inj x dV to 0.01 % at tt. A bias block that feeds the ladder's top from a
 mirror sees the same (its output impedance is far above 2.9 MOhm).
 
-## Issue 6: front end (csa, shaper, bias)
+## Front end rebuilt for gain from passive ratios (csa, shaper, bias)
 
 Found while the front end was rebuilt for gain from passive ratios, pole-zero cancellation and noise
 (noise, loop and walk benches, schematic; runs under the front-end worker's scratch folder).
@@ -240,7 +240,7 @@ triode; (2) input device width and length swept: L = 0.35 um best, 55.5 to 57.7 
 (channel thermal 37.6, induced gate 22.7, flicker 16.0); 50 e- at 100 ns peaking needs 1.5 to 2x M1's
 current.
 
-## Issue 6: discriminator
+## Band-limited discriminator
 
 **The thresh bench's operating points converged through ngspice's transient fallback** (review of the
 first cut, F7). Cause: DC sweeps in 10 uV steps through the disc's regenerative flip; Newton could not
@@ -272,7 +272,7 @@ beside their devices and supply tracks between the fast nets: x from 22 to 13 fF
 0.77-0.79; (3) scratch trials: the tail at 7 um gives 0.79-0.81 at tt, a wider hysteresis sink or Cd
 4.5 um barely help (ff_hot 0.70-0.74). A tighter local layout of stages 2 and 3 is the next step.
 
-## Issue 6: drawn trim_dac and inj_switch
+## Drawn trim_dac and inj_switch
 
 **MIM.f: a 1.14 x 1.14 um cmim is under the kit's 1.30 um2 minimum area.** Fix: the unit is 1.14 x 1.15
 um (2.1497 fF at tt), for C_inj and for Cf alike.
@@ -299,7 +299,7 @@ itrim_p on Metal5, 7.3 fF.
 Metal5 border adds 0.216 fF from `in` to the plate; a 1.14 um unit can't avoid it. Not a fault of
 function: the channel's rows count what the bench injects, and qinj_actual reports it.
 
-## Issue 6: start-up from the supply ramp
+## Start-up from the supply ramp
 
 **The front end took tens of microseconds to settle from the ramp** (channel bench, release at 6 us:
 at tt sh_out 1.8 mV off at 24 us, the supply current still rising at 65 us; at ss_cold and ss_hot the
@@ -321,7 +321,7 @@ what was done:
   near vss. Meanwhile the channel bench releases reset at 44 us; sh_out is settled by 24.7 to 40.4 us
   at the four corners (no mismatch).
 
-## Issue 6: after the clean-clone run of commit c4b922f
+## After the clean-clone run of commit c4b922f
 
 **hits_1060 at ss_cold, sample 1: 2 of 4 strobes hit.** The channel had calibrated to trim 20; the four
 1052 e- strobes gave the same sh_out peak (-43.26 mV) on an unchanged baseline (within 0.1 mV), yet the
@@ -387,7 +387,7 @@ MB2, their PMOS mirror and the output mirrors at 2/16 um (four times the area). 
 seed 1, scratch deck) pa_out then swung between 0.31 and 0.45 V with a 2.8 us period and sh_out jumped
 by up to 45 mV; with the 1/8 um units it drifts smoothly. Reverted; the spread stays as above.
 
-**The CI run took 37 minutes** (the issue asks under 30). Causes: the offsets bench's first DC sweep
+**The CI run took 37 minutes** (the target is 30). Causes: the offsets bench's first DC sweep
 took 44 s of a sample's 52 s (gmin stepping at most code steps, and a singular first matrix on the
 ladder's switched-off taps, which in 16 of 256 samples fell back to a transient operating point); the
 channel and latency transients stepped at their print step (2 ns and 1 ns) through quiet stretches.
@@ -397,7 +397,7 @@ step (the same figures at tt to 0.03 %, 1.9 times faster); the latency bench's w
 within 0.5 %, latency within 0.3 ns, 1.7 times faster) and 10 halvings of 0 to 3000 e- (2.9 e-)
 instead of 12.
 
-**The CI run of commit 348d6e0 took 47 minutes** (2821 s; the issue asks under 30). Causes, timed on
+**The CI run of commit 348d6e0 took 47 minutes** (2821 s; the target is 30). Causes, timed on
 one core of this machine by hand (`rusage` and time stamps in copies of the run decks): an offsets
 sample took 76 to 88 s, of which each of its six operating points took about 5 s (a thousand Newton
 iterations: gmin stepping, the reset device at `in` in weak inversion), each DC step of 0.25 nA out of
@@ -435,7 +435,7 @@ trips, is not: at code 8 the linear k is about 11 % low. The search rerun on tha
 with the thresholds at trim 0, 16 and 31 interpolated instead gives 10 and 9. Not fixed yet: the post
 and its tests are the next change (Goatrim: review table, G4).
 
-## Issue 6: benches
+## Benches
 
 **signoff renamed probes inside the drawn disc** (`xafe.xdisc.a` became `xafe.xdisc_a` and the run
 stopped). Cause: signoff takes any deck line that starts with `x` and holds a word equal to a drawn
@@ -461,7 +461,7 @@ signoff voided the run, so enc, gain_ff_hot, enc_corners and peaking had no ff_h
 transient stops at 4.45 us (its last measurement reads to 4.4 us); rerun at ff_hot by hand: no error,
 the same figures (ENC 66.6 e-, gain 42.1 mV/ke-, peaking 68.5 ns). The whole CI was not rerun after it.
 
-## Issue 6: CI time and the offsets emulation (second pass)
+## CI time and the offsets emulation (second pass)
 
 **CI's run of commit 2d97b88 took 3298 s**, over the 30 minutes. Cause, by profiles at tt: every
 analysis that starts with an operating point spent some 1000 Newton iterations in gmin stepping (4 to
@@ -509,7 +509,7 @@ commit 0d84db2's deck). Not kept; not debugged further.
 disc's trip). Moving trim 0 with half next to trim 0 mended 104 but not 27. Fix: itl2 = 100 (both
 converge, with the same V1* to 0.3 uV as with 400, by hand).
 
-## Issue 7: the model and the start-up logic's flow
+## The model and the start-up logic's flow
 
 **The flow's buffer on the gclk output hid the gated clock's net from the clock-tree builder**
 (CTS-0105): one AND2 drove 23 flops against Liberty's fanout limit of 8. Fix: `BUFFER_PORTS_ARGS =
@@ -548,3 +548,17 @@ Not fixed.
 and trim 0 with half; clean-clone run of commit 2a215fa). Fix: itl2 = 400 again, with source stepping
 for the operating points; samples 27, 34, 104 and 230 then converge (by hand). The faster offsets
 bench is given up with it.
+
+## Operating range: the bias start-up
+
+**The front end relaxed at -30 C with 1.2 V or more.** sh_out swung by up to 30 mV with a period near
+1 us (tt, ss and ff at 1.32 V, -30 C), so the channel fired on 940 e- strobes and never settled.
+Cause: the constant-gm cell's start-up pull-up (MSP, 0.15/100 um, gate at vss) carried 57 to 100 nA,
+not the 12 to 30 nA that its note gave, against 45 to 90 nA in the 2-unit pull-down MSN. At -30 C
+and 1.32 V the two were equal, su sat near 0.2 V and MSU fed some 20 nA into the cell's PMOS diode,
+and the loop through su, MSU, the cell and MSN relaxed (operating points of the bias alone into
+fixed pin voltages, by hand). Fix: the pull-up is a PMOS on the iref mirror's gate pg, four times
+a unit's length (11 to 12 nA at every corner tried), and MSN has 4 units, so that the pull-down
+outruns it 7x or more. su now rests at 2 to 4 mV and MSU leaks at most 1.9 nA (ff, bcs, 70 C). The
+start-up bench (`startup`) shows it at every corner and crossing. The cell's own current at
+tt, 1.32 V, -30 C fell from 90 to 59 nA: a third of it had been the start-up's.
