@@ -8,7 +8,7 @@
 * serves every temperature). We search on pulses, not on a DC trip scaled by a pulse gain, because the
 * drawn disc's k moves with the corner; to keep the run short each search starts from a prediction
 * (the previous thresholds, extrapolated) and gallops outward in steps that double until the
-* decision flips, then halves the bracket to 4 e- of detector charge (slope error below 0.1 e-/K).
+* decision flips, then halves the bracket to 2 e- of detector charge (slope error below 0.05 e-/K).
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref 0 iref 1u
@@ -156,12 +156,12 @@ foreach p 0 1 2 3 4
   end
 
 * gallop from the prediction, the step doubling, until the decision flips; then halve the bracket
-* to 4 e- (lo does not fire, hi fires)
+* to 2 e- (lo does not fire, hi fires)
   let lo = -1
   let hi = -1
   let q = qe
   let w = 1000
-  while w > 4
+  while w > 2
     if q < 0
       let q = 0
     end

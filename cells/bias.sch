@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: two references. iref (1 uA from the bench, into MN0) for the disc, DACs, ladder, cascode and reset replica; a constant-gm cell (MB1, MB2 with RB, 1:4) for the preamplifier, follower and shaper, so that their gm follow 1/rhigh and their time constants track the shaper's rhigh x cmim. Rows of equal 1/8 um units; vref = vdd/4 from four equal rhigh units} -900 -1000 0 0 0.25 0.25 {}
+T {bias: two references. iref (1 uA from the bench, into MN0) for the ladder, cascode, reset replica and parts of the disc and trim DAC; a constant-gm cell (MB1, MB2 with RB, 1:4) for the preamplifier, follower and shaper, so that their gm follow 1/rhigh and their time constants track the shaper's rhigh x cmim. The disc's tail and the DAC units mix the two, so that the threshold at a frozen trim code holds over temperature. Rows of equal 1/8 um units; vref = vdd/4 from four equal rhigh units} -900 -1000 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -900 -800 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -770 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -900 -740 0 0 {name=p3 lab=iref}
@@ -31,12 +31,12 @@ C {devices/lab_pin.sym} 380 -600 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=l8 lab=vss}
 T {100 nA sink: preamplifier cascode bias} 430 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=MND[1:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=MND[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l9 lab=ib_disc}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l10 lab=iref}
 C {devices/lab_pin.sym} 820 -570 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l12 lab=vss}
-T {100 nA sink: discriminator bias diode} 830 -610 0 0 0.2 0.2 {}
+T {one of the disc's two units from iref: a tail from the cell alone starves the disc's second stage at ss_cold (its gates sit at tail x load / 2)} 830 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MNT[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l13 lab=ib_thr}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l14 lab=iref}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 1620 -630 0 1 {name=l17 lab=ib_trim}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l18 lab=iref}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=l20 lab=vss}
-T {4 units, 175 nA sink into ib_trim: the trim DAC's 4 diode units and MPT's 12 share it, one unit current as before (the count sets the trim LSB); 4x the first cut's current, so that the DAC's gates (~2 pF) settle within about 20 us of the supply ramp} 1630 -610 0 0 0.2 0.2 {}
+T {4 units from iref, less MPM's cell unit: ~175 nA net into ib_trim at tt, shared by the trim DAC's 4 diode units and MPT's 11 (the count sets the trim LSB); ~12 nA a diode unit, so that the DAC's gates (~2 pF) settle within about 20 us of the supply ramp} 1630 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MNF[4:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 1 {name=l21 lab=pg}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l22 lab=iref}
@@ -159,9 +159,21 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l90 lab=vref}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l92 lab=vss}
 T {vref to vss, accumulation: 3/4 of the divider; with RV ~3 us, divider noise off the shaper} 30 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=MPT[11:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=MPT[10:0] l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -830 0 1 {name=l_mpts lab=vdd}
 C {devices/lab_pin.sym} 1580 -800 0 0 {name=l_mptg lab=ib_trim}
 C {devices/lab_pin.sym} 1620 -770 0 1 {name=l_mptd lab=ib_trim}
 C {devices/lab_pin.sym} 1620 -800 0 1 {name=l_mptb lab=vdd}
-T {12 x 0.5/40, the trim DAC's unit: diode units beside the DAC's own 4, so that 4x the current leaves the unit current as it was} 1630 -810 0 0 0.2 0.2 {}
+T {11 x 0.5/40, the trim DAC's unit: diode units beside the DAC's own 4; 15 in all put the threshold at trim 16 near 1000 e- at tt} 1630 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNDG[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l93 lab=ib_disc}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l94 lab=nb1}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l96 lab=vss}
+T {the disc's other unit from the cell: the pair's gm then rises with temperature, against its threshold's rise} 430 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPM[0:0] l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l98 lab=pb1}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l99 lab=ib_trim}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l100 lab=vdd}
+T {one cell unit sourced into ib_trim, taken off MNM's four: the trim current falls as the cell's rises with temperature} 830 190 0 0 0.2 0.2 {}
