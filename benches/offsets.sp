@@ -11,11 +11,17 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref 0 iref 1u
-* the detector as in the channel; Idc (and Bsel, below) the DC knob that moves sh_out toward the
+* the detector as in the channel; Bsel (below) and Bfine the DC knobs that move sh_out toward the
 * threshold
 Cdet in 0 200f
 Ileak in 0 DC 10p AC 1
-Idc in 0 0
+* the fine trip sweep's current, stepped by vfine: 0 at vfine 0, steps of 25 % from 0.25 nA (0.25 nA x
+* 1.25^(vfine - 1)) up to vfine = v(flead), then v(flo) + 16 pA x (vfine - v(flead) - 1)
+Vfine vfine 0 0
+Vflead flead 0 0
+Vflo flo 0 0
+Bfine in 0 i = v(vfine) < 0.5 ? 0 : (v(vfine) < v(flead) + 0.5 ? 0.25n * pow(1.25, v(vfine) - 1) :
++ v(flo) + 16p * (v(vfine) - v(flead) - 1))
 
 .include $ROOT/benches/thr_code.inc
 .func bitof(c, j) {floor(c/2**j) - 2*floor(c/2**(j+1))}
@@ -23,7 +29,7 @@ Idc in 0 0
 * pins from one swept selector vsel, so that the rest states and the coarse trip are one DC sweep
 * (msel = 1): vsel 0: trim 16; 1: trim 0; 2: trim 0 and half; 3: trim 31; 4..19: trim 16 and a DC
 * current 0.25 nA x 1.25^(vsel - 4) drawn out of `in` (to 7.1 nA). With msel = 0: the trim code
-* v(trimc), half v(halfon), and Idc alone.
+* v(trimc), half v(halfon), and Bfine alone.
 Vsel vsel 0 0
 Vmsel msel 0 1
 Vtrimc trimc 0 16
@@ -105,7 +111,9 @@ while n < 16
   let const.vlo[n] = tmp[0]
   let n = n + 1
 end
-meas dc vsel_fire when v(disc_out)=0.6 rise=1 from=3.5
+let vdh = v(vdd)[0] / 2
+set vdh_s = "$&vdh"
+meas dc vsel_fire when v(disc_out)=$vdh_s rise=1 from=3.5
 * the first point at or past the crossing, and the one before it
 let i_fire = 0.25n * 1.25^(ceil(vsel_fire) - 4)
 let i_below = i_fire / 1.25
@@ -191,21 +199,51 @@ echo "a_sh_mv = $&a_sh_mv"
 alter vinjon dc = 0
 
 * ---- V1*: the fine trip sweep at trim 16 and the calibration code (16 pA, ~6 e-), from 0.35 nA below
-* the last coarse point before the crossing, outside the hysteresis (0.10 nA at tt: the disc falls
-* back at 1.425 nA after firing at 1.525 nA, by hand on tt sample 1 of commit 348d6e0), so that it
-* starts on the lower branch, to the first coarse point past the crossing ----
+* the last coarse point before the crossing to the first coarse point past it. The disc has
+* hysteresis (0.10 nA at tt sample 1, 0.40 nA at ff_hot sample 30008), and an operating point inside
+* it may land on either branch: that sample's sweep, started at its window, began high 0.38 nA below
+* its trip. So the sweep starts at rest and climbs in steps of 25 % to the window, which it enters on
+* the lower branch ----
 alter vtrimc dc = 16
 delete all
 save v($v1p) v($v1n) v(disc_out) v(xafe.sh_out)
 let i_lo = max($ibelow_s - 0.35n, 0)
 let i_hi = $ifire_s + 0.01n
+let nlead = 0
+while 0.25n * 1.25^nlead < i_lo
+  let nlead = nlead + 1
+end
+let kstart = nlead + 1
+let kstop = kstart + floor((i_hi - i_lo) / 16p)
+alter vflead dc = $&nlead
+alter vflo dc = $&i_lo
 set ilo_s = "$&i_lo"
 set ihi_s = "$&i_hi"
-dc idc $ilo_s $ihi_s 16p
+set kstart_s = "$&kstart"
+dc vfine 0 $&kstop 1
+
+* a trip outside the window, or one that disagrees with the coarse sweep's, fails the run
 let v1d = v($v1p) - v($v1n)
-meas dc i_fire2 when v(disc_out)=0.6 rise=1
-meas dc v1_star find v1d at=i_fire2
-meas dc sh_star find v(xafe.sh_out) at=i_fire2
+let klast = length(v(disc_out)) - 1
+let dstart = v(disc_out)[$kstart_s]
+let dlast = v(disc_out)[$&klast]
+if dstart > $vdh_s
+  echo "offsets: error: disc_out is high at the fine window's start, $ilo_s A"
+  quit 1
+end
+if dlast < $vdh_s
+  echo "offsets: error: the disc did not fire in the fine window, up to $ihi_s A"
+  quit 1
+end
+meas dc k_fire when v(disc_out)=$vdh_s rise=1 from=$kstart_s
+let i_fire2 = $ilo_s + 16p * (k_fire - $kstart_s)
+echo "i_fire2 = $&i_fire2"
+if i_fire2 < $ibelow_s - 16p
+  echo "offsets: error: the fine sweep fired below $ibelow_s A, where the coarse sweep did not"
+  quit 1
+end
+meas dc v1_star find v1d at=k_fire
+meas dc sh_star find v(xafe.sh_out) at=k_fire
 let v1_star_mv = v1_star * 1000
 let sh_star_mv = sh_star * 1000
 echo "v1_star_mv = $&v1_star_mv"
