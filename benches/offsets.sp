@@ -2,11 +2,12 @@
 * goatrim_afe as in the channel deck, no other kit device: a seed is the same chip in both.
 * V1: the disc's first-stage differential output (sh_out side minus vref side); the disc fires at V1*.
 
-* itl2 = 400: Newton gets 400 iterations a DC step before gmin stepping (with 100, and with 20, CI's
-* tt samples 27, 34, 104 and 230 found no solution at trim 0, whose rest lies next to the disc's trip;
-* with 400 all four converge); srcsteps = 10: the operating points by source stepping; rshunt (1e15
-* ohm, 1 fA at 1 V) keeps the ladder's switched-off taps from making the first matrix singular.
-.option itl2=400 srcsteps=10 rshunt=1e15
+* itl2 = 20: a DC step that Newton does not solve in 20 iterations falls back to gmin stepping, whose
+* steps get 20 each too, so an operating point or a trim-code jump costs some 300 to 500 iterations
+* (with 400, some 1100 to 1500: 2.5 times a sample's). The fine trip sweep gets 50 (see there).
+* srcsteps = 10: source stepping where gmin stepping fails; rshunt (1e15 ohm, 1 fA at 1 V) keeps the
+* ladder's switched-off taps from making the first matrix singular.
+.option itl2=20 srcsteps=10 rshunt=1e15
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -15,12 +16,12 @@ Iref 0 iref 1u
 * threshold
 Cdet in 0 200f
 Ileak in 0 DC 10p AC 1
-* the fine trip sweep's current, stepped by vfine: 0 at vfine 0, steps of 25 % from 0.25 nA (0.25 nA x
-* 1.25^(vfine - 1)) up to vfine = v(flead), then v(flo) + 16 pA x (vfine - v(flead) - 1)
+* the fine trip sweep's current, stepped by vfine: 0 at vfine 0, steps of 25 % from 17 pA (0.25 nA x
+* 1.25^(vfine - 13)) up to vfine = v(flead), then v(flo) + 16 pA x (vfine - v(flead) - 1)
 Vfine vfine 0 0
 Vflead flead 0 0
 Vflo flo 0 0
-Bfine in 0 i = v(vfine) < 0.5 ? 0 : (v(vfine) < v(flead) + 0.5 ? 0.25n * pow(1.25, v(vfine) - 1) :
+Bfine in 0 i = v(vfine) < 0.5 ? 0 : (v(vfine) < v(flead) + 0.5 ? 0.25n * pow(1.25, v(vfine) - 13) :
 + v(flo) + 16p * (v(vfine) - v(flead) - 1))
 
 .include $ROOT/benches/thr_code.inc
@@ -203,14 +204,17 @@ alter vinjon dc = 0
 * hysteresis (0.10 nA at tt sample 1, 0.40 nA at ff_hot sample 30008), and an operating point inside
 * it may land on either branch: that sample's sweep, started at its window, began high 0.38 nA below
 * its trip. So the sweep starts at rest and climbs in steps of 25 % to the window, which it enters on
-* the lower branch ----
+* the lower branch. Those steps start at 17 pA, because a first step to 0.25 nA falls back to gmin
+* stepping. itl2 = 50, so that no 16 pA step falls back to an operating point inside the
+* hysteresis ----
+option itl2=50
 alter vtrimc dc = 16
 delete all
 save v($v1p) v($v1n) v(disc_out) v(xafe.sh_out)
 let i_lo = max($ibelow_s - 0.35n, 0)
 let i_hi = $ifire_s + 0.01n
 let nlead = 0
-while 0.25n * 1.25^nlead < i_lo
+while 0.25n * 1.25^(nlead - 12) < i_lo
   let nlead = nlead + 1
 end
 let kstart = nlead + 1
