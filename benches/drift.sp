@@ -1,14 +1,8 @@
 * Goatrim drift bench: the threshold at a frozen trim code over temperature and supply
-*
-* The threshold at trim 16 (half = 0, the global threshold code) at -30, 27 and 70 C at the corner's
-* supply, then at the corner's temperature with the supply 5 % low and 5 % high, all in one deck.
-* Each threshold is a pulse threshold as in the latency bench: a 4 ns detector pulse drawn out of
-* `in`, fired = disc above vdd/2 within 1.2 us, given in injector-nominal electrons with C_inj measured
-* at the corner as the latency bench does (cmim's own coefficient is 3.6 ppm/K, so one measurement
-* serves every temperature). We search on pulses, not on a DC trip scaled by a pulse gain, because the
-* drawn disc's k moves with the corner; to keep the run short each search starts from a prediction
-* (the previous thresholds, extrapolated) and gallops outward in steps that double until the
-* decision flips, then halves the bracket to 2 e- of detector charge (slope error below 0.05 e-/K).
+
+* Pulse thresholds, not DC trips: the drawn disc's pulse-to-DC ratio moves with temperature. Each
+* search starts from the earlier thresholds' trend and doubles its step until the decision flips,
+* then halves down to 2 e- of detector charge.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref 0 iref 1u

@@ -58,7 +58,7 @@ Vcal0 cal0 0 0
 * inj: with v(injon) = 1 the plate starts up (tap_hi) and falls at 20 ns (the PWL source sets the
 * transient's break points). The hole pulse that precedes the fall by 1 us in the channel is left
 * out: its tail at the fall is 0.07 mV of a 42 mV pulse (0.17 %, sh_out, tt, by hand on the front end
-* of issue 6)
+* of the drawn core)
 Vinjon injon 0 0
 Vinjw injw 0 PWL(0 {vdd} 20n {vdd} 21n 0)
 Binj inj 0 v = v(injon) * v(injw)

@@ -30,7 +30,7 @@ Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2
 + trim4 trim3 trim2 trim1 trim0 half inj disc_out goatrim_afe
 
 .control
-save v(xafe.sh_out) v(xafe.pa_out) v(xafe.xbias.su) v(xafe.xbias.nb1)
+save v(xafe.sh_out) v(xafe.pa_out) v(xafe.vref) v(xafe.xbias.su) v(xafe.xbias.nb1)
 tran 5n 80u 0 20n
 * rest: sh_out's mean over the last 10 us; settled: the last time sh_out is more than 1 mV from it
 meas tran sh_rest avg v(xafe.sh_out) from=70u to=80u
@@ -42,9 +42,13 @@ meas tran sh_max max v(xafe.sh_out) from=64u to=80u
 meas tran sh_min min v(xafe.sh_out) from=64u to=80u
 meas tran su_max max v(xafe.xbias.su) from=64u to=80u
 meas tran nb1_rest avg v(xafe.xbias.nb1) from=70u to=80u
+* the preamplifier has not latched: pa_out rests above vref
+meas tran pa_rest avg v(xafe.pa_out) from=70u to=80u
+meas tran vref_rest avg v(xafe.vref) from=70u to=80u
 let sh_pp_mv = (sh_max - sh_min) * 1000
 let su_mv = su_max * 1000
 let nb1_mv = nb1_rest * 1000
-print sh_settle_us sh_pp_mv su_mv nb1_mv
+let pa_over_vref_mv = (pa_rest - vref_rest) * 1000
+print sh_settle_us sh_pp_mv su_mv nb1_mv pa_over_vref_mv
 .endc
 .end

@@ -177,3 +177,9 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l98 lab=pb1}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l99 lab=ib_trim}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l100 lab=vdd}
 T {one cell unit sourced into ib_trim, taken off MNM's four: the trim current falls as the cell's rises with temperature} 830 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MSK l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l102 lab=su}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l104 lab=vdd}
+T {start-up kick, ~0.7 pF from vdd: the supply ramp lifts su and the cell starts within the ramp (a slow, leaky start at ff and 70 C latched the preamplifier)} 1230 190 0 0 0.2 0.2 {}

@@ -562,3 +562,55 @@ a unit's length (11 to 12 nA at every corner tried), and MSN has 4 units, so tha
 outruns it 7x or more. su now rests at 2 to 4 mV and MSU leaks at most 1.9 nA (ff, bcs, 70 C). The
 start-up bench (`startup`) shows it at every corner and crossing. The cell's own current at
 tt, 1.32 V, -30 C fell from 90 to 59 nA: a third of it had been the start-up's.
+
+**With the start-up's pull-up from iref, the preamplifier latched at ff and 70 C** (pa_out at 0 V
+from 5 us on, at every sample; channel bench at ff_hot). Cause: at 70 C on fast devices the cell's
+own leakage lifts nb1 during the ramp, so that MSN sinks more than MSP's 12 nA while the cell is
+still far from running. su never rose, MSU never fired, and the cell crawled up over 5 us. In that
+time the reset charged `in` to 0.24 V while pa_out was high, then M1 outran the fold source, whose
+gate filter was still settling, and pa_out fell to 0 V, where the reset no longer conducts. `in`
+then drains through the 10 pA leakage alone. The start-up bench read it as quiet (sh_out flat).
+Fix: a 0.7 pF MOS capacitor from vdd to su (MSK) lifts su with the ramp, so that MSU starts the
+cell within the ramp, and the weak pull-up still sets the turn-off margin afterwards. The start-up
+bench also checks pa_out at rest (startup_pa). Note that the kick needs a supply ramp of the order of
+the bench's 2 us; a slower ramp leaves the start to the weak pull-up.
+
+## The threshold after calibration
+
+**A discriminator tail from the constant-gm cell alone raised thr16 at ss_cold to 1467 e-** (first of
+three attempts on the drift, drift bench). Cause: the cell runs in weak inversion (nb1 near 0.21 V
+at tt), so its current goes as T/R and is about half of tt's at ss_cold. The disc's first-stage
+outputs sit at tail x load / 2, and the second stage's tail dropped to a 36 mV drain. Fix: one of the
+two tail units from the cell, one from iref.
+
+**The second attempt drifted 1.43 e-/K.** Cause: the hand estimate counted a cell unit taken off the
+trim current as a full iref unit, while it carries about 41 nA at tt, and the overdrive part of the
+pulse threshold does not scale with the DAC current. Fix: a small model fitted to that attempt's
+thresholds and the bias block's currents chose the third (trim current 4 iref units less one cell
+unit, 15 trim diode units): 0.84 e-/K at tt, within 0.02 e-/K of the model.
+
+**thr16_window still misses at ss_hot (1155 e- against 1150).** Cause: once the temperature drift is
+cancelled with cell current, thr16 follows the rhigh corner by about +-12 %, and the four corners
+span 1.34x against the window's 1.35x. Not mended. The trim diode count centres it, and one step of
+it moves every corner by about 6 %.
+
+**The thresh bench cannot see a bias change.** It drives the disc and the DACs from ideal sources,
+so its tail headroom and LSB ratio rows stay where they were. The tail's drain voltage in the channel
+was read from operating points by hand instead: 331, 227, 225 and 424 mV at tt, ss_cold, ss_hot
+and ff_hot (208 mV at ss_cold before).
+
+## The offsets bench
+
+**Its fine trip sweep found no trip in 3 of 64 ff_hot samples** (a seed CI does not draw: samples
+30008, 30051 and 30059). Cause: the sweep began with its own operating point 0.35 nA below the last
+coarse point that did not fire, inside the disc's hysteresis at ff_hot (sample 30008 fires at
+1.895 nA and falls back at 1.495 nA; its window began at 1.513 nA), so it could start on the upper
+branch and see no rising edge. Fix: the fine sweep starts at rest and climbs to its window, and a
+window that starts high or holds no rise stops the run with an error. The trip is read at vdd/2.
+
+**An offsets sample cost 9000 to 11 400 Newton iterations.** Cause: itl2 = 400 also bounds each gmin
+step, so every operating point that Newton did not solve cost 1100 to 1500 iterations. Fix: itl2 = 20
+(50 in the fine sweep) and a lead-in from 17 pA: 3500 to 4700 iterations, about 10 s a sample on
+one core. The four tt samples that itl2 = 20 left unsolved before now converge, very likely because
+of the bias start-up fix (not confirmed). Tried and not kept: itl2 = 1000 and 3000, itl1 = 1000,
+noopiter, and another order of the trim states.
