@@ -2,7 +2,8 @@ Goatrim: review table
 =====================
 
 Every case of Goatrim: design review of the plan (sections "Serious findings", "Budget corrections",
-"Second review of the plan", "Review of the first cut", "Review of the revised plan"), its severity,
+"Second review of the plan", "Review of the first cut", "Review of the revised plan", "Review of the
+landed channel"), its severity,
 its fix or the reason for none, the test or run that covers it, and its status now. Status words:
 **shown** (the named test ran and showed it mended; the run is named in the README's table of
 results), **open** (the test exists and does not show it, or has not run everywhere it names),
@@ -172,3 +173,33 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - settling time taken on sh_out
      - channel.sh_settle_us
      - shown: sh_settle_us in the channel bench
+   * - H1
+     - serious
+     - stop the logic's clock at the block's entrance; count the logic's power after calibration in the power row
+     - channel.power_uw with the logic's idle power; the offsets bench's power at 256 tt samples
+     - not built: the routed block still keeps ten clock buffers, two flops and a latch on the free-running clock
+   * - H2
+     - serious
+     - the constant-gm cell's start-up pull-up from the iref mirror (about 12 nA), its pull-down 4 units (7x or more), and a kick capacitor that starts the cell within the supply ramp
+     - startup bench rows startup_quiet, startup_settle, startup_off and startup_pa at every corner and, with at = 1.32 V and -30 C, at each corner's process and passives; the own corner ss_cold_bcs with the channel's hit and settling rows; pm_cold_high and gain_cold_high
+     - shown by hand runs (start-up bench at the five corners and 22 crossings, channel bench at crossings: Goatrim: design notes, Crossings); the CI run is named in the README
+   * - H3
+     - serious
+     - en through two flops; a sequencer with no state it cannot leave
+     - the routed netlist's reset and en cases in Icarus
+     - not built
+   * - H4
+     - serious
+     - accept a disc edge only in the test charge's window; repeat a bit once on a stray edge
+     - logic bench cases; one channel run at tt
+     - not built
+   * - H5
+     - serious
+     - the model's parameters from the blocks' own characteristics on the same chip; the model's fault on a row at tt
+     - model_trim; the model's [[fault]]
+     - not built: the model's decision stage is still fitted to the same sample's pulse thresholds
+   * - H6
+     - serious
+     - one of the disc's two tail units from the constant-gm cell, and one cell unit taken off the trim DAC's iref current, so that the trip's temperature terms cancel
+     - drift bench rows drift_k (at most 1 e-/K) and supply_drift (at most 30 e- for +-5 %), tt; thr16_window and trim_margin at every corner
+     - shown at tt by the drift bench: 0.84 e-/K (4.55 before), 28.1 e- for +-5 % (hand run on the merged bias); thr16_window still open at ss_hot (1155 e- against 1150, latency bench)

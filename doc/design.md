@@ -240,29 +240,65 @@ circuit has not been separated.
 
 ## Crossings
 
-`make crossings` ran the noise, loop, thresh and inject benches once at four crossings that the
-specification's ranges allow, outside CI, at commit a42c0a3 (drawn disc, trim_dac and inj_switch
-extracted; no mismatch). ff_lowv_hot: ff, 1.08 V, 70 C; ff_highv_cold: ff, 1.32 V, -30 C; ss_bcs_cold:
-ss transistors, bcs passives, 1.08 V, -30 C; ff_wcs_hot: ff transistors, wcs passives, 1.32 V, 70 C.
-The gain rows are bounds around tt's gain (42.5 mV/ke-, +-10 %).
+The four sign-off corners put the only cold one at the low supply. At -30 C with 1.2 V or more the
+first bias relaxed (Goatrim: design failures, "Operating range: the bias start-up"), so the front end
+is now run over a grid of crossings: tt, ss and ff at -30 C with 1.2 and 1.32 V and typical, bcs and
+wcs passives, and four crossings of the hot and low-supply sides. A crossing is named
+PROCESS_SUPPLY_TEMPERATURE_PASSIVES (ff_132_cold_wcs is ff, 1.32 V, -30 C, wcs passives); `make
+crossings` writes the scratch configuration (scripts/crossings_toml.py) and runs each block's
+shortest bench there.
 
-| crossing | gain mV/ke- | ENC e- | peaking ns | pm / shaper pm deg | k lo / hi | other |
-|---|---|---|---|---|---|---|
-| ff_lowv_hot | 40.2 | 68.6 | 91.5 | 69.3 / 75.7 | 0.72 / 0.77 | power 16.4 uW; ladder DNL 0.11 LSB |
-| ff_highv_cold | **56.7 (+33 %)** | 56.4 | **104.5** | **54.4** / 81.5 | 0.79 / 0.81 | disc delay 253 ns |
-| ss_bcs_cold | **37.2 (-12 %)** | 56.4 | 89.5 | 67.4 / 70.7 | 0.63 / 0.71 | trim LSB ratio 1.15 |
-| ff_wcs_hot | 46.2 | 65.2 | **104.5** | 64.7 / 81.1 | 0.77 / 0.80 | disc delay 290 ns |
+Gain, phase margins, peaking and power come from `make crossings CROSS_BENCHES="startup noise loop"`
+at commit 97aaa89 (the start-up's first fix); the start-up columns come from the start-up bench on
+the circuits of commit e1e2023 (kick capacitor, the bias of the threshold drift). The gain row's
+bounds are 38.3 to 46.8 mV/ke-. Power is the noise bench's supply power at rest (trim 16, no logic).
 
-What misses there: at ff, 1.32 V and -30 C the gain per injector-nominal electron is a third above
-tt's and the preamplifier's loop phase margin falls to 54 deg (the rows ask 60); at ss with bcs
-passives and -30 C the gain is 12 % below tt's. The peaking stays within 160 ns everywhere (the 100 ns
-figure is tt's), the ENC within 75 e-, and the disc's k is under 0.8 as at the four corners
-(disc_k_lo and disc_k_hi, open). The injector (ladder DNL at most 0.12 LSB, plate settled in at most
-14 ns) and the DACs (LSB ratio at most 1.15) work at every crossing. The gain and phase-margin misses
-were not mended in that step: they were listed in signoff/pending (`crossings`). The ENC is the same to
-five digits at ff_highv_cold and ss_bcs_cold (56.40249 and 56.40251 e-) at gains of 51.3 and 36.4
-mV/ke- at the detector; that coincidence has not been looked into. The channel bench (the hit rows)
-was not run at the crossings.
+| crossing | gain mV/ke- | pm / shaper pm deg | peaking ns | power uW | sh_out p-p mV | settled us | su mV | pa_out - vref mV |
+|---|---|---|---|---|---|---|---|---|
+| tt_120_cold_typ | 41.8 | 64.9 / 74.6 | 110 | 11.9 | 0.0456 | 33.1 | 4.8 | 170 |
+| tt_120_cold_bcs | 40.5 | 66.4 / 70.4 | 84 | 14.5 | 0.0088 | 25.5 | 3.6 | 167 |
+| tt_120_cold_wcs | 42.4 | 63.6 / 78.7 | 137 | 10.4 | 0.1234 | 40.3 | 6.0 | 175 |
+| tt_132_cold_typ | 43.5 | 64.0 / 74.8 | 106 | 13.8 | 0.0433 | 32.5 | 5.5 | 239 |
+| tt_132_cold_bcs | 42.3 | 65.4 / 70.5 | 81 | 16.9 | 0.0077 | 24.8 | 4.2 | 236 |
+| tt_132_cold_wcs | 44.2 | 62.7 / 79.2 | 132 | 12.1 | 0.1162 | 39.9 | 7.0 | 243 |
+| ss_120_cold_typ | 40.5 | 64.7 / 74.8 | 111 | 11.4 | 0.048 | 33.7 | 3.7 | 151 |
+| ss_120_cold_bcs | 39.4 | 66.2 / 70.7 | 85 | 13.8 | 0.0088 | 26.0 | 2.8 | 148 |
+| ss_120_cold_wcs | 41.1 | 63.3 / 78.8 | 139 | 10.0 | 0.1277 | 40.8 | 4.7 | 156 |
+| ss_132_cold_typ | 42.5 | 63.7 / 75.1 | 107 | 13.4 | 0.0436 | 32.9 | 4.0 | 219 |
+| ss_132_cold_bcs | 41.2 | 65.2 / 70.8 | 82 | 16.2 | 0.0079 | 25.4 | 3.0 | 216 |
+| ss_132_cold_wcs | 43.1 | 62.4 / 79.4 | 134 | 11.7 | 0.1176 | 40.2 | 5.0 | 223 |
+| ff_120_cold_typ | 43.0 | 64.7 / 74.4 | 108 | 12.3 | 0.0421 | 32.3 | 7.5 | 181 |
+| ff_120_cold_bcs | 41.6 | 66.0 / 70.1 | 83 | 15.0 | 0.0079 | 24.8 | 5.6 | 179 |
+| ff_120_cold_wcs | 43.6 | 63.5 / 78.6 | 134 | 10.7 | 0.1146 | 39.5 | 9.5 | 184 |
+| ff_132_cold_typ | 44.6 | 63.8 / 74.7 | 104 | 14.2 | 0.0386 | 31.9 | 9.5 | 251 |
+| ff_132_cold_bcs | 43.3 | 65.0 / 70.2 | 80 | 17.4 | 0.007 | 24.2 | 7.0 | 250 |
+| ff_132_cold_wcs | 45.3 | 62.6 / 79.1 | 130 | 12.4 | 0.1077 | 39.2 | 12.2 | 253 |
+| ff_108_hot_typ | 39.9 | 69.5 / 75.6 | 92 | 16.2 | 0.0107 | 29.3 | 5.9 | 25 |
+| ff_132_hot_wcs | 44.6 | 66.1 / 80.4 | 108 | 18.5 | 0.0417 | 34.9 | 12.6 | 162 |
+| tt_132_room_typ | 42.8 | 65.0 / 75.3 | 95 | 17.5 | 0.0229 | 30.5 | 5.4 | 213 |
+| ss_108_cold_bcs | **37.2** | 67.4 / 70.7 | 89 | 11.6 | 0.0083 | 26.2 | 2.7 | 91 |
+
+Every crossing is quiet after the ramp (sh_out within 0.13 mV peak to peak from 64 to 80 us, settled
+by 41 us, su at most 13 mV), and the preamplifier's phase margin is at least 62.4 deg. The gain stays
+within the row's bounds everywhere but at ss_108_cold_bcs (37.2 mV/ke-, -9.6 % of tt's 41.1): the
+shaper's OTA and the follower run on the constant-gm cell's current, which is 14 % lower at 1.08 V
+than at 1.32 V there, and each carries part of the gain (16 % more shaper current gave 4 %, 16 % more
+follower current 3 %, by hand). That crossing is the project's own corner `ss_cold_bcs`, with the
+channel's hit and settling rows. The start-up, gain and phase-margin rows also run at 1.32 V and
+-30 C with each corner's process and passives (`at` rows).
+
+The channel bench at crossings, two mismatch samples each (`signoff sim build/crossings.toml channel
+--corner C --samples 2`, circuits of commit e1e2023, drawn core):
+
+| crossing | calibration codes | trim codes | hits 1060 / 940 / 1600 / 500 | power uW |
+|---|---|---|---|---|
+| ff_132_cold_typ | 80, 82 | 18, 21 (18 without mismatch) | 4 / 0 / 4 / 0 both | 14.2 to 14.8 |
+| tt_132_cold_typ | 82, 85 | 17, 22 (18 without mismatch) | 4 / 0 / 4 / 0 both | 13.8 to 14.4 |
+
+The channel was not run at tt_120_cold_typ, ss_132_cold_typ, tt_132_room_typ and ff_108_hot_typ in
+this step (the start-up, noise and loop benches were). At ff_108_hot_typ pa_out rests only 25 mV
+above vref, and 49 mV at ss_hot, under the plan's 0.15 V for the pole-zero device; the walk bench's
+recovery rows still hold at ss_hot.
 
 ## The channel as built (first cut)
 

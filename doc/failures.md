@@ -614,3 +614,14 @@ step, so every operating point that Newton did not solve cost 1100 to 1500 itera
 one core. The four tt samples that itl2 = 20 left unsolved before now converge, very likely because
 of the bias start-up fix (not confirmed). Tried and not kept: itl2 = 1000 and 3000, itl1 = 1000,
 noopiter, and another order of the trim states.
+
+## Operating range: the gain at ss, 1.08 V, -30 C, bcs passives
+
+**The gain per injector-nominal electron is 37.2 mV/ke- there, under the row's 38.3** (noise bench;
+pa_out's gain holds at 39.7, so the loss is the shaper's). Cause: the shaper's OTA and the follower
+are biased from the constant-gm cell, whose output currents are 14 % lower at 1.08 V than at
+1.32 V at that crossing (7 % in the cell, 7 % in the output mirrors' drain voltage). Extra currents
+added by hand gave 4 % of gain for 16 % more shaper current and 3 % for 16 % more follower current.
+Attempts: (1) the shaper's tail and its diode as 2/2 um units (four times W/L, for headroom):
+37.4 mV/ke-; (2) the cell, its mirror and every output as 2/16 um units, against drain-voltage
+effects: 36.8 mV/ke-. Neither kept. Open (signoff/pending).
