@@ -15,7 +15,7 @@ Q_det is Q_det x C_inj,nom / C_inj of them, with C_inj as the corner and the dra
 
 | pin | direction | what |
 |---|---|---|
-| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) |
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V); characterised with a ramp from 0 in 2 us, which the bias start-up's kick capacitor relies on at ff and 70 C (a slower ramp was not run) |
 | iref | in | reference current, 1 uA from the bench, into the bias block (vref = vdd/4, I_lad = 100 nA) |
 | in | in | detector input: the sensor's current (electrons leave `in`), 200 fF and 10 pA leakage in the bench |
 | thr[5:0] | in | global threshold code, one value for the chip (the benches use 1) |
@@ -81,6 +81,47 @@ Run: clean-clone `.ci/run` (make test) of commit 2a215fa on this machine, 8 core
 | enc_stretch (stretch) | noise.enc_e | at most 90 e- | 66.585 e- | ff_hot | 54.982 to 66.585 e- | met on the schematic (stretch) | transistors (leaves from schematics, the drawn blocks extracted) |
 
 <!-- end of rows -->
+
+## Power at every corner and crossing
+
+The power row binds the typical corner alone (channel bench, after calibration, logic co-simulated
+and not counted). Elsewhere the supply power at rest is given here from the noise bench, with trim 16
+and no logic, at the crossings that `make crossings` runs (commit 97aaa89, before the bias change of
+the threshold drift, which lowered the supply current at tt by 0.11 uA), and from the channel bench
+where it ran (circuits of commit e1e2023, two mismatch samples).
+
+| where | power uW | source |
+|---|---|---|
+| ff_hot (ff, 1.32 V, 70 C, bcs) | 29.2 to 30.0 | channel bench |
+| ss_cold_bcs (ss, 1.08 V, -30 C, bcs) | 11.6 to 12.3 | channel bench |
+| ff_132_cold_typ | 14.2 to 14.8 | channel bench |
+| tt_132_cold_typ | 13.8 to 14.4 | channel bench |
+| tt_120_cold_typ | 11.9 | noise bench |
+| tt_120_cold_bcs | 14.5 | noise bench |
+| tt_120_cold_wcs | 10.4 | noise bench |
+| tt_132_cold_typ | 13.8 | noise bench |
+| tt_132_cold_bcs | 16.9 | noise bench |
+| tt_132_cold_wcs | 12.1 | noise bench |
+| ss_120_cold_typ | 11.4 | noise bench |
+| ss_120_cold_bcs | 13.8 | noise bench |
+| ss_120_cold_wcs | 10.0 | noise bench |
+| ss_132_cold_typ | 13.4 | noise bench |
+| ss_132_cold_bcs | 16.2 | noise bench |
+| ss_132_cold_wcs | 11.7 | noise bench |
+| ff_120_cold_typ | 12.3 | noise bench |
+| ff_120_cold_bcs | 15.0 | noise bench |
+| ff_120_cold_wcs | 10.7 | noise bench |
+| ff_132_cold_typ | 14.2 | noise bench |
+| ff_132_cold_bcs | 17.4 | noise bench |
+| ff_132_cold_wcs | 12.4 | noise bench |
+| ff_108_hot_typ | 16.2 | noise bench |
+| ff_132_hot_wcs | 18.5 | noise bench |
+| tt_132_room_typ | 17.5 | noise bench |
+| ss_108_cold_bcs | 11.6 | noise bench |
+
+The channel draws about twice its typical power at ff_hot, where the constant-gm cell's current goes
+as 1/rhigh squared with bcs passives. A crossing is named PROCESS_SUPPLY_TEMPERATURE_PASSIVES (cold
+-30 C, room 27 C, hot 70 C; supply in centivolts).
 
 ## The injector
 
