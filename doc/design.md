@@ -197,6 +197,28 @@ decision and the strobes, and 2 of 4 strobes at 1053 e- hit. The release moved t
 same drift over the 20 us from the first decision to the last strobe is about 10 e-. It costs every
 channel run 20 us of quiet simulation.
 
+### The bias start-up
+The constant-gm cell starts through MSU, which pulls the cell's PMOS diode down while su is high.
+su is pulled up by MSP, a PMOS on the iref mirror's gate at four times a unit's length (about 12 nA),
+and pulled down by MSN, four units mirrored from the cell (twice its current), so that a running cell
+holds su at 2 to 13 mV at every corner and crossing. A 0.7 pF MOS capacitor from vdd (MSK) lifts su
+with the supply ramp, so that the cell starts within the ramp even where its own leakage has begun to
+lift nb1 (ff, 70 C), which would otherwise let MSN hold su down while the cell crawls up. The first
+pull-up, a 0.15/100 um PMOS with its gate at vss, carried as much as the pull-down at -30 C and
+1.32 V, and the loop relaxed (Goatrim: design failures). The start-up bench (`startup`) ramps the
+supply with the logic held and checks sh_out's settling, its peak to peak after 64 us, su and pa_out.
+
+### The threshold after calibration
+At a frozen code the trip is the threshold current over the first-stage pair's gm. With the tail and
+the DAC units from iref it went with 1/sqrt(mobility), about +4.5 e- a kelvin at tt. One of the
+disc's two tail units now comes from the constant-gm cell (MNDG), so the pair's gm rises with
+temperature, and one cell unit is taken off the trim DAC's four iref units (MPM), so that the trim
+current falls as the cell's current rises. The drift bench (`drift`, pulse thresholds at -30, 27
+and 70 C and at +-5 % supply in one deck) reads 0.84 e- a kelvin at tt and 28 e- for a 5 % supply
+step (by hand at commit 9e63aeb). Since the cell's current goes as T/R, the threshold at trim 16 now
+follows the rhigh corner by about +-12 %: 1009, 1037, 1155 and 862 e- at tt, ss_cold, ss_hot and
+ff_hot (latency bench), against 1116, 890, 1266 and 1413 e- before. The trim LSB at tt is 50 e-.
+
 ## The model
 
 The Verilog-A front end (model/, compiled by OpenVAF, continuous-time only) is four models joined in
