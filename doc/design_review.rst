@@ -167,7 +167,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - minor
      - pa_out's baseline at least 0.15 V above vref for the pole-zero device
      - the walk bench
-     - shown: pa_out baseline 0.44 V against vref 0.30 V at tt (noise bench); walk rows
+     - open: pa_out rests 145 mV over vref at tt but 49 mV at ss_hot, 91 mV at ss_cold_bcs and 25 mV at ff, 1.08 V, 70 C (start-up bench, circuits of commit e1e2023); the walk bench's recovery rows hold at the sign-off corners
    * - G8
      - minor
      - settling time taken on sh_out
