@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 820 -230 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l56 lab=pg}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l57 lab=su}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l58 lab=vdd}
-T {start-up pull-up on su: a quarter of a pg unit (L 4x), ~10 nA from iref, so that MSN outruns it ~8x at every corner} 830 -210 0 0 0.2 0.2 {}
+T {start-up pull-up on su: a quarter of a pg unit (L 4x), ~12 nA from iref, so that a running cell's MSN outruns it 7x or more} 830 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MSN[3:0] l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l59 lab=su}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l60 lab=nb1}
