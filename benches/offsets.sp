@@ -95,7 +95,11 @@ save v(xafe.xladder.n[16]) v(xafe.xladder.n[32]) v(xafe.xladder.n[48]) v(xafe.xl
 + v(xafe.xladder.n[7]) v(xafe.xladder.n[6]) v(xafe.xladder.n[5]) v(xafe.xladder.n[4])
 + v(xafe.xladder.n[3]) v(xafe.xladder.n[2]) v(xafe.xladder.n[1])
 + v($v1p) v($v1n) v(disc_out) v(xafe.sh_out) i(vdd) v(vdd)
+* the coarse sweep's trim-code jumps get itl2 = 400: with 20, one of 256 tt samples found no
+* solution at its first jump (sample 91, with the start-up kick capacitor)
+option itl2=400
 dc vsel 0 19 1
+option itl2=20
 let n = 0
 while n < 16
   if n < 15

@@ -7,8 +7,10 @@ an on-chip injector fires a calibration charge of about 1000 e- once per bit, an
 SystemVerilog searches a 5-bit trim DAC by successive approximation, then freezes the code and stops
 its own clock.
 
-The front end's gain comes from passive ratios and holds within -6 to +2 % over the corners, a
-pole-zero device cancels the reset's tail, the discriminator's first stage is band-limited, and the
+The front end's gain comes from passive ratios and holds within -10 to +6 % of tt's over the corners
+and the cold crossings, its constant-gm bias starts from the supply ramp and turns its start-up off at
+every corner and crossing run, the frozen threshold drifts 0.84 e- a kelvin, a pole-zero device
+cancels the reset's tail, the discriminator's first stage is band-limited, and the
 discriminator, the trim DAC and the injector are drawn in Magic and simulated extracted in the
 channel. A Verilog-A model of the front end, fitted per corner and mismatch sample, calibrates to the
 transistors' trim code with the same RTL; the start-up logic has a self-checking bench, a reset test
@@ -39,51 +41,52 @@ is `rtl/goatrim_ctrl.sv`, co-simulated in ngspice through d_cosim and Verilator.
 
 ## Results
 
-Run: `.ci/run` (the README's `make test`) from a clean clone with an empty HOME, commit 2a215fa, on
-this machine (8 cores), nothing else running: disc, trim_dac and inj_switch SIGNOFF PASS; the
-channel's configuration took 2264 s and ended SIGNOFF FAIL only because 2 of the offsets bench's 256
-samples (tt samples 34 and 230) found no operating point, so its two sigma rows were not measured
-(fixed at commit 238ff75, itl2 back to 400; that run is below); every other failing row is on the
-pending list, and both planted faults of the configuration were caught (37 s). The whole `.ci/run`
-took 2355 s (39 minutes), over the 30 asked for (see "Open items"). Drawn disc, trim_dac and inj_switch
-extracted in the channel; two fixed-seed mismatch samples per corner for the channel and model rows.
-Figures read from the run's folders (build/signoff/goatrim/spec/values.csv and the logs). Worst value
-over corners and samples.
+Run: `.ci/run` (the README's `make test`) from a clean clone with an empty HOME, commit c7d04d4, on
+this machine (8 cores), nothing else running, 1476 s (about 25 minutes) from start to verdict: disc,
+trim_dac and inj_switch SIGNOFF PASS; the channel's configuration ended SIGNOFF FAIL on two items
+outside the pending list, both mended after the run and rerun by hand only (Goatrim: design
+failures, "The clean-clone run of commit c7d04d4"): the model bench found no DC trip in 5 of its
+8 runs, so model_trim was not measured, and one of the offsets bench's 256 samples (tt 91) found no
+operating point, so the two sigma rows were not measured. Every other failing row is on the pending
+list, and both planted faults of the configuration were caught. Five corners: the four of the
+specification and the project's own ss_cold_bcs (ss, 1.08 V, -30 C, bcs passives); the drawn disc,
+trim_dac and inj_switch extracted in the channel; two fixed-seed mismatch samples per corner for the
+channel rows. Figures from the run's build/signoff/goatrim/spec/values.csv; worst over corners and
+samples.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| enc | at most 120 e- (project: 75 everywhere, 50 at tt) | 66.6 e- (60.7 at tt: unmet) | ff_hot |
-| hits_1060 / hits_940 | 4 of 4 / 0 of 4 | 4 / 0 | every corner and sample |
-| hits_1600 / hits_500 | 4 / 0 | 4 / 0 | every corner and sample |
-| power | at most 16 uW | 15.70 uW | tt, sample 1 (15.57 sample 2, 15.14 without mismatch) |
+| enc | at most 120 e- (project: 75 everywhere, 50 at tt) | 66.7 e- (60.7 at tt: unmet) | ff_hot |
+| hits_1060 / hits_940 | 4 of 4 / 0 of 4 | 4 / 0 | every corner and sample, ss_cold_bcs included |
+| hits_1600 / hits_500 | 4 / 0 | 4 / 0 | every corner and sample, ss_cold_bcs included |
+| power | at most 16 uW | 15.91 uW | tt, sample 1 (15.39 sample 2) |
 | cal_time | at most 12 us | 10.15 us | every run |
-| model_trim | at most 1 LSB | 0 (model and transistors: 11/10, 17/14, 9/8, 5/5) | every corner and sample |
-| logic_bench / logic_reset | 0 / 0 | 0 failures of 181 cases / 0 unknown outputs | RTL |
+| logic_bench / logic_reset | 0 / 0 | 0 / 0 | RTL |
 | flow_violations / setup / hold slack | 0 / at least 0 ns | 0; setup 49.09 (slow) and 49.62 ns (fast); hold 0.294 (slow) and 0.123 ns (fast) | routed start-up logic, 5 % derate |
-| calibrated trim codes (trim_margin) | project: 6 to 25 | 5 to 17 (unmet) | ff_hot samples 1 and 2 at 5; 13 at tt without mismatch |
-| sh_out settled (release at 64 us) | project: by 63.5 us | 42.3 us | ss_cold, sample 1 |
-| qinj_actual | reported | 1052 to 1276 e- | ff_hot to ss_cold (1160 at tt; the drawn C_inj is ~10 % over its nominal) |
-| gain per injector-nominal electron | project: +-10 % of tt | 38.8 to 42.1 mV/ke- (41.2 at tt) | ss_hot to ff_hot |
-| decision noise | printed | 40.1 to 58.2 e- | ss_cold to ff_hot |
-| peaking | project: at most 100 ns at tt, 160 everywhere | 98.5 ns at tt, 143.3 ns | ss_cold |
-| loop phase margin, preamplifier / shaper | at least 60 deg | 64.3 / 71.4 deg | ss_cold / ff_hot |
-| walk (stretch) | at most 30 ns | 59.6 to 117.0 ns (unmet) | ss_hot worst |
-| recovery 2 us after 16000 e- | project: 30 e- | 15.7 e- | ss_hot |
-| threshold at trim 16 (thr16_window) | project: 850 to 1150 e- | 890 to 1413 e- (unmet at ss_hot, 1266, and ff_hot) | latency bench |
-| trim LSB | plan: about 45 e- at tt | 57 (down) and 59 (up) e- at tt | latency bench |
-| trim range up / down from 16 | at least 390 / 350 e- | 792 / 738 e- | ss_cold |
-| latency at 1/2 LSB | at most 550 ns | 284 ns | ss_cold |
-| disc k at trim 8 / 24 | project: 0.8 to 1 | 0.634 / 0.706 (unmet) | ff_hot (extracted disc) |
-| ladder_dnl / inject_settle | at most 0.5 LSB / 50 ns | 0.129 LSB / 17.3 ns | ff_hot / ss_cold |
+| threshold drift at trim 16 (drift_k) | project: at most 1 e-/K | 0.84 e-/K | tt, -30 to 70 C |
+| threshold step for +-5 % supply (supply_drift) | project: at most 30 e- | 28.1 e- | tt |
+| start-up: sh_out peak to peak after 64 us | project: at most 1 mV | 0.13 mV | ss_cold (also at 1.32 V, -30 C at each corner) |
+| start-up: sh_out settled | project: by 63.5 us | 41.1 us | ss_cold |
+| calibrated trim codes (trim_margin) | project: at least 6 from either end | 4 (unmet) | ss_cold_bcs sample 2; 7 to 15 elsewhere |
+| sh_out settled in the channel | project: by 63.5 us | 45.6 us | ss_cold, sample 2 |
+| qinj_actual | reported | 1063 to 1294 e- | ff_hot to ss_cold |
+| gain per injector-nominal electron | project: 38.3 to 46.8 mV/ke- | 37.2 (unmet at ss_cold_bcs) to 43.5 mV/ke- (41.1 at tt) | ss_cold_bcs; 43.5 at tt, 1.32 V, -30 C |
+| peaking | project: at most 100 ns at tt, 160 everywhere | 98.5 ns at tt, 144.4 ns | ss_cold |
+| loop phase margin, preamplifier / shaper | at least 60 deg | 62.4 (ss, wcs, 1.32 V, -30 C) / 70.2 deg | |
+| walk (stretch) | at most 30 ns | 34.0 to 96.4 ns (unmet) | ss_hot worst |
+| recovery 2 us after 16000 e- | project: 30 e- | 15.8 e- | ss_hot |
+| threshold at trim 16 (thr16_window) | project: 850 to 1150 e- | 861 to 1397 e- (unmet at ss_hot, 1155, and ss_cold_bcs) | latency bench |
+| trim range up / down from 16 | at least 390 / 350 e- | 593 / 557 e- | ff_hot / ss_cold_bcs |
+| latency at 1/2 LSB | at most 550 ns | 300 ns | ss_cold |
+| disc k at trim 8 / 24 | project: 0.8 to 1 | 0.625 / 0.706 (unmet) | ss_cold_bcs / ff_hot (extracted disc) |
+| ladder_dnl / inject_settle | at most 0.5 LSB / 50 ns | 0.129 LSB / 17.3 ns | |
 
 The offsets bench alone, 256 samples at tt (`signoff sim signoff/goatrim.toml offsets --corner tt
---samples 256 -j 8`, commit 238ff75, every sample measured): thr_sigma_untrimmed 123.5 e-,
-thr_sigma_trimmed 48.3 e-, offsets_saturated 0 of 256; 31 minutes on 8 cores (about 60 s a sample
-side by side). The trimmed sigma includes the search's decision
-noise (about 47 e- at tt, one injection per bit); without it the emulated search leaves about 15 e-.
-For CI's two samples at tt the offsets bench's noiseless codes are 11 and 10, the channel's and the
-model bench's 11 and 10 (Goatrim: review table, G4). The other corners, from fits of 32 samples:
-the datasheet, "Threshold dispersion before and after trim".
+--samples 256 -j 3`, the bench of commit 6c1386b on the circuits of commit 97aaa89, every sample
+measured): thr_sigma_untrimmed 118.6 e-, thr_sigma_trimmed 44.2 e-, none saturated, 17 minutes on 3
+cores. The trimmed sigma includes the search's decision noise (one injection per bit). The bias
+changed after that run (the threshold drift, the start-up kick), and the other corners have not been
+rerun with this bench.
 
 ![The channel at tt](doc/channel_tt.png)
 

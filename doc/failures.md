@@ -625,3 +625,15 @@ added by hand gave 4 % of gain for 16 % more shaper current and 3 % for 16 % mor
 Attempts: (1) the shaper's tail and its diode as 2/2 um units (four times W/L, for headroom):
 37.4 mV/ke-; (2) the cell, its mirror and every output as 2/16 um units, against drain-voltage
 effects: 36.8 mV/ke-. Neither kept. Open (signoff/pending).
+
+## The clean-clone run of commit c7d04d4
+
+**The model bench found no DC trip in 5 of 8 runs** ("measure sel_up ... out of interval"). Cause:
+its trip sweep ran at trim 0, and with the bias of the threshold drift the bottom of the trim range
+lies near the baseline, so a sample can rest with the disc already high at trim 0 (tt sample 1).
+Fix: the trip and fall are swept at trim 8, with the current ramp to 3 nA. The trip is a V1 level,
+which does not depend on the code.
+
+**The offsets bench found no operating point for tt sample 91** at its coarse sweep's first trim-code
+jump, with itl2 = 20. Fix: that sweep alone runs with itl2 = 400, the rest with 20; sample 91 then
+solves (by hand on the run's deck).
