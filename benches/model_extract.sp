@@ -39,18 +39,18 @@ Vtn tn 0 1
 
 .include @ROOT@/benches/thr_code.inc
 * Pins from sources that the control section alters. With msel = 1, one swept selector vsel: 0..31 the
-* trim code, 32 trim 16 and half, 33..233 trim 8 with a DC current out of `in` that rises in 30 pA steps
-* to 3 nA and falls back (the disc's DC trip and its fall). With msel = 0: trim code v(trimc), no half.
+* trim code, 32 trim 16 and half, 33..133 trim 0 with a DC current out of `in` that rises in 30 pA steps
+* to 1.5 nA and falls back (the disc's DC trip and its fall). With msel = 0: trim code v(trimc), no half.
 Vsel vsel 0 0
 Vmsel msel 0 1
 Vtrimc trimc 0 31
-Bsel in 0 i = v(msel) * (v(vsel) > 32.5 ? 30p * (v(vsel) < 133.5 ? v(vsel) - 33 : 233 - v(vsel)) : 0)
+Bsel in 0 i = v(msel) * (v(vsel) > 32.5 ? 30p * (v(vsel) < 83.5 ? v(vsel) - 33 : 133 - v(vsel)) : 0)
 .subckt trimbit out vsel msel trimc k=0 vh=1.2
 * (R1 C1: a 1 ns edge where the control section alters the code during the transient; an abrupt
 * five-bit step once stopped it with 'timestep too small', tt sample 2)
 R1 bi out 1k
 C1 out 0 1p
-B1 bi 0 v = {vh} * (v(msel) > 0.5 ? (v(vsel) > 32.5 ? (k == 3 ? 1 : 0) : (v(vsel) > 31.5 ? (k == 4 ? 1 : 0) :
+B1 bi 0 v = {vh} * (v(msel) > 0.5 ? (v(vsel) > 32.5 ? 0 : (v(vsel) > 31.5 ? (k == 4 ? 1 : 0) :
 + floor(v(vsel) / {2**k} + 0.01) - 2 * floor(v(vsel) / {2**(k+1)} + 0.01))) :
 + floor(v(trimc) / {2**k} + 0.01) - 2 * floor(v(trimc) / {2**(k+1)} + 0.01))
 .ends
@@ -86,7 +86,7 @@ set v1n = xafe.ith
 setplot const
 let vhi = vector(16)
 let vlo = vector(16)
-* ---- DC: V1 at rest for every trim code and half, then the disc's trip and fall at trim 8 (a sample can rest above its trip at trim 0). The taps
+* ---- DC: V1 at rest for every trim code and half, then the disc's trip and fall at trim 0. The taps
 * from the ladder's own nodes at the first point (the ladder carries no DC current into the taps:
 * tap_hi of upper nibble a is node 16 (a + 1), ilad for a = 15; tap_lo of lower nibble b is node 16 - b)
 save v(xafe.xladder.n[16]) v(xafe.xladder.n[32]) v(xafe.xladder.n[48]) v(xafe.xladder.n[64])
@@ -98,7 +98,7 @@ save v(xafe.xladder.n[16]) v(xafe.xladder.n[32]) v(xafe.xladder.n[48]) v(xafe.xl
 + v(xafe.xladder.n[7]) v(xafe.xladder.n[6]) v(xafe.xladder.n[5]) v(xafe.xladder.n[4])
 + v(xafe.xladder.n[3]) v(xafe.xladder.n[2]) v(xafe.xladder.n[1])
 + v($v1p) v($v1n) v(xafe.sh_out) v(disc_out) v(in) v(vdd)
-dc vsel 0 233 1
+dc vsel 0 133 1
 rusage time
 rusage totiter
 wrdata model_dc.dat v($v1p) v($v1n) v(xafe.sh_out) v(disc_out) v(in)
@@ -127,7 +127,7 @@ set v1r4_s = "$&v1r4"
 set v1r16_s = "$&v1r16"
 set vdh_s = "$&vdh"
 meas dc sel_up when v(disc_out)=$vdh_s rise=1 from=32.6
-meas dc sel_dn when v(disc_out)=$vdh_s fall=1 from=133.4
+meas dc sel_dn when v(disc_out)=$vdh_s fall=1 from=83.4
 meas dc v1up find v1d at=sel_up
 meas dc v1dn find v1d at=sel_dn
 set v1up_s = "$&v1up"

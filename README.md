@@ -12,8 +12,8 @@ and the cold crossings, its constant-gm bias starts from the supply ramp and tur
 every corner and crossing run, the frozen threshold drifts 0.84 e- a kelvin, a pole-zero device
 cancels the reset's tail, the discriminator's first stage is band-limited, and the
 discriminator, the trim DAC and the injector are drawn in Magic and simulated extracted in the
-channel. A Verilog-A model of the front end, fitted per corner and mismatch sample, calibrates to the
-transistors' trim code with the same RTL; the start-up logic has a self-checking bench, a reset test
+channel. A Verilog-A model of the front end, fitted per corner and mismatch sample, calibrates with the
+same RTL as the transistors (its comparison, model_trim, is pending since the last bias change); the start-up logic has a self-checking bench, a reset test
 and a routed layout from the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md; results
 and open items below.
 

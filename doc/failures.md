@@ -629,10 +629,12 @@ effects: 36.8 mV/ke-. Neither kept. Open (signoff/pending).
 ## The clean-clone run of commit c7d04d4
 
 **The model bench found no DC trip in 5 of 8 runs** ("measure sel_up ... out of interval"). Cause:
-its trip sweep ran at trim 0, and with the bias of the threshold drift the bottom of the trim range
-lies near the baseline, so a sample can rest with the disc already high at trim 0 (tt sample 1).
-Fix: the trip and fall are swept at trim 8, with the current ramp to 3 nA. The trip is a V1 level,
-which does not depend on the code.
+its trip sweep runs at trim 0, and with the bias of the threshold drift the bottom of the trim range
+lies near the baseline, so a sample can rest with the disc already high at trim 0 (tt sample 1:
+disc high at every point of the sweep). Tried: the sweep at trim 8 with the ramp to 3 nA; the sweep
+then still read trim 0's V1 at tt sample 1, ff_hot's transient lost its operating point, and
+ss_hot sample 1 found no fall. Reverted; model_trim stands in signoff/pending until the model's
+extraction is rebuilt from block runs.
 
 **The offsets bench found no operating point for tt sample 91** at its coarse sweep's first trim-code
 jump, with itl2 = 20. Fix: that sweep alone runs with itl2 = 400, the rest with 20; sample 91 then
