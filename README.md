@@ -142,7 +142,8 @@ supply, temperature and passive crossings beyond the four corners).
 are not built: ENC at tt 60.7 e- against the plan's 50 (out of reach within 16 uW, three attempts);
 the threshold at trim 16 at ss_hot (1155 e- against at most 1150); the trim margin at the project's
 corner ss_cold_bcs (code 4 against at least 6); the gain at ss_cold_bcs (37.2 mV/ke- against at
-least 38.3); k on the drawn disc under 0.8 (its wiring slows the second and third stages); the
+least 38.3); model_trim, not measured in 5 of the model bench's 8 runs since the bias change;
+k on the drawn disc under 0.8 (its wiring slows the second and third stages); the
 model's planted fault, caught by hand but not wired, since it would rerun the model bench eight
 times. Also open and not a row: walk (stretch); at ff_hot a channel at trim 0 that has fired once may
 stay high at rest; pa_out rests only 49 mV above vref at ss_hot and 25 mV at ff, 1.08 V, 70 C, under
