@@ -310,17 +310,22 @@ channel's hit and settling rows. The start-up, gain and phase-margin rows also r
 -30 C with each corner's process and passives (`at` rows).
 
 The channel bench at crossings, two mismatch samples each (`signoff sim build/crossings.toml channel
---corner C --samples 2`, circuits of commit e1e2023, drawn core):
+--corner C --samples 2`, drawn core; ff_132_cold_typ and tt_132_cold_typ on the circuits of commit
+e1e2023, the other four on those of commit cce3cd6):
 
-| crossing | calibration codes | trim codes | hits 1060 / 940 / 1600 / 500 | power uW |
-|---|---|---|---|---|
-| ff_132_cold_typ | 80, 82 | 18, 21 (18 without mismatch) | 4 / 0 / 4 / 0 both | 14.2 to 14.8 |
-| tt_132_cold_typ | 82, 85 | 17, 22 (18 without mismatch) | 4 / 0 / 4 / 0 both | 13.8 to 14.4 |
+| crossing | calibration codes | trim codes | hits 1060 / 940 / 1600 / 500 | power uW | sh_settle us |
+|---|---|---|---|---|---|
+| ff_132_cold_typ | 80, 82 | 18, 21 (18 without mismatch) | 4 / 0 / 4 / 0 both | 14.2 to 14.8 | |
+| tt_132_cold_typ | 82, 85 | 17, 22 (18 without mismatch) | 4 / 0 / 4 / 0 both | 13.8 to 14.4 | |
+| tt_120_cold_typ | 88, 85 | 21, 16 | 4 / 0 / 4 / 0 both | 12.3, 11.8 | 34.8, 36.5 |
+| ss_132_cold_typ | 87, 84 | 21, 17 | 4 / 0 / 4 / 0 both | 13.9, 13.3 | 34.3, 36.7 |
+| tt_132_room_typ | 95, 93 | 20, 16 | 4 / 0 / 4 / 0 both | 18.5, 17.9 | 31.6, 33.5 |
+| ff_108_hot_typ | 108, 106 | 19, 16 | 4 / 0 / 4 / 0 both | 17.3, 16.8 | 30.1, 31.4 |
 
-The channel was not run at tt_120_cold_typ, ss_132_cold_typ, tt_132_room_typ and ff_108_hot_typ in
-this step (the start-up, noise and loop benches were). At ff_108_hot_typ pa_out rests only 25 mV
-above vref, and 49 mV at ss_hot, under the plan's 0.15 V for the pole-zero device; the walk bench's
-recovery rows still hold at ss_hot.
+The power row binds tt at 1.2 V and 27 C only; the datasheet gives the power at the other corners and
+crossings. At ff_108_hot_typ pa_out rests only 25 mV above vref, and 49 mV at ss_hot, under the plan's
+0.15 V for the pole-zero device; the walk bench's recovery rows still hold at ss_hot, and the channel's
+hits hold at ff_108_hot_typ.
 
 ## The channel as built (first cut)
 
