@@ -6,8 +6,10 @@
 * steps get 20 each too, so an operating point or a trim-code jump costs some 300 to 500 iterations
 * (with 400, some 1100 to 1500: 2.5 times a sample's). The fine trip sweep gets 50 (see there).
 * srcsteps = 10: source stepping where gmin stepping fails; rshunt (1e15 ohm, 1 fA at 1 V) keeps the
-* ladder's switched-off taps from making the first matrix singular.
-.option itl2=20 srcsteps=10 rshunt=1e15
+* ladder's switched-off taps from making the first matrix singular. gmin = 1e-15: with the default
+* 1e-12 the coarse sweep lost tt sample 95 at its trim-0-and-half step after the bias's 2/16 um units;
+* the figures of samples 1, 2 and 91 are the same to five digits either way.
+.option itl2=20 srcsteps=10 rshunt=1e15 gmin=1e-15
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -17,10 +17,10 @@ C {devices/iopin.sym} -900 -560 0 0 {name=p9 lab=ib_n}
 C {devices/iopin.sym} -900 -530 0 0 {name=p10 lab=ib_c}
 C {devices/iopin.sym} -900 -500 0 0 {name=p11 lab=ib_r}
 C {devices/iopin.sym} -900 -470 0 0 {name=p12 lab=ib_f}
-C {sg13g2_pr/rhigh.sym} 0 -600 0 0 {name=RSD w=0.5e-6 l=338e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -600 0 0 {name=RSD w=0.5e-6 l=325e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=sd}
-T {26 x RS2: the diode sees M2's degeneration} 30 -610 0 0 0.2 0.2 {}
+T {25 x RS2: the diode sees M2's degeneration} 30 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPD l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l3 lab=sd}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l4 lab=ib_p}
@@ -41,12 +41,12 @@ C {sg13g2_pr/rhigh.sym} 1600 -600 0 0 {name=RS2 w=0.5e-6 l=13e-6 model=rhigh bod
 C {devices/lab_pin.sym} 1600 -630 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1600 -570 0 1 {name=l14 lab=s2}
 T {~36 kohm, 0.27 V at tt: the source noise current ~ 4kT/RS2, M2 itself degenerated away} 1630 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M2[25:0] l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M2[24:0] l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 1 {name=l15 lab=s2}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l16 lab=pg}
 C {devices/lab_pin.sym} 2020 -570 0 1 {name=l17 lab=fold}
 C {devices/lab_pin.sym} 2020 -600 0 1 {name=l18 lab=vdd}
-T {26 units: 6.3 uA = M1 5.8 + M3 0.5 at tt; weak inversion, Vsd(sat) ~0.1 V; separate draws} 2030 -610 0 0 0.2 0.2 {}
+T {25 units: 6.0 uA = M1 5.5 + M3 0.5 at tt, as much as the power row leaves; weak inversion, Vsd(sat) ~0.1 V; separate draws} 2030 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l19 lab=fold}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l20 lab=ib_c}

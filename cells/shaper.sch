@@ -41,12 +41,12 @@ C {devices/lab_pin.sym} 1980 -600 0 0 {name=l14 lab=ib_s}
 C {devices/lab_pin.sym} 2020 -570 0 1 {name=l15 lab=ib_s}
 C {devices/lab_pin.sym} 2020 -600 0 1 {name=l16 lab=vdd}
 T {tail unit, 0.1 uA at tt (tracking bias)} 2030 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT[15:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT[16:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l18 lab=ib_s}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l19 lab=ts}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l20 lab=vdd}
-T {16 units: tail 1.6 uA, separate draws} 30 -410 0 0 0.2 0.2 {}
+T {17 units: tail 1.7 uA, separate draws; the 17th holds the gain at ss within its row} 30 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MPA l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l21 lab=ts}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l22 lab=vref}

@@ -109,7 +109,10 @@ channel, fed from the bias block, the deck picked code 96 (no mismatch) and 92 o
 
 ### Bias currents are set by unit counts
 Every bias current is a multiple of one mirror unit (1/8 um, ~50 nA), because mirrors of unequal
-widths copied 40 to 60 % short at these densities (Goatrim: design failures, "Bias"). The diodes
+widths copied 40 to 60 % short at these densities (Goatrim: design failures, "Bias"). The units are
+2/16 um, the same W/L with four times the area of the first cut's 1/8 um: the constant-gm cell's
+mismatch moved the whole channel's supply current by 3.7 % (one sigma) with 1/8 um units and 2.1 %
+with 2/16 um (operating points of goatrim_afe at tt over 32 mismatch seeds, by hand). The diodes
 carry a few units more than the outputs' sum would suggest, to make up for the outputs' larger
 drain voltage (8 % per 0.2 V, measured at tt by hand on the bias alone).
 

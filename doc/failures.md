@@ -624,7 +624,10 @@ are biased from the constant-gm cell, whose output currents are 14 % lower at 1.
 added by hand gave 4 % of gain for 16 % more shaper current and 3 % for 16 % more follower current.
 Attempts: (1) the shaper's tail and its diode as 2/2 um units (four times W/L, for headroom):
 37.4 mV/ke-; (2) the cell, its mirror and every output as 2/16 um units, against drain-voltage
-effects: 36.8 mV/ke-. Neither kept. Open (signoff/pending).
+effects: 36.8 mV/ke-. Neither kept. (3) With the power change below (2/16 um units, RB 194 um), a
+17th unit in the shaper's tail: 37.7 mV/ke- (noise bench at ss_cold_bcs, by hand). Kept, since it holds
+ss_cold and ss_hot; a further unit would cost power that the power row does not leave. Open
+(signoff/pending).
 
 ## The clean-clone run of commit c7d04d4
 
@@ -639,3 +642,21 @@ extraction is rebuilt from block runs.
 **The offsets bench found no operating point for tt sample 91** at its coarse sweep's first trim-code
 jump, with itl2 = 20. Fix: that sweep alone runs with itl2 = 400, the rest with 20; sample 91 then
 solves (by hand on the run's deck).
+
+## Power after calibration
+
+**The analog part alone could pass 16 uW** (64 tt mismatch samples of a seed CI does not draw:
+mean 15.08 uW, sigma 0.5, highest 16.32 uW, before the logic's own power is counted). Cause: the
+constant-gm cell and its mirrors were built of 1/8 um units, and their mismatch moved every current
+that the cell sets together, the whole supply current by 3.7 % (one sigma, operating points of
+goatrim_afe at tt over 32 seeds, by hand). Fix: every unit of the bias block is 2/16 um (the same W/L,
+four times the area), which gives 2.1 %. With less channel-length modulation the outputs then copied
+3 % low and the gain at ss_hot fell to 38.2 mV/ke-, so RB is 194 um instead of 200. The power is
+taken from the preamplifier's fold source (25 units instead of 26, M1 5.5 uA instead of 5.8; ENC
++0.3 to +0.6 e-) and from the PMOS reference of iref (3 units at 130 nA instead of 6 at 250 nA), and
+the shaper's tail gains a 17th unit to hold the gain at ss_cold and ss_hot above 38.3 mV/ke-
+(39.0 and 39.1). The offsets bench at tt, 256 samples: mean 14.50 uW, highest 15.41 uW.
+
+**The offsets bench lost tt sample 95 after that change** (no operating point at the coarse sweep's
+trim-0-and-half step, itl2 400). Fix: gmin 1e-15 for the whole deck; samples 1, 2 and 91 give the
+same figures to five digits.
