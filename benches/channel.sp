@@ -111,12 +111,13 @@ Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2
 * ramping supply, so that the logic's outputs never stand above vdd ----
 aadc [rst_n en disc_out strobe] [d_rst d_en d_disc d_stb] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-actrl [d_clk d_rst d_en d_disc d_stb] [d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0] ctrl
+actrl [d_clk d_rst d_en d_disc d_stb]
++ [d_run d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/goatrim_cosim.so"
-adac [d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0]
-+ [l_gclk l_hit l_done l_half l_inj l_t4 l_t3 l_t2 l_t1 l_t0] dacb
+adac [d_clk d_run d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0]
++ [l_clk l_run l_gclk l_hit l_done l_half l_inj l_t4 l_t3 l_t2 l_t1 l_t0] dacb
 .model dacb dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
-Bgclk gclk 0 v = v(l_gclk)*v(vdd)
+Bgclk gclk_rtl 0 v = v(l_gclk)*v(vdd)
 Bhit hit 0 v = v(l_hit)*v(vdd)
 Bdone cal_done 0 v = v(l_done)*v(vdd)
 Bhalf half 0 v = v(l_half)*v(vdd)
@@ -126,6 +127,20 @@ Bt3 trim3 0 v = v(l_t3)*v(vdd)
 Bt2 trim2 0 v = v(l_t2)*v(vdd)
 Bt1 trim1 0 v = v(l_t1)*v(vdd)
 Bt0 trim0 0 v = v(l_t0)*v(vdd)
+
+* ---- the logic's clock gate as transistors, on the channel's vdd: the routed block's clock_gate,
+* the one cell that the bench's clock reaches, so that the power row counts the logic after
+* calibration. Its enable is the RTL's own (run); the RTL keeps its own gclk for the function, and
+* the clock_edges invariant counts this gate's output. ----
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Bclk clk_src 0 v = v(l_clk)*v(vdd)
+Rclk clk_src clk 1k
+Brun run 0 v = v(l_run)*v(vdd)
+Xclock_gate gclk run clk vdd vss sg13g2_and2_1
+* routed loads, from the flow's 6_final.spef: gclk 10.0 fF of wire plus the tree root's input pin
+* (sg13g2_buf_4 A, 3.7 fF, typical Liberty); clk 9.3 fF of wire to the port
+Cgclk gclk 0 13.7f
+Cclk clk 0 9.3f
 
 .control
 * ---- Code pick: the operating point at full supply, iref and leakage (the settled bias), with the

@@ -1,6 +1,6 @@
 # Start-up logic: the 10 MHz bench clock, 5 % derate. rst_n, en, disc and strobe are asynchronous to
-# it (reset release and disc go through the logic's own synchronisers; en is raised before release;
-# strobe reaches inj with no register). The outputs to the channel get 20 % of the period.
+# it (reset release, en and disc go through the logic's own synchronisers; strobe reaches inj with no
+# register). The outputs to the channel get 20 % of the period.
 current_design goatrim_ctrl
 
 set clk_period 100.0

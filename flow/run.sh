@@ -1,8 +1,9 @@
 #!/bin/sh
 # The flow bench: the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) on the start-up
 # logic, in the run's own folder ($SIGNOFF_DIR, else build/flow). Prints the routing violations and
-# the worst setup and hold slack at the slow and fast corners, read from the flow's reports; a
-# report that is missing or a line that is not read exits non-zero.
+# the worst setup and hold slack at the slow and fast corners, read from the flow's reports, then the
+# gate-level runs of the routed netlist (tests/gate/run.sh). A report or netlist that is missing or a
+# line that is not read exits non-zero.
 set -eu
 root=$(pwd)
 out=${SIGNOFF_DIR:-build/flow}
@@ -36,3 +37,9 @@ except (OSError, KeyError, ValueError) as e:
 for name, value in figures.items():
     print(f"{name} = {value}" if name == "route_violations" else f"{name} = {value:.3f}")
 PY
+
+# the routed netlist in Icarus: reset, en at every phase of the clock, the toggles after cal_done
+sh "$root/tests/gate/run.sh" "$out/results/$sub/6_final.v" "$out/gate" > "$out/gate.log" 2>&1 \
+  || { cat "$out/gate.log"; echo "flow: the gate-level runs failed (gate.log)"; exit 1; }
+grep -E '^(FAIL|clock port pin|moved after cal_done)' "$out/gate.log" || true
+grep -E '^(gate_unknown_outputs|gate_en_failures|clock_port_sinks|toggles_after_done) = ' "$out/gate.log"

@@ -1,7 +1,8 @@
 // Goatrim start-up logic: calibrates the discriminator's threshold by successive approximation on
-// the 5-bit trim code, one injection per bit, then sets half, raises cal_done and stops its own clock.
-// Each bit sets its trim bit, fires a hole then an electron test charge, and keeps the bit if the disc
-// fired; cal_done comes 100 cycles after reset release with en high. After it, hit = disc & en.
+// the 5-bit trim code, one injection per bit, then sets half, raises cal_done and stops its own clock
+// at the block's entrance. Each bit sets its trim bit, fires a hole then an electron test charge, and
+// keeps the bit if the disc fires in the window where the test charge's edge can arrive. A disc edge
+// anywhere else in the bit repeats that bit, once per calibration. After cal_done, hit = disc & en.
 module goatrim_ctrl (
     input  logic       clk,       // 10 MHz from the bench, free-running
     input  logic       rst_n,     // asynchronous reset, active low
@@ -19,41 +20,75 @@ module goatrim_ctrl (
   localparam int BIT_CYCLES = 18;
   localparam int INJ_CYCLES = 10;   // inj high for this many cycles at the start of a bit
 
-  // ---- Reset: asserted asynchronously, released on the free-running clock ----
+  // A disc edge seen at cycle c of a bit happened between the edges of cycles c - 3 and c - 2, the
+  // plate falls at the edge of cycle 9, and the bit is decided at the edge of cycle 17. Edges seen
+  // at cycles 12 to 16 are those 0 to 500 ns after the plate's fall, where the test charge's edge
+  // arrives at every corner (latency bench: 77 to 343 ns).
+  localparam int WINDOW_FIRST = 12;
+  localparam int WINDOW_LAST = 16;
+
+  // Clock gate at the entrance
+  // stopped changes only on the gated clock's falling edge, while clk is low, so gclk cannot
+  // glitch. Once it is set no edge reaches its flop again, so it stays static until reset clears it
+  // asynchronously and reopens the gate.
+  logic stopped, run;
+  always_ff @(negedge gclk or negedge rst_n)
+    if (!rst_n) stopped <= 1'b0;
+    else        stopped <= cal_done;
+  assign run = !stopped;
+
+  // The gate is the kit's AND cell, placed by name so that synthesis cannot fold it into an
+  // inverting pair, whose inverter the flow would then clone once a flop. clk drives the bottom
+  // device of its NAND stack, whose node then has no path to vdd.
+`ifdef SYNTHESIS
+  sg13g2_and2_1 clock_gate (.A(run), .B(clk), .X(gclk));
+`else
+  assign gclk = clk & run;
+`endif
+
+  // Reset synchroniser, behind the gate
   logic rst_meta, rst_sync_n;
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
     else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
 
-  // ---- Clock gate: a latch, transparent while clk is low, enabled by the registered !cal_done ----
-  logic gate_en;
-  always_latch
-    if (!clk) gate_en = !cal_done;
-  assign gclk = clk & gate_en;
+  // en synchroniser
+  logic en_meta, en_sync;
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) {en_sync, en_meta} <= 2'b00;
+    else        {en_sync, en_meta} <= {en_meta, en};
 
-  // ---- Hit capture, clocked by disc so that a narrow pulse is never missed by sampling ----
-  // armed clears the capture asynchronously and also gates a disc that is still high when it is
-  // sampled; both uses are meant, so Verilator's SYNCASYNCNET warning is switched off for it.
-  /* verilator lint_off SYNCASYNCNET */
-  logic armed;      // set when inj falls, cleared at the start of the next bit
-  /* verilator lint_on SYNCASYNCNET */
-  logic captured;
-  always_ff @(posedge disc or negedge armed)
-    if (!armed) captured <= 1'b0;
-    else        captured <= 1'b1;
+  // Disc edges, counted modulo 2 by a flop that disc clocks, so a narrow pulse is never missed by
+  // sampling. The count and disc's level are brought into gclk through two flops each.
+  logic disc_toggle;
+  always_ff @(posedge disc or negedge rst_sync_n)
+    if (!rst_sync_n)    disc_toggle <= 1'b0;
+    else if (!cal_done) disc_toggle <= !disc_toggle;
 
-  // Brought into the clock domain through two flops; a disc still high counts as a hit too.
-  logic seen_meta, seen_sync;
+  logic toggle_meta, toggle_sync, toggle_last, level_meta, level_sync;
   always_ff @(posedge gclk or negedge rst_sync_n)
-    if (!rst_sync_n) {seen_sync, seen_meta} <= 2'b00;
-    else             {seen_sync, seen_meta} <= {seen_meta, captured | (disc & armed)};
+    if (!rst_sync_n) {toggle_last, toggle_sync, toggle_meta, level_sync, level_meta} <= '0;
+    else {toggle_last, toggle_sync, toggle_meta, level_sync, level_meta} <=
+        {toggle_sync, toggle_meta, disc_toggle, level_meta, disc};
 
-  // ---- Sequencer ----
+  logic disc_edge;
+  assign disc_edge = toggle_sync ^ toggle_last;
+
+  // Sequencer
+  // Binary state with every code used; the flow is told not to re-encode it (SYNTH_ARGS -nofsm).
   typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, DONE} state_t;
   state_t     state;
-  logic [4:0] cycle;     // cycle within the settle time or the bit
-  logic [2:0] bitn;      // bit under test, 4 down to 0
-  logic       inj_cal;   // the search's own injection
+  logic [4:0] cycle;      // cycle within the settle time or the bit
+  logic [2:0] bitn;       // bit under test, 4 down to 0
+  logic       inj_cal;    // the search's own injection
+  logic       fired;      // a disc edge, or disc high, in the window
+  logic       stray;      // a disc edge outside the window
+  logic       repeated;   // the one repeat of the calibration is used
+
+  logic in_window, fired_now, stray_now;
+  assign in_window = cycle >= 5'(WINDOW_FIRST) && cycle <= 5'(WINDOW_LAST);
+  assign fired_now = fired || (in_window && (disc_edge || level_sync));
+  assign stray_now = stray || (!in_window && disc_edge);
 
   always_ff @(posedge gclk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -64,43 +99,53 @@ module goatrim_ctrl (
       half     <= 1'b0;
       cal_done <= 1'b0;
       inj_cal  <= 1'b0;
-      armed    <= 1'b0;
+      fired    <= 1'b0;
+      stray    <= 1'b0;
+      repeated <= 1'b0;
     end else begin
       case (state)
         IDLE:
-          if (en) begin
+          if (en_sync) begin
             state <= SETTLE;
             cycle <= '0;
           end
         SETTLE:
           if (cycle == 5'(SETTLE_CYCLES - 1)) begin
-            // start bit 4: set it, clear the capture, raise the plate
-            state      <= SEARCH;
-            cycle      <= '0;
-            bitn       <= 3'd4;
-            trim       <= 5'b10000;
-            inj_cal    <= 1'b1;
-            armed      <= 1'b0;
+            // start bit 4: set it and raise the plate
+            state   <= SEARCH;
+            cycle   <= '0;
+            bitn    <= 3'd4;
+            trim    <= 5'b10000;
+            inj_cal <= 1'b1;
+            fired   <= 1'b0;
+            stray   <= 1'b0;
           end else begin
             cycle <= cycle + 5'd1;
           end
         SEARCH: begin
           cycle <= cycle + 5'd1;
-          if (cycle == 5'(INJ_CYCLES - 1)) begin
+          fired <= fired_now;
+          stray <= stray_now;
+          if (cycle == 5'(INJ_CYCLES - 1))
             inj_cal <= 1'b0;   // the test charge
-            armed   <= 1'b1;
-          end
           if (cycle == 5'(BIT_CYCLES - 1)) begin
-            // decide the bit under test: keep it only if the test charge gave a hit
-            trim[bitn] <= seen_sync;
-            armed      <= 1'b0;
-            cycle      <= '0;
-            if (bitn == 3'd0) begin
-              state <= DONE;
+            cycle   <= '0;
+            fired   <= 1'b0;
+            stray   <= 1'b0;
+            inj_cal <= 1'b1;
+            if (stray_now && !repeated) begin
+              // the same bit again, with the same code
+              repeated <= 1'b1;
             end else begin
-              bitn             <= bitn - 3'd1;
-              trim[bitn - 3'd1] <= 1'b1;
-              inj_cal          <= 1'b1;
+              // keep the bit under test only if the test charge fired
+              trim[bitn] <= fired_now;
+              if (bitn == 3'd0) begin
+                state   <= DONE;
+                inj_cal <= 1'b0;
+              end else begin
+                bitn              <= bitn - 3'd1;
+                trim[bitn - 3'd1] <= 1'b1;
+              end
             end
           end
         end

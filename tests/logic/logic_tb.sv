@@ -4,9 +4,17 @@
 `timescale 1ns / 1ps
 module logic_tb;
   localparam real PERIOD = 100.0;     // 10 MHz
+  localparam int BIT_PERIODS = 18;
   localparam real Q_CAL = 1000.0;     // calibration charge, e-
   // trim LSB, e- (Goatrim: architecture and budgets, Changes after the first cut)
   localparam real LSB = 45.0;
+  // plate's fall to the test charge's disc edge: the ends of the capture window, inside which the
+  // latency bench's shortest and longest latencies lie with margin
+  localparam real LAT_SWEEP [2] = '{20.0, 480.0};
+  // a detector charge of a few thousand electrons: its disc edge and its pulse
+  localparam real STRAY_LAT = 100.0;
+  localparam real STRAY_WIDTH = 300.0;
+  localparam int STRAY_CASES = 250;
 
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, strobe = 1'b0, disc_extra = 1'b0;
   logic [4:0] trim;
@@ -153,12 +161,12 @@ module logic_tb;
   endfunction
 
   // Judges a finished search: on time, along the chain, at the expected code (exp >= 0), half set,
-  // invariants clean. by_en: the start was en's rise (9.9 to 10.0 us), else reset release (10.0 to
-  // 10.2 us: two synchroniser edges and the first clock).
-  task automatic judge(input string name, input bit ok, input int exp, input bit by_en);
+  // invariants clean. The start is reset release or en's rise, whichever is later: two synchroniser
+  // edges and the first clock, then 100 cycles (10.0 to 10.2 us).
+  task automatic judge(input string name, input bit ok, input int exp);
     int ce = chain_end();
     real tcal = (t_done - t_start) / 1000.0;
-    bit on_time = by_en ? (tcal > 9.9 && tcal <= 10.001) : (tcal > 10.0 && tcal <= 10.201);
+    bit on_time = tcal > 10.0 && tcal <= 10.201;
     real resid = thr_at(int'(trim), half) - q_e;
     if (!ok) begin
       check(name, 1'b0, $sformatf("no cal_done; test_charges=%0d trim=%0d", n_inj, trim));
@@ -186,7 +194,7 @@ module logic_tb;
     reset_release(1'b1);
     wait_done(20_000.0, ok);
     #(5 * PERIOD);
-    judge(name, ok, noiseless ? expected_code() : -1, 1'b0);
+    judge(name, ok, noiseless ? expected_code() : -1);
   endtask
 
   // Reset asserted `delay` ns after reset release (fall = 0) or after the fall-th test charge,
@@ -211,7 +219,7 @@ module logic_tb;
     n_inj = 0;
     wait_done(20_000.0, ok);
     #(5 * PERIOD);
-    judge({name, "_search"}, ok, expected_code(), 1'b0);
+    judge({name, "_search"}, ok, expected_code());
   endtask
 
   // Four strobes in the search's cadence (10 periods high, 18 from fall to fall): hit edges seen.
@@ -225,6 +233,52 @@ module logic_tb;
     end
     edges = hit_edges - n0;
   endtask
+
+  // A detector charge of q e- now: one disc pulse if it is over the threshold of the present code.
+  task automatic stray_charge(input real q);
+    if (q > thr_at(int'(trim), half)) fork
+      begin
+        #(STRAY_LAT) disc_extra = 1'b1;
+        #(STRAY_WIDTH) disc_extra = 1'b0;
+      end
+    join_none
+  endtask
+
+  // One search from reset release with a detector charge of q e- at t_ns after the start of the
+  // given bit (the plate's rise).
+  task automatic search_with_charge(input int bit_hit, input real t_ns, input real q,
+                                    output bit ok);
+    start_case();
+    reset_release(1'b1);
+    fork
+      begin
+        repeat (5 - bit_hit) @(posedge inj);
+        #(t_ns);
+        stray_charge(q);
+      end
+    join_none
+    wait_done(20_000.0, ok);
+    #(STRAY_LAT + STRAY_WIDTH + 5 * PERIOD);
+  endtask
+
+  // Judges a search with one repeat: at the expected code, half set, within 11.8 to 12.0 us (one
+  // bit more), invariants clean.
+  task automatic judge_repeat(input string name, input bit ok, input int exp);
+    real tcal = (t_done - t_start) / 1000.0;
+    check(name, ok && int'(trim) == exp && half === 1'b1 && tcal > 11.8 && tcal <= 12.001 &&
+          n_inj == 6 && invariants_ok(),
+          {$sformatf("trim=%0d expected=%0d half=%0d cal_us=%0.3f ", trim, exp, half, tcal),
+           $sformatf("test_charges=%0d ", n_inj), invariants()});
+  endtask
+
+  // bench's own generator for the detector charges: xorshift32, uniform in [0, 1)
+  int unsigned stray_rng = 32'h2545_F491;
+  function automatic real stray_unit();
+    stray_rng ^= stray_rng << 13;
+    stray_rng ^= stray_rng >> 17;
+    stray_rng ^= stray_rng << 5;
+    return real'(stray_rng) / 4294967296.0;
+  endfunction
 
   int lo_ends = 0, hi_ends = 0;
   initial begin
@@ -241,13 +295,12 @@ module logic_tb;
           $sformatf("trim steps %0.1f to %0.1f e- (ratio %0.3f), half %0.1f e-", smin, smax,
                     smax / smin, half_e));
 
-    // 1. Offsets swept through the trim range and past both ends, noiseless, at the fastest and
-    //    slowest latency of the plan (Goatrim: architecture and budgets, Noise, speed and
-    //    stability).
-    for (int lat = 150; lat <= 550; lat += 400)
+    // 1. Offsets swept through the trim range and past both ends, noiseless, at the shortest and
+    //    longest latency that the capture window takes.
+    foreach (LAT_SWEEP[i])
       for (int k = -30; k <= 30; k++) begin
-        channel(real'(k) * 30.0 + 7.0, real'(lat), 0.0, 1);
-        search($sformatf("sweep_lat%0d_off%0d", lat, k * 30 + 7), 1'b1);
+        channel(real'(k) * 30.0 + 7.0, LAT_SWEEP[i], 0.0, 1);
+        search($sformatf("sweep_lat%0.0f_off%0d", LAT_SWEEP[i], k * 30 + 7), 1'b1);
         if (trim == 0 && thr_at(0, 1'b0) >= q_e) lo_ends++;
         if (trim == 31 && thr_at(31, 1'b0) < q_e) hi_ends++;
       end
@@ -271,7 +324,7 @@ module logic_tb;
     reset_mid("reset_before_disc_bit4", 1, 100.0);    // the pulse comes during the new settle time
     reset_mid("reset_at_decision_bit2", 3, 750.0);
     reset_mid("reset_after_bit0", 5, 850.0);          // bit 0 decided, cal_done not yet
-    channel(-77.0, 550.0, 0.0, 1);
+    channel(-77.0, LAT_SWEEP[1], 0.0, 1);
     reset_mid("reset_after_cal_done", 5, 3000.0);
 
     // 5. en: held low, late, toggled before, during and after the calibration.
@@ -290,7 +343,7 @@ module logic_tb;
     t_start = $realtime;
     wait_done(20_000.0, ok);
     #(5 * PERIOD);
-    judge("en_late", ok, expected_code(), 1'b1);
+    judge("en_late", ok, expected_code());
 
     start_case();
     rst_n = 1'b0;
@@ -307,7 +360,7 @@ module logic_tb;
     wait_done(20_000.0, ok);
     #(5 * PERIOD);
     check("en_toggle_before_cal_waits", e1 == 0, $sformatf("test charges before en rose: %0d", e1));
-    judge("en_toggle_before_cal", ok, expected_code(), 1'b1);
+    judge("en_toggle_before_cal", ok, expected_code());
 
     channel(250.0, 300.0, 0.0, 1);
     start_case();
@@ -318,7 +371,7 @@ module logic_tb;
     en = 1'b1;
     wait_done(20_000.0, ok);
     #(5 * PERIOD);
-    judge("en_toggle_during_cal", ok, expected_code(), 1'b0);
+    judge("en_toggle_during_cal", ok, expected_code());
 
     // after cal_done: en low masks the hits of test charges above threshold; en high again
     // unmasks them; nothing else moves. q 150 e- over the target always fires, 150 under never.
@@ -353,7 +406,7 @@ module logic_tb;
     disable fork;
     strobe = 1'b0;
     #(5 * PERIOD);
-    judge("strobe_during_cal", ok, expected_code(), 1'b0);
+    judge("strobe_during_cal", ok, expected_code());
 
     // 7. Pulses on disc that no test charge made, before cal_done, give no hit (the search may
     //    move with them, so only time and invariants are judged).
@@ -374,13 +427,81 @@ module logic_tb;
     check("spurious_disc_before_done", ok && early_hits == 0 && hit_wrong == 0,
           $sformatf("cal_done=%0d %s", cal_done, invariants()));
 
-    // 8. After cal_done: hit = disc & en, asynchronous, with the clock stopped and trim frozen.
+    // 8. en raised at ten phases of the clock after reset release, the first on a rising edge.
+    for (int ph = 0; ph < 10; ph++) begin
+      channel(real'(ph) * 40.0 - 190.0, 300.0, 0.0, 1);
+      start_case();
+      reset_release(1'b0);
+      #(5 * PERIOD);
+      @(posedge clk);
+      #(real'(ph) * 10.0);
+      en = 1'b1;
+      t_start = $realtime;
+      wait_done(20_000.0, ok);
+      #(5 * PERIOD);
+      judge($sformatf("en_phase_%0dns", ph * 10), ok, expected_code());
+    end
+
+    // 9. A detector charge outside the window repeats the bit once; a second is decided on.
+    channel(70.0, 300.0, 0.0, 1);
+    search_with_charge(4, 500.0, 4000.0, ok);
+    judge_repeat("charge_plate_high_bit4", ok, expected_code());
+    search_with_charge(2, 1600.0, 4000.0, ok);
+    judge_repeat("charge_late_bit2", ok, expected_code());
+    channel(-160.0, 300.0, 0.0, 1);
+    start_case();
+    reset_release(1'b1);
+    fork
+      begin
+        @(posedge inj);
+        @(posedge inj);
+        #300 stray_charge(4000.0);
+        @(posedge inj);
+        @(posedge inj);
+        @(posedge inj);
+        #1500 stray_charge(4000.0);
+      end
+    join_none
+    wait_done(20_000.0, ok);
+    #(STRAY_LAT + STRAY_WIDTH + 5 * PERIOD);
+    judge_repeat("charges_bit3_and_bit1", ok, expected_code());
+
+    // 10. One detector charge at a random time in one bit of each case, the bits in turn, with a
+    //     random offset; a case counts if it ends on the code that it reaches without the charge.
+    //     Misses are listed; every case must still finish within 12 us.
+    begin
+      int same = 0, late = 0;
+      for (int n = 0; n < STRAY_CASES; n++) begin
+        int b;
+        real off, t_ns, q, tcal;
+        b = 4 - n % 5;
+        off = (stray_unit() - 0.5) * 900.0;
+        t_ns = stray_unit() * real'(BIT_PERIODS) * PERIOD;
+        q = 2000.0 + stray_unit() * 6000.0;
+        channel(off, 300.0, 0.0, 1);
+        search_with_charge(b, t_ns, q, ok);
+        tcal = (t_done - t_start) / 1000.0;
+        if (!ok || tcal > 12.001 || !invariants_ok()) late++;
+        if (ok && int'(trim) == expected_code()) same++;
+        else
+          $display("MISS charge_%0d bit=%0d t_in_bit_ns=%0.0f q_e=%0.0f offset_e=%0.1f trim=%0d expected=%0d cal_us=%0.3f",
+                   n, b, t_ns, q, off, trim, expected_code(), tcal);
+      end
+      check("charges_on_time", late == 0,
+            $sformatf("%0d of %0d cases late, unfinished or with an invariant broken", late,
+                      STRAY_CASES));
+      $display("charge_cases = %0d", STRAY_CASES);
+      $display("charge_same = %0d", same);
+      $display("charge_same_share = %0.4f", real'(same) / real'(STRAY_CASES));
+    end
+
+    // 11. After cal_done: hit = disc & en, asynchronous, with the clock stopped and trim frozen.
     channel(-30.0, 300.0, 0.0, 1);
     start_case();
     reset_release(1'b1);
     wait_done(20_000.0, ok);
     #(5 * PERIOD);
-    judge("invariants_search", ok, expected_code(), 1'b0);
+    judge("invariants_search", ok, expected_code());
     disc_extra = 1'b1;
     #10;
     h1 = hit;

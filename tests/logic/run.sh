@@ -1,7 +1,7 @@
 #!/bin/sh
 # The logic bench: the start-up logic around the behavioural model of the disc, built with Verilator
 # in the run's own folder ($SIGNOFF_DIR, else build/logic). Prints one line a case and
-# `failures = N`; exits non-zero if it can't build, run or finish.
+# the detector-charge figures and `failures = N`; exits non-zero if it can't build, run or finish.
 set -eu
 root=$(pwd)
 out=${SIGNOFF_DIR:-build/logic}
@@ -18,5 +18,10 @@ grep -E '^(PASS|FAIL) ' tb.log
 n=$(grep -c -E '^(PASS|FAIL) ' tb.log)
 grep -q '^failures = [0-9][0-9]*$' tb.log \
   || { cat tb.log; echo "logic bench: no failures line"; exit 1; }
+grep -E '^MISS ' tb.log || true
 echo "cases: $n"
+for figure in charge_cases charge_same charge_same_share; do
+  grep -q "^$figure = " tb.log || { cat tb.log; echo "logic bench: no $figure line"; exit 1; }
+  grep "^$figure = " tb.log
+done
 grep '^failures = ' tb.log
