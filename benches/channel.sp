@@ -136,7 +136,9 @@ Bt0 trim0 0 v = v(l_t0)*v(vdd)
 Bclk clk_src 0 v = v(l_clk)*v(vdd)
 Rclk clk_src clk 1k
 Brun run 0 v = v(l_run)*v(vdd)
-Xclock_gate gclk run clk vdd vss sg13g2_and2_1
+* Vlogic measures the gate's share of vdd's current
+Vlogic vdd vdd_logic 0
+Xclock_gate gclk run clk vdd_logic vss sg13g2_and2_1
 * routed loads, from the flow's 6_final.spef: gclk 10.0 fF of wire plus the tree root's input pin
 * (sg13g2_buf_4 A, 3.7 fF, typical Liberty); clk 9.3 fF of wire to the port
 Cgclk gclk 0 13.7f
@@ -228,13 +230,16 @@ alterparam c_hi = $chi_s
 alterparam c_lo = $clo_s
 reset
 save v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ i(vdd) v(vdd) v(xafe.sh_out) v(xafe.pa_out) v(xafe.vref)
++ i(vdd) i(vlogic) v(vdd) v(xafe.sh_out) v(xafe.pa_out) v(xafe.vref)
 tran 2n 105u 0 10n
 wrdata channel.dat v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) v(xafe.sh_out) v(xafe.vref) v(vdd) v(xafe.pa_out)
 * power after calibration, in a quiet window before the first strobe (t_pw0 to t_pw1); iref is not from vdd
 meas tran idd_avg avg i(vdd) from=74.4u to=75u
 let power = 0 - idd_avg * v(vdd)[length(v(vdd))-1] * 1e6
 echo "power_uw = $&power"
+meas tran ilogic_avg avg i(vlogic) from=74.4u to=75u
+let logic_power = ilogic_avg * v(vdd)[length(v(vdd))-1] * 1e6
+echo "logic_power_uw = $&logic_power"
 * the resting sh_out against vref after calibration: an analog figure that mismatch moves
 meas tran sh_base avg v(xafe.sh_out) from=74.4u to=75u
 meas tran vref_avg avg v(xafe.vref) from=74.4u to=75u

@@ -207,13 +207,16 @@ let vh = v(vdd)[length(v(vdd))-1] / 2
 meas tran t_done1 when v(cal_done)=$&vh rise=1
 meas tran t_done2 when v(cal_done)=$&vh rise=2
 meas tran t_edge when v(disc_out)=$&vh rise=1 from=77.8u to=78.4u
+* the trim codes before the second reset and at the end
 let code1 = 0
 let code2 = 0
+let weight = 16
 foreach k 4 3 2 1 0
   meas tran b1 find v(trim$k) at=74.9u
   meas tran b2 find v(trim$k) at=87.9u
-  let code1 = code1 + pow(2, $k) * (b1 > vh)
-  let code2 = code2 + pow(2, $k) * (b2 > vh)
+  let code1 = code1 + weight * (b1 gt vh)
+  let code2 = code2 + weight * (b2 gt vh)
+  let weight = weight / 2
 end
 let cal1 = (t_done1 - 64u) * 1e6
 let cal2 = (t_done2 - 75.3u) * 1e6

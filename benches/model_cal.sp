@@ -45,7 +45,8 @@ Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2
 * solved at trim 0) ----
 aadc [rst_n en disc_out strobe] [d_rst d_en d_disc d_stb] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-actrl [d_clk d_rst d_en d_disc d_stb] [d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0] ctrl
+actrl [d_clk d_rst d_en d_disc d_stb] [d_run d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0]
++ ctrl
 .model ctrl d_cosim simulation="@ROOT@/build/cosim/goatrim_cosim.so"
 adac [d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0]
 + [l_hit l_done l_half l_inj l_t4 l_t3 l_t2 l_t1 l_t0] dacb

@@ -175,9 +175,9 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - shown: sh_settle_us in the channel bench
    * - H1
      - serious
-     - stop the logic's clock at the block's entrance; count the logic's power after calibration in the power row
-     - channel.power_uw with the logic's idle power; the offsets bench's power at 256 tt samples
-     - not built: the routed block still keeps ten clock buffers, two flops and a latch on the free-running clock
+     - the clock stops at the block's entrance: the kit's sg13g2_and2_1 as the gate, its enable from a flop on the gated clock's falling edge, the reset synchroniser behind it; the gate as transistors in the channel deck on the channel's vdd, loaded with the routed gclk net
+     - flow rows gate_clock_sinks (1) and gate_toggles (0 after cal_done, routed netlist); channel.power_uw at tt; channel.clock_edges counted on the transistor gate; flow/power.tcl
+     - POWER_STATUS
    * - H2
      - serious
      - the constant-gm cell's start-up pull-up from the iref mirror (about 12 nA), its pull-down 4 units (7x or more), and a kick capacitor that starts the cell within the supply ramp
@@ -185,14 +185,14 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - shown by hand runs (start-up bench at the five corners and 22 crossings, channel bench at crossings: Goatrim: design notes, Crossings); the CI run is named in the README
    * - H3
      - serious
-     - en through two flops; a sequencer with no state it cannot leave
-     - the routed netlist's reset and en cases in Icarus
-     - not built
+     - en through two flops on the gated clock; the sequencer's two-bit binary code kept (synthesis with -nofsm), every state with an exit
+     - flow rows gate_reset and gate_en_phases: the routed netlist in Icarus, reset and 16 searches with en at every 10 ns of the clock after release; logic bench cases en_phase_*
+     - shown: gate_unknown_outputs 0, gate_en_failures 0 of 16 (`signoff sim signoff/goatrim.toml flow`); logic bench failures 0
    * - H4
      - serious
-     - accept a disc edge only in the test charge's window; repeat a bit once on a stray edge
-     - logic bench cases; one channel run at tt
-     - not built
+     - a disc edge counts as the test charge only 0 to 500 ns after the plate falls (measured latency 94 to 348 ns at the five corners); any other edge in the bit repeats it, once per calibration (cal_time 11.95 us with the repeat); a charge inside the window is still taken
+     - logic bench: cases charge_* and 250 random charges (row logic_charge_same, misses listed); channel_charge bench at tt (rows charge_in_calibration and charge_cal_time)
+     - CHARGE_STATUS
    * - H5
      - serious
      - the model's parameters from the blocks' own characteristics on the same chip; the model's fault on a row at tt

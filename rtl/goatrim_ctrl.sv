@@ -22,8 +22,9 @@ module goatrim_ctrl (
 
   // A disc edge seen at cycle c of a bit happened between the edges of cycles c - 3 and c - 2, the
   // plate falls at the edge of cycle 9, and the bit is decided at the edge of cycle 17. Edges seen
-  // at cycles 12 to 16 are those 0 to 500 ns after the plate's fall, where the test charge's edge
-  // arrives at every corner (latency bench: 77 to 343 ns).
+  // at cycles 12 to 16 are those 0 to 500 ns after the plate's fall. The test charge's edge comes
+  // 94 to 348 ns after it at the five corners, from 1000 e- at trim 0 to 1.5 e- over the trim-16
+  // threshold, and the plate settles within 50 ns.
   localparam int WINDOW_FIRST = 12;
   localparam int WINDOW_LAST = 16;
 

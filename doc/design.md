@@ -219,6 +219,103 @@ step (by hand at commit 9e63aeb). Since the cell's current goes as T/R, the thre
 follows the rhigh corner by about +-12 %: 1009, 1037, 1155 and 862 e- at tt, ss_cold, ss_hot and
 ff_hot (latency bench), against 1116, 890, 1266 and 1413 e- before. The trim LSB at tt is 50 e-.
 
+## Start-up logic
+
+goatrim_ctrl runs on the bench's 10 MHz clock through one gate at its entrance, so that after
+cal_done the clock reaches a single cell input and nothing behind it moves. The reset synchroniser,
+a new two-flop en synchroniser, the sequencer and the disc capture all sit behind the gate. The
+search keeps its cadence of 18 cycles a bit and 100 cycles from release to cal_done, and adds one
+repeated bit when a stray disc edge is seen.
+
+### Clock gate
+
+The gate is the kit's sg13g2_and2_1, placed by name in the RTL (`clock_gate`, under SYNTHESIS). Its
+enable `run` is the inverse of `stopped`, a flop clocked on the gated clock's falling edge that takes
+cal_done. The enable therefore changes only while clk is low, and once it falls no edge reaches its
+flop again, so it stays static with no latch toggling beside it. Reset clears `stopped`
+asynchronously, which reopens the gate. clk drives the bottom NMOS of the cell's NAND stack, whose
+inner node has no path to vdd while the enable is low.
+
+| signal | clocked by | reset (rst_n low) | after cal_done |
+|---|---|---|---|
+| stopped | falling edge of gclk | 0, asynchronously | 1, static |
+| run (gate enable) | from stopped | 1 | 0, static |
+| gclk | clk & run | follows clk | 0 |
+
+Two flow settings keep the gate at the entrance. Synthesis otherwise folded `clk & !stopped` into a
+nand2b and an inverter, and the flow's clock-inverter repair then cloned the inverter once a flop, so
+the NAND drove 30 inverters and no tree was built. With the AND cell placed by name, the tree
+builder is given its root (`CTS_ARGS ... -clk_nets gclk`), because left to find its roots it skips
+clk (one sink) and then crashes on the gated net below it. In the routed block clk has exactly one
+sink, clock_gate/B, and the tree (clkbuf_0_gclk and eight leaf buffers) starts behind the gate.
+
+The channel deck holds the gate as transistors: the kit's SPICE netlist of sg13g2_and2_1 on the
+channel's vdd, driven by the bench's clock (through 1 kohm, 1 ns edges) and by the RTL's own `run`,
+which the cosim wrapper brings out as an eleventh output bit. Its output is loaded with the routed
+gclk net, 10.0 fF of wire in the flow's SPEF plus the tree root's input (sg13g2_buf_4, 3.7 fF in the
+typical Liberty), and clk with its 9.3 fF of wire. The RTL keeps its own gclk for the function, and
+clock_edges now counts edges of the transistor gate's output. The cell comes after goatrim_afe in
+the deck, so a seed still draws the same chip in the channel, offsets and model benches.
+
+POWER_PARAGRAPH
+
+### en synchroniser and sequencer
+
+en goes through two flops on gclk, reset asynchronously with the reset synchroniser, so a raised en
+starts the search three edges later, as the reset release does. The sequencer keeps its two-bit
+binary code, in which every state is used and has an exit; the flow runs synthesis with `-nofsm` so
+that it is not re-encoded one-hot. The flow bench runs the routed netlist (6_final.v with the kit's
+cell models, Icarus) after the route: the reset test, then 16 searches with en raised at every 10 ns
+of the clock's period after release and on both clock edges, then 5 us after cal_done with the
+clock running and every other input static, in which every net and cell pin is dumped and counted.
+
+| figure (flow bench, gate level) | value |
+|---|---|
+| gate_unknown_outputs | 0 |
+| gate_en_failures | 0 of 16 |
+| clock_port_sinks | 1 (clock_gate.B) |
+| toggles_after_done | 0 |
+
+### Capture window and repeat
+
+disc clocks a flop that toggles on each rising edge (held after cal_done), so a narrow pulse is never
+missed by sampling. The toggle and disc's level each pass two flops into gclk, and an edge is seen two
+to three cycles after it happens. An edge seen at cycles 12 to 16 of the bit, which is an edge 0 to
+500 ns after the plate falls at cycle 9, or disc high in those cycles, counts as the test charge. Any
+other edge in the bit, with the plate up or after the window, is a stray, and the bit is repeated
+with the same code, once per calibration. With one repeat cal_done comes 118 cycles after the first
+edge in IDLE, 11.95 us after release.
+
+The window comes from the latency of the test charge's edge. The latency bench gives the delay at
+1/2 LSB over the trim-16 threshold; the same deck run by hand in each run's folder adds a charge
+1.5 e- over that threshold (the longest, where the search's last bits sit) and 1000 e- at trim 0
+(the shortest, the largest overdrive a test charge can have). The plate itself settles within 50 ns
+(inject bench).
+
+| corner | 1000 e- at trim 0 (ns) | 1/2 LSB over thr16 (ns) | 1.5 e- over thr16 (ns) |
+|---|---|---|---|
+| tt | 125 | 220 | 250 |
+| ss_cold | 167 | 300 | 348 |
+| ss_hot | 161 | 269 | 312 |
+| ff_hot | 94 | 163 | 190 |
+| ss_cold_bcs | 229 | 241 | 278 |
+
+The window (0 to 500 ns) leaves 94 ns below the shortest and about 100 ns above the longest with
+the plate's settling. The commands: `signoff sim signoff/goatrim.toml latency --corner C -j 1 --out
+DIR` at the five corners, then the hand deck (the run's run.sp up to its control section, with two
+transients of 1.4 us) at each.
+
+A detector charge inside the window cannot be told from the test charge, so it still moves a bit
+whose test charge would not fire. The logic bench measures how often: 250 searches, each with one
+charge of 2000 to 8000 e- at a random time in one bit (the bits in turn, a fixed seed), a random
+offset within +-450 e- and no noise. 219 of 250 (0.876) end on the code of the same search without
+the charge, and every one of the 31 misses has its charge in the window; every search finishes
+within 12 us. The landed logic took edges over 600 ns of the bit. On transistors, the
+channel_charge bench (the channel deck's set-up at tt) calibrates twice: once clean, and once with a
+4000 e- detector pulse 450 ns after bit 4's plate falls.
+
+CHARGE_PARAGRAPH
+
 ## The model
 
 The Verilog-A front end (model/, compiled by OpenVAF, continuous-time only) is four models joined in

@@ -639,3 +639,33 @@ extraction is rebuilt from block runs.
 **The offsets bench found no operating point for tt sample 91** at its coarse sweep's first trim-code
 jump, with itl2 = 20. Fix: that sweep alone runs with itl2 = 400, the rest with 20; sample 91 then
 solves (by hand on the run's deck).
+
+## Start-up logic: clock gate, en and the capture window
+
+**The routed block kept ten buffers, two flops and a latch on the free-running clock.** What failed:
+after cal_done only the branch behind the latch-and-AND gate stopped; report_power gave the rest
+6.1 uW at tt, and the latch took a delayed branch of clk while the AND gate took clk itself. Cause:
+the reset synchroniser and the gate's latch sat ahead of the gate, so clk had a tree of its own.
+Fix: the gate at the entrance with the synchroniser behind it, and an enable flop on the gated
+clock's falling edge that is static once the clock stops (Goatrim: design notes, Start-up logic).
+
+**Synthesis folded the gate into a NAND and an inverter, and the flow cloned the inverter once a flop.**
+What failed: `assign gclk = clk & !stopped` became sg13g2_nand2b_1 and sg13g2_inv_1; the CTS step's
+clock-inverter repair then placed one inverter next to each of 30 flops, so the NAND drove 30
+inverters and the tree builder found no sinks on gclk. Cause: the RTL left the gate's cells to
+synthesis. Fix: the kit's sg13g2_and2_1 placed by name under SYNTHESIS.
+
+**The tree builder crashed (signal 11) behind the new gate.** What failed: with clk's one sink the
+builder skipped clk (CTS-0041) and then stopped in separateMacroRegSinks on the gated net below it.
+Cause: a tool fault in this OpenROAD when the clock's own net is skipped. Fix: the root given to it
+(`-clk_nets gclk` in CTS_ARGS), which also keeps every buffer behind the gate.
+
+**The logic bench's slowest sweep lost every bit once the window ended at 500 ns.** What failed: the
+sweep at the plan's 550 ns latency repeated bit 4 and then cleared every bit (56 failures). Cause:
+550 ns was the plan's upper bound, not a measured latency; the latency bench and its hand deck give
+94 to 348 ns at the five corners. Fix: the sweeps run at the window's ends, 20 and 480 ns.
+
+**report_power counted the clock behind the new gate.** What failed: the routed block read 22 uW
+with the inputs static. Cause: unlike the latch-based gate, an AND cell passes the clock's activity,
+and pin activities set by hand do not override a clock's. Fix: the cross-check disables the gate's
+arcs (set_disable_timing) and sets its enable and output idle (flow/power.tcl).
