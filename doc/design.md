@@ -257,7 +257,19 @@ typical Liberty), and clk with its 9.3 fF of wire. The RTL keeps its own gclk fo
 clock_edges now counts edges of the transistor gate's output. The cell comes after goatrim_afe in
 the deck, so a seed still draws the same chip in the channel, offsets and model benches.
 
-POWER_PARAGRAPH
+After calibration the gate draws 0.0005 uW from vdd on its own, and 0.35 uW while the clock
+passes it (a hand deck of the cell alone at tt with the channel deck's drive and loads). The channel
+deck prints its share as logic_power_uw, read through a 0 V source in the cell's supply. The channel
+at tt gives power_uw 15.91 and 15.39 uW for the two mismatch samples of CI and 14.94 uW without
+mismatch (`signoff sim signoff/goatrim.toml channel --corner tt -j 2 --out build/s_ch_tt`), against
+15.91 and 15.39 uW recorded in the README before the logic was counted. That run came before the
+0 V source was added and so prints no logic_power_uw. The rest of the routed block only leaks after
+calibration, and the channel deck does not hold it. As a cross-check, report_power on the routed
+block (`RESULTS=build/flow/results/ihp-sg13g2/goatrim_ctrl/base openroad -no_init -exit
+flow/power.tcl`: typical Liberty, 6_final.odb with its SPEF, inputs static, the clock at 100 ns,
+the gate closed) gives 0.036 uW, all of it leakage of the 197 cells. The clock's wire and the
+gate's input pin are charged by the bench's clock, not from the block's supply. With the gate open,
+as during calibration, it gives 22.4 uW.
 
 ### en synchroniser and sequencer
 
@@ -314,7 +326,11 @@ within 12 us. The landed logic took edges over 600 ns of the bit. On transistors
 channel_charge bench (the channel deck's set-up at tt) calibrates twice: once clean, and once with a
 4000 e- detector pulse 450 ns after bit 4's plate falls.
 
-CHARGE_PARAGRAPH
+The pulse's disc edge comes 569 ns after the fall, so bit 4 is repeated: cal_done comes 11.95 us
+after the second release against 10.15 us after the first, and both calibrations end at trim code 15
+(`signoff sim signoff/goatrim.toml channel_charge --corner tt -j 1 --out build/s_charge`, rows
+charge_in_calibration and charge_cal_time). With the landed logic, which took edges up to 600 ns
+after the fall, the same pulse would have kept bit 4 (not rerun here).
 
 ## The model
 
