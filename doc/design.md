@@ -255,7 +255,9 @@ which the cosim wrapper brings out as an eleventh output bit. Its output is load
 gclk net, 10.0 fF of wire in the flow's SPEF plus the tree root's input (sg13g2_buf_4, 3.7 fF in the
 typical Liberty), and clk with its 9.3 fF of wire. The RTL keeps its own gclk for the function, and
 clock_edges now counts edges of the transistor gate's output. The cell comes after goatrim_afe in
-the deck, so a seed still draws the same chip in the channel, offsets and model benches.
+the deck, so with the kit's draws following the netlist's order a seed should still draw the same
+chip in the channel, offsets and model benches; the two tt samples' power agrees with the figures
+recorded before the cell was added to 0.001 uW.
 
 After calibration the gate draws 0.0005 uW from vdd on its own, and 0.35 uW while the clock
 passes it (a hand deck of the cell alone at tt with the channel deck's drive and loads). The channel
@@ -280,6 +282,8 @@ that it is not re-encoded one-hot. The flow bench runs the routed netlist (6_fin
 cell models, Icarus) after the route: the reset test, then 16 searches with en raised at every 10 ns
 of the clock's period after release and on both clock edges, then 5 us after cal_done with the
 clock running and every other input static, in which every net and cell pin is dumped and counted.
+In a copy of the netlist with the gate's enable tied high, the same runs count 98 moving nets and
+pins and fail all 16 en cases (by hand), so the count does see a running tree.
 
 | figure (flow bench, gate level) | value |
 |---|---|
@@ -287,6 +291,14 @@ clock running and every other input static, in which every net and cell pin is d
 | gate_en_failures | 0 of 16 |
 | clock_port_sinks | 1 (clock_gate.B) |
 | toggles_after_done | 0 |
+
+These come from `NUM_CORES=1 signoff sim signoff/goatrim.toml flow --out build/s_flow`, which routes
+with no violation and gives setup slack 49.15 ns (slow) and 49.67 ns (fast) and hold slack 0.276 ns
+(slow) and 0.116 ns (fast). The worst hold path is now en_meta to en_sync. OpenSTA infers no
+clock-gating check on the AND cell, so the enable's timing rests on its construction: it changes a
+flop delay after the gated clock falls and has the 50 ns low phase to settle. The logic bench
+(`signoff sim signoff/goatrim.toml logic --out build/s_logic`) adds ten cases with en raised at
+every 10 ns of the clock's period, all passing, and its failures stay at 0.
 
 ### Capture window and repeat
 
