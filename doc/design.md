@@ -265,7 +265,8 @@ deck prints its share as logic_power_uw, read through a 0 V source in the cell's
 at tt gives power_uw 15.91 and 15.39 uW for the two mismatch samples of CI and 14.94 uW without
 mismatch (`signoff sim signoff/goatrim.toml channel --corner tt -j 2 --out build/s_ch_tt`), against
 15.91 and 15.39 uW recorded in the README before the logic was counted. That run came before the
-0 V source was added and so prints no logic_power_uw. The rest of the routed block only leaks after
+0 V source was added; the run without mismatch repeated with it (`--samples 0`) gives power_uw
+14.94 uW and logic_power_uw 0.0005 uW. The rest of the routed block only leaks after
 calibration, and the channel deck does not hold it. As a cross-check, report_power on the routed
 block (`RESULTS=build/flow/results/ihp-sg13g2/goatrim_ctrl/base openroad -no_init -exit
 flow/power.tcl`: typical Liberty, 6_final.odb with its SPEF, inputs static, the clock at 100 ns,
@@ -343,6 +344,27 @@ after the second release against 10.15 us after the first, and both calibrations
 (`signoff sim signoff/goatrim.toml channel_charge --corner tt -j 1 --out build/s_charge`, rows
 charge_in_calibration and charge_cal_time). With the landed logic, which took edges up to 600 ns
 after the fall, the same pulse would have kept bit 4 (not rerun here).
+
+### The channel with this logic
+
+The channel bench was run on the final RTL at tt, ss_cold and ff_hot, two mismatch samples and the
+nominal chip each (`signoff sim signoff/goatrim.toml channel --corner C --samples 2 -j 2 --out DIR`;
+at tt without `--samples`, which the tt rows set to 2). Every hit row is met (4 / 0 / 4 / 0), and
+cal_time is 10.15 us, with early_hits, trim_moves, clock_edges and stray_hits all 0 in every run.
+logic_power_uw is below the transient's resolution at ss_cold, where it reads a few 1e-5 uW either
+side of zero. The power row judges tt alone. The tt samples ran before the 0 V source was added.
+
+| corner | run | trim code | power_uw | logic_power_uw |
+|---|---|---|---|---|
+| tt | sample 1 / 2 | 19 / 15 | 15.91 / 15.39 | not printed |
+| tt | nominal | 15 | 14.94 | 0.0005 |
+| ss_cold | sample 1 / 2 | 19 / 15 | 8.42 / 8.07 | about 0 |
+| ss_cold | nominal | 15 | 7.77 | about 0 |
+| ff_hot | sample 1 / 2 | 24 / 18 | 30.05 / 29.20 | 0.0059 / 0.0047 |
+| ff_hot | nominal | 19 | 28.58 | 0.0060 |
+
+The model bench, whose decks take the same cosim library, was given the new output bit but was not
+rerun here.
 
 ## The model
 
