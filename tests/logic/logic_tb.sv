@@ -1,6 +1,7 @@
 // The logic bench: the start-up logic around the behavioural model of the channel at the disc.
-// One line a case, PASS or FAIL and its name with its figures; the last lines are `failures = N`
-// and `N passed, N failed`.
+// One line a case, PASS or FAIL and its name with its figures, and a MISS line for each search with
+// a detector charge that ends off its clean code; the last lines are `failures = N` and
+// `N passed, N failed`.
 `timescale 1ns / 1ps
 module logic_tb;
   localparam real PERIOD = 100.0;     // 10 MHz
