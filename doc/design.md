@@ -363,8 +363,10 @@ side of zero. The power row judges tt alone. The tt samples ran before the 0 V s
 | ff_hot | sample 1 / 2 | 24 / 18 | 30.05 / 29.20 | 0.0059 / 0.0047 |
 | ff_hot | nominal | 19 | 28.58 | 0.0060 |
 
-The model bench, whose decks take the same cosim library, was given the new output bit but was not
-rerun here.
+The model bench's decks take the same cosim library and were given the new output bit. At tt
+without mismatch it runs and gives trim code 15 on the transistors and 16 on the model, trim_diff_lsb
+1 (`signoff sim signoff/goatrim.toml model --corner tt --samples 0 -j 1`); its samples and the
+other corners were not rerun.
 
 ## The model
 
