@@ -111,12 +111,13 @@ Xafe vdd vss iref in thr5 thr4 thr3 thr2 thr1 thr0 cal7 cal6 cal5 cal4 cal3 cal2
 * ramping supply, so that the logic's outputs never stand above vdd ----
 aadc [rst_n en disc_out strobe] [d_rst d_en d_disc d_stb] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-actrl [d_clk d_rst d_en d_disc d_stb] [d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0] ctrl
+actrl [d_clk d_rst d_en d_disc d_stb]
++ [d_run d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/goatrim_cosim.so"
-adac [d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0]
-+ [l_gclk l_hit l_done l_half l_inj l_t4 l_t3 l_t2 l_t1 l_t0] dacb
+adac [d_clk d_run d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0]
++ [l_clk l_run l_gclk l_hit l_done l_half l_inj l_t4 l_t3 l_t2 l_t1 l_t0] dacb
 .model dacb dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
-Bgclk gclk 0 v = v(l_gclk)*v(vdd)
+Bgclk gclk_rtl 0 v = v(l_gclk)*v(vdd)
 Bhit hit 0 v = v(l_hit)*v(vdd)
 Bdone cal_done 0 v = v(l_done)*v(vdd)
 Bhalf half 0 v = v(l_half)*v(vdd)
@@ -126,6 +127,22 @@ Bt3 trim3 0 v = v(l_t3)*v(vdd)
 Bt2 trim2 0 v = v(l_t2)*v(vdd)
 Bt1 trim1 0 v = v(l_t1)*v(vdd)
 Bt0 trim0 0 v = v(l_t0)*v(vdd)
+
+* ---- the logic's clock gate as transistors, on the channel's vdd: the routed block's clock_gate,
+* the one cell that the bench's clock reaches, so that the power row counts the logic after
+* calibration. Its enable is the RTL's own (run); the RTL keeps its own gclk for the function, and
+* the clock_edges invariant counts this gate's output. ----
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Bclk clk_src 0 v = v(l_clk)*v(vdd)
+Rclk clk_src clk 1k
+Brun run 0 v = v(l_run)*v(vdd)
+* Vlogic measures the gate's share of vdd's current
+Vlogic vdd vdd_logic 0
+Xclock_gate gclk run clk vdd_logic vss sg13g2_and2_1
+* routed loads, from the flow's 6_final.spef: gclk 10.0 fF of wire plus the tree root's input pin
+* (sg13g2_buf_4 A, 3.7 fF, typical Liberty); clk 9.3 fF of wire to the port
+Cgclk gclk 0 13.7f
+Cclk clk 0 9.3f
 
 .control
 * ---- Code pick: the operating point at full supply, iref and leakage (the settled bias), with the
@@ -213,13 +230,16 @@ alterparam c_hi = $chi_s
 alterparam c_lo = $clo_s
 reset
 save v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ i(vdd) v(vdd) v(xafe.sh_out) v(xafe.pa_out) v(xafe.vref)
++ i(vdd) i(vlogic) v(vdd) v(xafe.sh_out) v(xafe.pa_out) v(xafe.vref)
 tran 2n 105u 0 10n
 wrdata channel.dat v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) v(xafe.sh_out) v(xafe.vref) v(vdd) v(xafe.pa_out)
 * power after calibration, in a quiet window before the first strobe (t_pw0 to t_pw1); iref is not from vdd
 meas tran idd_avg avg i(vdd) from=74.4u to=75u
 let power = 0 - idd_avg * v(vdd)[length(v(vdd))-1] * 1e6
 echo "power_uw = $&power"
+meas tran ilogic_avg avg i(vlogic) from=74.4u to=75u
+let logic_power = ilogic_avg * v(vdd)[length(v(vdd))-1] * 1e6
+echo "logic_power_uw = $&logic_power"
 * the resting sh_out against vref after calibration: an analog figure that mismatch moves
 meas tran sh_base avg v(xafe.sh_out) from=74.4u to=75u
 meas tran vref_avg avg v(xafe.vref) from=74.4u to=75u

@@ -222,6 +222,155 @@ step (by hand at commit 9e63aeb). Since the cell's current goes as T/R, the thre
 follows the rhigh corner by about +-12 %: 1009, 1037, 1155 and 862 e- at tt, ss_cold, ss_hot and
 ff_hot (latency bench), against 1116, 890, 1266 and 1413 e- before. The trim LSB at tt is 50 e-.
 
+## Start-up logic
+
+goatrim_ctrl runs on the bench's 10 MHz clock through one gate at its entrance, so that after
+cal_done the clock reaches a single cell input and nothing behind it moves. The reset synchroniser,
+a new two-flop en synchroniser, the sequencer and the disc capture all sit behind the gate. The
+search keeps its cadence of 18 cycles a bit and 100 cycles from release to cal_done, and adds one
+repeated bit when a stray disc edge is seen.
+
+### Clock gate
+
+The gate is the kit's sg13g2_and2_1, placed by name in the RTL (`clock_gate`, under SYNTHESIS). Its
+enable `run` is the inverse of `stopped`, a flop clocked on the gated clock's falling edge that takes
+cal_done. The enable therefore changes only while clk is low, and once it falls no edge reaches its
+flop again, so it stays static with no latch toggling beside it. Reset clears `stopped`
+asynchronously, which reopens the gate. clk drives the bottom NMOS of the cell's NAND stack, whose
+inner node has no path to vdd while the enable is low.
+
+| signal | clocked by | reset (rst_n low) | after cal_done |
+|---|---|---|---|
+| stopped | falling edge of gclk | 0, asynchronously | 1, static |
+| run (gate enable) | from stopped | 1 | 0, static |
+| gclk | clk & run | follows clk | 0 |
+
+Two flow settings keep the gate at the entrance. Synthesis otherwise folded `clk & !stopped` into a
+nand2b and an inverter, and the flow's clock-inverter repair then cloned the inverter once a flop, so
+the NAND drove 30 inverters and no tree was built. With the AND cell placed by name, the tree
+builder is given its root (`CTS_ARGS ... -clk_nets gclk`), because left to find its roots it skips
+clk (one sink) and then crashes on the gated net below it. In the routed block clk has exactly one
+sink, clock_gate/B, and the tree (clkbuf_0_gclk and eight leaf buffers) starts behind the gate.
+
+The channel deck holds the gate as transistors: the kit's SPICE netlist of sg13g2_and2_1 on the
+channel's vdd, driven by the bench's clock (through 1 kohm, 1 ns edges) and by the RTL's own `run`,
+which the cosim wrapper brings out as an eleventh output bit. Its output is loaded with the routed
+gclk net, 10.0 fF of wire in the flow's SPEF plus the tree root's input (sg13g2_buf_4, 3.7 fF in the
+typical Liberty), and clk with its 9.3 fF of wire. The RTL keeps its own gclk for the function, and
+clock_edges now counts edges of the transistor gate's output. The cell comes after goatrim_afe in
+the deck, so with the kit's draws following the netlist's order a seed should still draw the same
+chip in the channel, offsets and model benches; the two tt samples' power agrees with the figures
+recorded before the cell was added to 0.001 uW.
+
+After calibration the gate draws 0.0005 uW from vdd on its own, and 0.35 uW while the clock
+passes it (a hand deck of the cell alone at tt with the channel deck's drive and loads). The channel
+deck prints its share as logic_power_uw, read through a 0 V source in the cell's supply. The channel
+at tt gives power_uw 15.91 and 15.39 uW for the two mismatch samples of CI and 14.94 uW without
+mismatch (`signoff sim signoff/goatrim.toml channel --corner tt -j 2 --out build/s_ch_tt`), against
+15.91 and 15.39 uW recorded in the README before the logic was counted. That run came before the
+0 V source was added; the run without mismatch repeated with it (`--samples 0`) gives power_uw
+14.94 uW and logic_power_uw 0.0005 uW. The rest of the routed block only leaks after
+calibration, and the channel deck does not hold it. As a cross-check, report_power on the routed
+block (`RESULTS=build/flow/results/ihp-sg13g2/goatrim_ctrl/base openroad -no_init -exit
+flow/power.tcl`: typical Liberty, 6_final.odb with its SPEF, inputs static, the clock at 100 ns,
+the gate closed) gives 0.036 uW, all of it leakage of the 197 cells. The clock's wire and the
+gate's input pin are charged by the bench's clock, not from the block's supply. With the gate open,
+as during calibration, it gives 22.4 uW.
+
+### en synchroniser and sequencer
+
+en goes through two flops on gclk, reset asynchronously with the reset synchroniser, so a raised en
+starts the search three edges later, as the reset release does. The sequencer keeps its two-bit
+binary code, in which every state is used and has an exit; the flow runs synthesis with `-nofsm` so
+that it is not re-encoded one-hot. The flow bench runs the routed netlist (6_final.v with the kit's
+cell models, Icarus) after the route: the reset test, then 16 searches with en raised at every 10 ns
+of the clock's period after release and on both clock edges, then 5 us after cal_done with the
+clock running and every other input static, in which every net and cell pin is dumped and counted.
+In a copy of the netlist with the gate's enable tied high, the same runs count 98 moving nets and
+pins and fail all 16 en cases (by hand), so the count does see a running tree.
+
+| figure (flow bench, gate level) | value |
+|---|---|
+| gate_unknown_outputs | 0 |
+| gate_en_failures | 0 of 16 |
+| clock_port_sinks | 1 (clock_gate.B) |
+| toggles_after_done | 0 |
+
+These come from `NUM_CORES=1 signoff sim signoff/goatrim.toml flow --out build/s_flow`, which routes
+with no violation and gives setup slack 49.15 ns (slow) and 49.67 ns (fast) and hold slack 0.276 ns
+(slow) and 0.116 ns (fast). The worst hold path is now en_meta to en_sync. OpenSTA infers no
+clock-gating check on the AND cell, so the enable's timing rests on its construction: it changes a
+flop delay after the gated clock falls and has the 50 ns low phase to settle. The logic bench
+(`signoff sim signoff/goatrim.toml logic --out build/s_logic`) adds ten cases with en raised at
+every 10 ns of the clock's period, all passing, and its failures stay at 0.
+
+### Capture window and repeat
+
+disc clocks a flop that toggles on each rising edge (held after cal_done), so a narrow pulse is never
+missed by sampling. The toggle and disc's level each pass two flops into gclk, and an edge is seen two
+to three cycles after it happens. An edge seen at cycles 12 to 16 of the bit, which is an edge 0 to
+500 ns after the plate falls at cycle 9, or disc high in those cycles, counts as the test charge. Any
+other edge in the bit, with the plate up or after the window, is a stray, and the bit is repeated
+with the same code, once per calibration. With one repeat cal_done comes 118 cycles after the first
+edge in IDLE, 11.95 us after release.
+
+The window comes from the latency of the test charge's edge. The latency bench gives the delay at
+1/2 LSB over the trim-16 threshold; the same deck run by hand in each run's folder adds a charge
+1.5 e- over that threshold (the longest, where the search's last bits sit) and 1000 e- at trim 0
+(the shortest, the largest overdrive a test charge can have). The plate itself settles within 50 ns
+(inject bench).
+
+| corner | 1000 e- at trim 0 (ns) | 1/2 LSB over thr16 (ns) | 1.5 e- over thr16 (ns) |
+|---|---|---|---|
+| tt | 125 | 220 | 250 |
+| ss_cold | 167 | 300 | 348 |
+| ss_hot | 161 | 269 | 312 |
+| ff_hot | 94 | 163 | 190 |
+| ss_cold_bcs | 229 | 241 | 278 |
+
+The window (0 to 500 ns) leaves 94 ns below the shortest and about 100 ns above the longest with
+the plate's settling. The commands: `signoff sim signoff/goatrim.toml latency --corner C -j 1 --out
+DIR` at the five corners, then the hand deck (the run's run.sp up to its control section, with two
+transients of 1.4 us) at each.
+
+A detector charge inside the window cannot be told from the test charge, so it still moves a bit
+whose test charge would not fire. The logic bench measures how often: 250 searches, each with one
+charge of 2000 to 8000 e- at a random time in one bit (the bits in turn, a fixed seed), a random
+offset within +-450 e- and no noise. 219 of 250 (0.876) end on the code of the same search without
+the charge, and every one of the 31 misses has its charge in the window; every search finishes
+within 12 us. The landed logic took edges over 600 ns of the bit. On transistors, the
+channel_charge bench (the channel deck's set-up at tt) calibrates twice: once clean, and once with a
+4000 e- detector pulse 450 ns after bit 4's plate falls.
+
+The pulse's disc edge comes 569 ns after the fall, so bit 4 is repeated: cal_done comes 11.95 us
+after the second release against 10.15 us after the first, and both calibrations end at trim code 15
+(`signoff sim signoff/goatrim.toml channel_charge --corner tt -j 1 --out build/s_charge`, rows
+charge_in_calibration and charge_cal_time). With the landed logic, which took edges up to 600 ns
+after the fall, the same pulse would have kept bit 4 (not rerun here).
+
+### The channel with this logic
+
+The channel bench was run on the final RTL at tt, ss_cold and ff_hot, two mismatch samples and the
+nominal chip each (`signoff sim signoff/goatrim.toml channel --corner C --samples 2 -j 2 --out DIR`;
+at tt without `--samples`, which the tt rows set to 2). Every hit row is met (4 / 0 / 4 / 0), and
+cal_time is 10.15 us, with early_hits, trim_moves, clock_edges and stray_hits all 0 in every run.
+logic_power_uw is below the transient's resolution at ss_cold, where it reads a few 1e-5 uW either
+side of zero. The power row judges tt alone. The tt samples ran before the 0 V source was added.
+
+| corner | run | trim code | power_uw | logic_power_uw |
+|---|---|---|---|---|
+| tt | sample 1 / 2 | 19 / 15 | 15.91 / 15.39 | not printed |
+| tt | nominal | 15 | 14.94 | 0.0005 |
+| ss_cold | sample 1 / 2 | 19 / 15 | 8.42 / 8.07 | about 0 |
+| ss_cold | nominal | 15 | 7.77 | about 0 |
+| ff_hot | sample 1 / 2 | 24 / 18 | 30.05 / 29.20 | 0.0059 / 0.0047 |
+| ff_hot | nominal | 19 | 28.58 | 0.0060 |
+
+The model bench's decks take the same cosim library and were given the new output bit. At tt
+without mismatch it runs and gives trim code 15 on the transistors and 16 on the model, trim_diff_lsb
+1 (`signoff sim signoff/goatrim.toml model --corner tt --samples 0 -j 1`); its samples and the
+other corners were not rerun.
+
 ## The model
 
 The Verilog-A front end (model/, compiled by OpenVAF, continuous-time only) is four models joined in
