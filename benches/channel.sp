@@ -114,7 +114,7 @@ aadc [rst_n en disc_out strobe] [d_rst d_en d_disc d_stb] adcb
 actrl [d_clk d_rst d_en d_disc d_stb]
 + [d_run d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/goatrim_cosim.so"
-adac [d_clk d_run d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0]
+adac [d_clkcell d_run d_gclk d_hit d_done d_half d_inj d_t4 d_t3 d_t2 d_t1 d_t0]
 + [l_clk l_run l_gclk l_hit l_done l_half l_inj l_t4 l_t3 l_t2 l_t1 l_t0] dacb
 .model dacb dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 Bgclk gclk_rtl 0 v = v(l_gclk)*v(vdd)
@@ -131,8 +131,13 @@ Bt0 trim0 0 v = v(l_t0)*v(vdd)
 * ---- the logic's clock gate as transistors, on the channel's vdd: the routed block's clock_gate,
 * the one cell that the bench's clock reaches, so that the power row counts the logic after
 * calibration. Its enable is the RTL's own (run); the RTL keeps its own gclk for the function, and
-* the clock_edges invariant counts this gate's output. ----
+* clock_edges counts edges of either. The bench's clock reaches this cell only from 1 us before the
+* power window to its end: a clock on it throughout took the channel bench at tt from about 2.5 to 13
+* minutes, since every edge is then an analog corner that the transient steps around. ----
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Vclkwin clkwin 0 PWL(0 0 {t_pw0-1u} 0 {t_pw0-1u+1n} {vdd} {t_pw1} {vdd} {t_pw1+1n} 0)
+aclkwin [clkwin] [d_clkwin] adcb
+aclkcell [d_clk d_clkwin] d_clkcell and2
 Bclk clk_src 0 v = v(l_clk)*v(vdd)
 Rclk clk_src clk 1k
 Brun run 0 v = v(l_run)*v(vdd)
@@ -143,6 +148,7 @@ Xclock_gate gclk run clk vdd_logic vss sg13g2_and2_1
 * (sg13g2_buf_4 A, 3.7 fF, typical Liberty); clk 9.3 fF of wire to the port
 Cgclk gclk 0 13.7f
 Cclk clk 0 9.3f
+Bgclk_any gclk_any 0 v = max(v(gclk), v(gclk_rtl))
 
 .control
 * ---- Code pick: the operating point at full supply, iref and leakage (the settled bias), with the
@@ -229,10 +235,10 @@ alterparam c_cal = $ccal_s
 alterparam c_hi = $chi_s
 alterparam c_lo = $clo_s
 reset
-save v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(hit) v(cal_done) v(gclk_any) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(vdd) i(vlogic) v(vdd) v(xafe.sh_out) v(xafe.pa_out) v(xafe.vref)
 tran 2n 105u 0 10n
-wrdata channel.dat v(hit) v(cal_done) v(gclk) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) v(xafe.sh_out) v(xafe.vref) v(vdd) v(xafe.pa_out)
+wrdata channel.dat v(hit) v(cal_done) v(gclk_any) v(inj) v(strobe) v(half) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) v(xafe.sh_out) v(xafe.vref) v(vdd) v(xafe.pa_out)
 * power after calibration, in a quiet window before the first strobe (t_pw0 to t_pw1); iref is not from vdd
 meas tran idd_avg avg i(vdd) from=74.4u to=75u
 let power = 0 - idd_avg * v(vdd)[length(v(vdd))-1] * 1e6

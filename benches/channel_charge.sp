@@ -104,19 +104,6 @@ Bt2 trim2 0 v = v(l_t2)*v(vdd)
 Bt1 trim1 0 v = v(l_t1)*v(vdd)
 Bt0 trim0 0 v = v(l_t0)*v(vdd)
 
-* ---- the logic's clock gate as transistors, on the channel's vdd: the routed block's clock_gate,
-* the one cell that the bench's clock reaches, so that the power row counts the logic after
-* calibration. Its enable is the RTL's own (run); the RTL keeps its own gclk for the function, and
-* the clock_edges invariant counts this gate's output. ----
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-Bclk clk_src 0 v = v(l_clk)*v(vdd)
-Rclk clk_src clk 1k
-Brun run 0 v = v(l_run)*v(vdd)
-Xclock_gate gclk run clk vdd vss sg13g2_and2_1
-* routed loads, from the flow's 6_final.spef: gclk 10.0 fF of wire plus the tree root's input pin
-* (sg13g2_buf_4 A, 3.7 fF, typical Liberty); clk 9.3 fF of wire to the port
-Cgclk gclk 0 13.7f
-Cclk clk 0 9.3f
 
 .control
 * ---- Code pick: the operating point at full supply, iref and leakage (the settled bias), with the

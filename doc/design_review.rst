@@ -177,7 +177,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - serious
      - the clock stops at the block's entrance: the kit's sg13g2_and2_1 as the gate, its enable from a flop on the gated clock's falling edge, the reset synchroniser behind it; the gate as transistors in the channel deck on the channel's vdd, loaded with the routed gclk net
      - flow rows gate_clock_sinks (1) and gate_toggles (0 after cal_done, routed netlist); channel.power_uw at tt; channel.clock_edges counted on the transistor gate; flow/power.tcl
-     - shown at tt: clock_port_sinks 1 and toggles_after_done 0 on the routed netlist (flow bench); power_uw 15.91 and 15.39 uW for the two samples with the gate as transistors, its own share 0.0005 uW (hand deck of the cell); report_power 0.036 uW after cal_done, all leakage (flow/power.tcl). Open: the offsets bench's 256 tt samples were not rerun, and sample 1 (15.91 uW) is above the plan's analog budget of 15.7 uW
+     - shown at tt: clock_port_sinks 1 and toggles_after_done 0 on the routed netlist (flow bench); the gate's own share of power_uw 0.0005 uW (channel bench at tt); report_power 0.036 uW after cal_done, all leakage (flow/power.tcl). The analog part was brought down for it (bias of 2/16 um units, fold source 25 units: Goatrim: design failures, "Power after calibration"): the offsets bench's 256 tt samples draw 13.67 to 15.41 uW (own row power_offsets, at most 15.7 uW), and the channel's power_uw is 14.23 and 14.78 uW with the gate counted (clean-clone run of commit e58f1e4)
    * - H2
      - serious
      - the constant-gm cell's start-up pull-up from the iref mirror (about 12 nA), its pull-down 4 units (7x or more), and a kick capacitor that starts the cell within the supply ramp
@@ -192,7 +192,7 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - serious
      - a disc edge counts as the test charge only 0 to 500 ns after the plate falls (measured latency 94 to 348 ns at the five corners); any other edge in the bit repeats it, once per calibration (cal_time 11.95 us with the repeat); a charge inside the window is still taken
      - logic bench: cases charge_* and 250 random charges (row logic_charge_same, misses listed); channel_charge bench at tt (rows charge_in_calibration and charge_cal_time)
-     - shown: logic bench failures 0, 219 of 250 random charges end on their clean code (the 31 misses all have the charge's edge in the window); channel_charge at tt: trim code 15 with and without a 4000 e- pulse whose edge comes 569 ns after bit 4's fall, cal_done 11.95 us with the repeat
+     - shown: logic bench failures 0, 219 of 250 random charges end on their clean code (the 31 misses all have the charge's edge in the window); channel_charge at tt on the logic's branch: trim code 15 with and without a 4000 e- pulse whose edge comes 569 ns after bit 4's fall, cal_done 11.95 us with the repeat. Open on the merged channel (bias of 2/16 um units): trim 15 with the pulse against 16 without, charge_in_calibration -1 (clean-clone run of commit e58f1e4; signoff/pending)
    * - H5
      - serious
      - the model's parameters from the blocks' own characteristics on the same chip; the model's fault on a row at tt

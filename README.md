@@ -1,7 +1,7 @@
 # Goatrim
 
 Goatrim is a binary readout channel for a thin-sensor pixel or strip tracker, on IHP SG13G2 (sg13_lv
-devices), 1.2 V, about 15 uW. A charge-sensitive preamplifier, a CR-RC shaper and a continuous-time
+devices), 1.2 V, about 14.5 uW. A charge-sensitive preamplifier, a CR-RC shaper and a continuous-time
 discriminator turn a detector pulse into a hit. After reset the channel calibrates its own threshold:
 an on-chip injector fires a calibration charge of about 1000 e- once per bit, and start-up logic in
 SystemVerilog searches a 5-bit trim DAC by successive approximation, then freezes the code and stops
@@ -41,52 +41,51 @@ is `rtl/goatrim_ctrl.sv`, co-simulated in ngspice through d_cosim and Verilator.
 
 ## Results
 
-Run: `.ci/run` (the README's `make test`) from a clean clone with an empty HOME, commit c7d04d4, on
-this machine (8 cores), nothing else running, 1476 s (about 25 minutes) from start to verdict: disc,
-trim_dac and inj_switch SIGNOFF PASS; the channel's configuration ended SIGNOFF FAIL on two items
-outside the pending list, both mended after the run and rerun by hand only (Goatrim: design
-failures, "The clean-clone run of commit c7d04d4"): the model bench found no DC trip in 5 of its
-8 runs, so model_trim was not measured, and one of the offsets bench's 256 samples (tt 91) found no
-operating point, so the two sigma rows were not measured. Every other failing row is on the pending
-list, and both planted faults of the configuration were caught. Five corners: the four of the
-specification and the project's own ss_cold_bcs (ss, 1.08 V, -30 C, bcs passives); the drawn disc,
-trim_dac and inj_switch extracted in the channel; two fixed-seed mismatch samples per corner for the
-channel rows. Figures from the run's build/signoff/goatrim/spec/values.csv; worst over corners and
-samples.
+Run: `.ci/run` (the README's `make test`) from a clean clone with an empty HOME, commit e58f1e4, on
+this machine (8 cores), nothing else running, 49.5 minutes from start to verdict: disc, trim_dac and
+inj_switch SIGNOFF PASS; the channel's configuration ended SIGNOFF FAIL on one item outside the
+pending list, charge_in_calibration (-1 at tt), which is now on it. The run took 49.5 minutes because
+the clock gate's transistors slowed each channel run about fivefold; that is mended (Goatrim: design
+failures, "Power after calibration"), and the landing's own CI run is on record with it. Both planted
+faults of the configuration were caught. Five corners: the four of the specification and the
+project's own ss_cold_bcs (ss, 1.08 V, -30 C, bcs passives); the drawn disc, trim_dac and inj_switch
+extracted in the channel; two fixed-seed mismatch samples per corner for the channel rows. Figures
+from the run's build/signoff/goatrim/spec/values.csv; worst over corners and samples.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| enc | at most 120 e- (project: 75 everywhere, 50 at tt) | 66.7 e- (60.7 at tt: unmet) | ff_hot |
+| enc | at most 120 e- (project: 75 everywhere, 50 at tt) | 67.7 e- (61.7 at tt: unmet) | ff_hot |
 | hits_1060 / hits_940 | 4 of 4 / 0 of 4 | 4 / 0 | every corner and sample, ss_cold_bcs included |
 | hits_1600 / hits_500 | 4 / 0 | 4 / 0 | every corner and sample, ss_cold_bcs included |
-| power | at most 16 uW | 15.91 uW | tt, sample 1 (15.39 sample 2) |
+| power, analog and the logic's clock gate | at most 16 uW | 14.78 uW | tt, sample 2 (14.23 sample 1); the gate's share 0.0005 uW (channel bench, tt, by hand on the mended deck) |
+| power of 256 mismatch samples, analog | project: at most 15.7 uW | 15.41 uW | tt sample 68 (offsets bench) |
 | cal_time | at most 12 us | 10.15 us | every run |
 | logic_bench / logic_reset | 0 / 0 | 0 / 0 | RTL |
-| flow_violations / setup / hold slack | 0 / at least 0 ns | 0; setup 49.09 (slow) and 49.62 ns (fast); hold 0.294 (slow) and 0.123 ns (fast) | routed start-up logic, 5 % derate |
+| flow_violations / setup / hold slack | 0 / at least 0 ns | 0; setup 49.15 (slow) and 49.67 ns (fast); hold 0.276 (slow) and 0.116 ns (fast) | routed start-up logic, 5 % derate |
+| routed logic: reset, en at 16 phases, clock port sinks, toggles after cal_done | project: 0 / 0 / 1 / 0 | 0 / 0 / 1 / 0 | 6_final.v in Icarus |
+| detector charge in calibration | project: code unchanged | 219 of 250 random charges (logic bench); -1 at tt in the channel (unmet) | |
 | threshold drift at trim 16 (drift_k) | project: at most 1 e-/K | 0.84 e-/K | tt, -30 to 70 C |
 | threshold step for +-5 % supply (supply_drift) | project: at most 30 e- | 28.1 e- | tt |
-| start-up: sh_out peak to peak after 64 us | project: at most 1 mV | 0.13 mV | ss_cold (also at 1.32 V, -30 C at each corner) |
-| start-up: sh_out settled | project: by 63.5 us | 41.1 us | ss_cold |
-| calibrated trim codes (trim_margin) | project: at least 6 from either end | 4 (unmet) | ss_cold_bcs sample 2; 7 to 15 elsewhere |
-| sh_out settled in the channel | project: by 63.5 us | 45.6 us | ss_cold, sample 2 |
-| qinj_actual | reported | 1063 to 1294 e- | ff_hot to ss_cold |
-| gain per injector-nominal electron | project: 38.3 to 46.8 mV/ke- | 37.2 (unmet at ss_cold_bcs) to 43.5 mV/ke- (41.1 at tt) | ss_cold_bcs; 43.5 at tt, 1.32 V, -30 C |
-| peaking | project: at most 100 ns at tt, 160 everywhere | 98.5 ns at tt, 144.4 ns | ss_cold |
-| loop phase margin, preamplifier / shaper | at least 60 deg | 62.4 (ss, wcs, 1.32 V, -30 C) / 70.2 deg | |
-| walk (stretch) | at most 30 ns | 34.0 to 96.4 ns (unmet) | ss_hot worst |
-| recovery 2 us after 16000 e- | project: 30 e- | 15.8 e- | ss_hot |
-| threshold at trim 16 (thr16_window) | project: 850 to 1150 e- | 861 to 1397 e- (unmet at ss_hot, 1155, and ss_cold_bcs) | latency bench |
-| trim range up / down from 16 | at least 390 / 350 e- | 593 / 557 e- | ff_hot / ss_cold_bcs |
-| latency at 1/2 LSB | at most 550 ns | 300 ns | ss_cold |
+| start-up: sh_out peak to peak after 64 us | project: at most 1 mV | 0.015 mV | ss_cold (also at 1.32 V, -30 C at each corner) |
+| start-up: sh_out settled | project: by 63.5 us | 31.3 us | ss_cold |
+| calibrated trim codes (trim_margin) | project: at least 6 from either end | 3 (unmet) | ss_cold_bcs sample 1; 6 to 15 elsewhere |
+| sh_out settled in the channel | project: by 63.5 us | 32.2 us | ss_cold, sample 2 |
+| qinj_actual | reported | 1056 to 1302 e- | ff_hot to ss_cold |
+| gain per injector-nominal electron | project: 38.3 to 46.8 mV/ke- | 37.7 (unmet at ss_cold_bcs) to 43.2 mV/ke- (41.1 at tt) | ss_cold_bcs; 43.2 at tt, 1.32 V, -30 C |
+| peaking | project: at most 100 ns at tt, 160 everywhere | 98.5 ns at tt, 141.5 ns | ss_cold |
+| loop phase margin, preamplifier / shaper | at least 60 deg | 64.1 (ss_cold at 1.32 V, -30 C) / 71.3 deg | |
+| walk (stretch) | at most 30 ns | 34.3 to 94.0 ns (unmet) | ss_hot worst |
+| recovery 2 us after 16000 e- | project: 30 e- | 14.8 e- | ss_hot |
+| threshold at trim 16 (thr16_window) | project: 850 to 1150 e- | 852 to 1385 e- (unmet at ss_cold_bcs) | latency bench |
+| trim range up / down from 16 | at least 390 / 350 e- | 572 / 541 e- | ff_hot / ss_cold_bcs |
+| latency at 1/2 LSB | at most 550 ns | 297 ns | ss_cold |
 | disc k at trim 8 / 24 | project: 0.8 to 1 | 0.625 / 0.706 (unmet) | ss_cold_bcs / ff_hot (extracted disc) |
 | ladder_dnl / inject_settle | at most 0.5 LSB / 50 ns | 0.129 LSB / 17.3 ns | |
 
-The offsets bench alone, 256 samples at tt (`signoff sim signoff/goatrim.toml offsets --corner tt
---samples 256 -j 3`, the bench of commit 6c1386b on the circuits of commit 97aaa89, every sample
-measured): thr_sigma_untrimmed 118.6 e-, thr_sigma_trimmed 44.2 e-, none saturated, 17 minutes on 3
-cores. The trimmed sigma includes the search's decision noise (one injection per bit). The bias
-changed after that run (the threshold drift, the start-up kick), and the other corners have not been
-rerun with this bench.
+The offsets bench in the same run, 256 samples at tt, every sample measured: thr_sigma_untrimmed
+113.0 e-, thr_sigma_trimmed 42.0 e-, none saturated. The trimmed sigma includes the search's decision
+noise (one injection per bit). The other corners (`make offsets-corners`, commit 9201d86) are in the
+design notes, section "The offsets bench at the other corners".
 
 ![The channel at tt](doc/channel_tt.png)
 

@@ -84,11 +84,17 @@ Run: clean-clone `.ci/run` (make test) of commit 2a215fa on this machine, 8 core
 
 ## Power at every corner and crossing
 
-The power row binds the typical corner alone (channel bench, after calibration, logic co-simulated
-and not counted). Elsewhere the supply power at rest is given here from the noise bench, with trim 16
-and no logic, at the crossings that `make crossings` runs (commit 97aaa89, before the bias change of
-the threshold drift, which lowered the supply current at tt by 0.11 uA), and from the channel bench
-where it ran (circuits of commit e1e2023, two mismatch samples).
+The power row binds the typical corner alone (channel bench, after calibration): the analog part and
+the start-up logic's one cell on the free-running clock, its clock gate, as transistors on the same
+supply. At tt the channel draws 14.23 and 14.78 uW for CI's two samples, of which the gate takes
+0.0005 uW (channel bench, by hand at tt on the deck of the landing); report_power on the routed block
+after cal_done gives 0.036 uW, all leakage (flow/power.tcl). The analog part of 256 tt mismatch samples
+(offsets bench) draws 13.67 to 15.41 uW, against the own row's 15.7 uW (16 uW less the logic's budget
+of 0.3 uW); runs: clean-clone run of commit e58f1e4. Elsewhere the supply power at rest is given here
+from the noise bench, with trim 16 and no logic, at the crossings that `make crossings` runs (commit
+97aaa89, before the bias change of the threshold drift and the power change of commit 9201d86, which
+lowered the supply current at tt by 0.11 uA and then by about 7 %), and from the channel bench where
+it ran.
 
 | where | power uW | source |
 |---|---|---|

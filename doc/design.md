@@ -394,23 +394,21 @@ met together; at ff_hot they are still 17 to 21 e- off.
 
 ## The offsets bench at the other corners
 
-`make offsets-corners` at commit 8c89e2a (256 samples each, drawn core; the tt figures come from CI's run
-in the README). Thresholds in injector-nominal electrons; "noiseless" is the search without decision
-noise.
+`make offsets-corners` at commit 9201d86 (256 samples each, drawn core, the bias of 2/16 um units;
+the tt figures come from CI's run in the README). Thresholds in injector-nominal electrons;
+"noiseless" is the search without decision noise.
 
 | corner | untrimmed mean / sigma | trimmed mean / sigma | noiseless trimmed sigma | codes | saturated | decision noise | LSB | power mean / sigma |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 883 / 120 | 1003 / 42 | 14 | 11 to 24 | 0 | 40 | 49 | 8.63 / 0.23 uW |
-| ss_hot | 1265 / 161 | 1006 / 67 | 51 | 2 to 18 | 0 | 48 | 65 | 12.59 / 0.36 uW |
-| ff_hot | 1436 / 298 | 1010 / 90 | 71 | 0 to 19 | 10 (3.9 %) | 59 | 71 | 27.76 / 0.73 uW |
+| ss_cold | 1028 / 103 | 1000 / 39 | 16 | 8 to 19 | 0 | 39 | 55 | 7.69 / 0.20 uW |
+| ss_hot | 1141 / 119 | 999 / 47 | 16 | 6 to 18 | 0 | 48 | 55 | 12.27 / 0.24 uW |
+| ff_hot | 843 / 132 (255 samples) | 1002 / 47 | 12 | 8 to 29 | 0 | 59 | 39 | 27.47 / 0.52 uW |
 
-At ff_hot 10 of 256 samples saturate at trim 0 (the locked saturation row binds tt only): the
-threshold's corner spread (thr16_window) puts ff_hot's codes low, and a tail of samples reads far
-above the rest (untrimmed up to 3592 e-, where the trip at trim 16 lies far from the rest and the
-conversion through k, 0.29 at trim 0 against 0.48 at trim 16, stretches it). At ss_hot and ff_hot
-the noiseless trimmed sigma (51 and 71 e-) is well above an LSB over the square root of 12 (19 and
-20 e-); how much of it is the linear interpolation of k between trim 0 and 16 rather than the
-circuit has not been separated.
+At ff_hot sample 236 gives no value: its disc already fires at trim 16 with the coarse sweep's least
+current (0.25 nA), so its trip lies below the sweep's range and the bench stops with an error, as it
+should. The bias of 2/16 um units narrowed the spread before trim at ff_hot from 298 to 132 e-
+(commit 8c89e2a against 9201d86) and left no sample saturated; the noiseless trimmed sigma is now
+about an LSB over the square root of 12 at every corner (16, 16 and 12 e- against 16, 16 and 11).
 
 ## Crossings
 

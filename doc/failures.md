@@ -690,3 +690,16 @@ sweep at the plan's 550 ns latency repeated bit 4 and then cleared every bit (56
 with the inputs static. Cause: unlike the latch-based gate, an AND cell passes the clock's activity,
 and pin activities set by hand do not override a clock's. Fix: the cross-check disables the gate's
 arcs (set_disable_timing) and sets its enable and output idle (flow/power.tcl).
+
+**The channel bench took 13 minutes a run instead of about 2.5 with the clock gate as transistors**
+(clean-clone run of commit e58f1e4: the whole CI 49.5 minutes). Cause: the bench's clock reached the
+cell as an analog source for 43 us, and the transient stepped around each of its 860 edges. Fix: the
+clock reaches the cell from 1 us before the power window to its end only, gated in the digital domain;
+the RTL's own gclk carries the function throughout and clock_edges counts edges of either. The
+channel_charge bench, which measures codes only, carries no clock cell.
+
+**A 4000 e- charge in bit 4's window still moved the code by one at tt** (channel_charge bench,
+clean-clone run of commit e58f1e4: trim 15 against 16; the same deck without the charge gives 16
+twice). Cause: bit 4 is repeated about 1.3 us after the pulse, and the pulse's tail on sh_out moves a
+decision that sits at the 15/16 boundary in this channel. Open (signoff/pending): a pause before the
+repeat would pass cal_time's 12 us.
