@@ -257,7 +257,10 @@ channel's vdd, driven by the bench's clock (through 1 kohm, 1 ns edges) and by t
 which the cosim wrapper brings out as an eleventh output bit. Its output is loaded with the routed
 gclk net, 10.0 fF of wire in the flow's SPEF plus the tree root's input (sg13g2_buf_4, 3.7 fF in the
 typical Liberty), and clk with its 9.3 fF of wire. The RTL keeps its own gclk for the function, and
-clock_edges now counts edges of the transistor gate's output. The cell comes after goatrim_afe in
+clock_edges counts edges of either gclk. The bench's clock reaches the cell only from 1 us before
+the power window (74.4 to 75 us) to its end, gated in the digital domain: with the clock on it
+throughout, every edge was an analog corner for the transient and a channel run took about 13
+minutes instead of 2.5 (clean-clone run of commit e58f1e4). The cell comes after goatrim_afe in
 the deck, so with the kit's draws following the netlist's order a seed should still draw the same
 chip in the channel, offsets and model benches; the two tt samples' power agrees with the figures
 recorded before the cell was added to 0.001 uW.
