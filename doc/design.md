@@ -475,6 +475,11 @@ e1e2023, the other four on those of commit cce3cd6):
 | tt_132_room_typ | 95, 93 | 20, 16 | 4 / 0 / 4 / 0 both | 18.5, 17.9 | 31.6, 33.5 |
 | ff_108_hot_typ | 108, 106 | 19, 16 | 4 / 0 / 4 / 0 both | 17.3, 16.8 | 30.1, 31.4 |
 
+After the power change (commit 0b4752a: the bias of 2/16 um units, 25 fold units, 17 shaper tail
+units, the clock gate cell in the deck) the channel bench ran again at ff_132_cold_typ with two
+samples: 4 / 0 / 4 / 0 both, trim margins 14 and 11, sh_settle 22.7 and 23.6 us, 12.8 and 13.4 uW,
+clock_edges 0. The other crossings were not rerun after that change.
+
 The power row binds tt at 1.2 V and 27 C only; the datasheet gives the power at the other corners and
 crossings. At ff_108_hot_typ pa_out rests only 25 mV above vref, and 49 mV at ss_hot, under the plan's
 0.15 V for the pole-zero device; the walk bench's recovery rows still hold at ss_hot, and the channel's
