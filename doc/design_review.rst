@@ -203,3 +203,8 @@ results), **open** (the test exists and does not show it, or has not run everywh
      - one of the disc's two tail units from the constant-gm cell, and one cell unit taken off the trim DAC's iref current, so that the trip's temperature terms cancel
      - drift bench rows drift_k (at most 1 e-/K) and supply_drift (at most 30 e- for +-5 %), tt; thr16_window and trim_margin at every corner
      - shown at tt by the drift bench: 0.84 e-/K (4.55 before), 28.1 e- for +-5 % (hand run on the merged bias); thr16_window still open at ss_hot (1155 e- against 1150, latency bench)
+   * - H, minor: rst_n
+     - minor
+     - pin table: release at least 64 us after the supply rises; the strobe's cadence; the ladder's step per corner
+     - the datasheet's pin table
+     - shown: rows rst_n, strobe and cal[7:0] (clean-clone and hand runs of commit cf7fbab)

@@ -103,9 +103,11 @@ a PMOS input pair for the same reason. The divider ratio does not move with the 
 
 ### Calibration ladder unit
 I_lad = 100 nA; 256 equal rhigh units of 8 kOhm from vss upward, so one code is 0.8 mV at the typical
-corner; tap_hi = 16(a+1) units and tap_lo = 16 - b units above vss for cal = 16a + b. With C_inj =
-2.13 fF one code is 10.6 e-; 1000 e- is code 94 at tt with an ideal 100 nA (inject bench, tt); in the
-channel, fed from the bias block, the deck picked code 96 (no mismatch) and 92 or 93 (the two samples).
+corner; tap_hi = 16(a+1) units and tap_lo = 16 - b units above vss for cal = 16a + b. In the channel,
+fed from the bias block, the ladder's operating point gives 0.856 mV, 11.5 injector-nominal electrons,
+a code at tt without mismatch, and the deck picks code 87 for 1000 e- (84 and 85 for the two mismatch
+samples); 8.6 e- a code at ff_hot to 15.7 e- at ss_cold, codes 116 to 64 (channel bench's e_per_code
+and code_cal, clean-clone run of commit cf7fbab).
 
 ### Bias currents are set by unit counts
 Every bias current is a multiple of one mirror unit (1/8 um, ~50 nA), because mirrors of unequal
