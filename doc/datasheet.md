@@ -19,11 +19,11 @@ Q_det is Q_det x C_inj,nom / C_inj of them, with C_inj as the corner and the dra
 | iref | in | reference current, 1 uA from the bench, into the bias block (vref = vdd/4, I_lad = 100 nA) |
 | in | in | detector input: the sensor's current (electrons leave `in`), 200 fF and 10 pA leakage in the bench |
 | thr[5:0] | in | global threshold code, one value for the chip (the benches use 1) |
-| cal[7:0] | in | calibration-charge code: the injector's taps on a 256-step rhigh ladder fed by a mirror of iref, so its step follows rhigh and temperature: 11.5 e- at tt without mismatch (11.8 and 11.9 e- for two mismatch samples), 8.6 e- at ff_hot to 15.7 e- at ss_cold, and the code for 1000 e- runs from 64 (ss_cold) through 87 (tt) to 116 (ff_hot). Take the code for a charge at each corner from the ladder's operating point, as the channel bench does (e_per_code, clean-clone run of commit cf7fbab) |
+| cal[7:0] | in | calibration-charge code: the injector's taps on a 256-step rhigh ladder fed by a mirror of iref, so its step follows rhigh and temperature: 11.5 e- at tt without mismatch (11.8 and 11.9 e- for two mismatch samples), 8.6 e- at ff_hot to 15.7 e- at ss_cold, and the code for 1000 e- runs from 64 (ss_cold) through 87 (tt) to 116 (ff_hot). Take the code for a charge at each corner from the ladder's operating point, as the channel bench does (e_per_code, clean-clone .ci/run of commit cf7fbab) |
 | en | in | channel enable: holds the logic before calibration, masks hits |
 | clk | in | 10 MHz, free-running, from the bench |
-| rst_n | in | asynchronous reset, active low; the calibration starts when it is released with en high, its first injection 8 clock periods later. Characterised with the release 64 us after the supply starts to rise (sh_out settled by 31.3 us at worst, startup_settle at ss_cold, clean-clone run of commit cf7fbab): release no earlier. A release at 8 us, 6 us after a 2 us ramp, before the front end had settled, left trim 24 instead of 16, 0 of 4 hits at 1057 e- and 2 of 4 at 1600 e- (channel deck with that release, tt, no mismatch, by hand at commit cf7fbab) |
-| strobe | in | test charge after calibration: inj follows strobe from cal_done on; its rise injects a hole charge, its fall the test charge. The hit rows are characterised with strobe high for 10 clock periods, falls at least 18 periods apart and cal[7:0] changed only while strobe is low, the calibration's own cadence. A strobe of one clock period gave 0 of 4 hits at 1057 e- (channel deck with that strobe, tt, no mismatch, by hand at commit cf7fbab) |
+| rst_n | in | asynchronous reset, active low; the calibration starts when it is released with en high, its first injection 8 clock periods later. Characterised with the release 64 us after the supply starts to rise (sh_out settled by 31.3 us at worst, startup_settle at ss_cold, clean-clone .ci/run of commit cf7fbab): release no earlier. A release at 8 us, 6 us after a 2 us ramp, before the front end had settled, left trim 24 instead of 16, 0 of 4 hits at 1057 e- and 2 of 4 at 1600 e- (`signoff sim signoff/goatrim.toml channel --corner tt --samples 0` on a copy of commit cf7fbab with t_rel = 8u) |
+| strobe | in | test charge after calibration: inj follows strobe from cal_done on; its rise injects a hole charge, its fall the test charge. The hit rows are characterised with strobe high for 10 clock periods, falls at least 18 periods apart and cal[7:0] changed only while strobe is low, the calibration's own cadence. A strobe of one clock period gave 0 of 4 hits at 1057 e- (the same command on a copy with t_sh = 0.1u) |
 | hit | out | one rising edge a hit, hit = disc & en after cal_done, low before |
 | trim[4:0] | out | the latched trim code (16 at reset) |
 | cal_done | out | calibration finished; the start-up logic's clock is stopped from then on |
